@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := fdda cmfb comparator bias dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic dc test clean
+.PHONY: all netlists logic dc test signoff clean
 all: netlists logic
 
 # LEAF NETLISTS
@@ -20,6 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 -include mk/*.mk
+
+# RUNS
+dc: all
+	signoff sim signoff/tobera.toml dc --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/tobera.toml
 
 clean:
 	rm -rf build

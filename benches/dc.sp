@@ -1,0 +1,93 @@
+* dc: +0.3 V then -0.3 V differential at mid-supply common mode, 256 counted clocks each
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/tobera.spice
+.include build/logic/tobera_logic.spice
+
+.param vdd=1.8
+.param period=156.25n
+.param settle=48 count=256
+.param vin=0.3 code=15
+.param tswitch={(settle+count)*period}
+.param tstop={2*(settle+count)*period}
+.csparam tstop={tstop}
+.csparam tstart1={settle*period}
+.csparam tend1={(settle+count)*period}
+.csparam tstart2={(2*settle+count)*period}
+.csparam tend2={2*(settle+count)*period}
+
+* SUPPLY AND REFERENCES
+vdd vddsrc 0 {vdd}
+rvdd vddsrc VDD 0.5
+vrefp refpsrc 0 {vdd/2+0.3}
+vrefn refnsrc 0 {vdd/2-0.3}
+rrefp refpsrc VREFP 50
+rrefn refnsrc VREFN 50
+crefp VREFP 0 20p
+crefn VREFN 0 20p
+vcm cmsrc 0 {vdd/2}
+rcm cmsrc VCM 100
+ccm VCM 0 20p
+ibias IBIAS 0 5u
+
+* INPUT
+* VREFP - VREFN = 0.6 V sets a 0.6 V differential full scale, so +/-0.3 V is ideal density 0.75 and 0.25.
+vinp inpsrc 0 pwl(0 {vdd/2+vin/2} {tswitch} {vdd/2+vin/2} {tswitch+10n} {vdd/2-vin/2})
+vinn innsrc 0 pwl(0 {vdd/2-vin/2} {tswitch} {vdd/2-vin/2} {tswitch+10n} {vdd/2+vin/2})
+rinp inpsrc VINP 1k
+rinn innsrc VINN 1k
+
+* CLOCK, RESET, MODE, TRIM
+vclk clksrc 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+rclk clksrc CLK 50
+vrst rstsrc 0 pwl(0 0 100n 0 101n {vdd})
+rrst rstsrc RST_N 1k
+vtest TEST 0 0
+vtr0 TRIM0 0 {vdd*(code-2*floor(code/2))}
+vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtr4 TRIM4 0 {vdd*floor(code/16)}
+
+xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK RST_N TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIT tobera
+cbit BIT 0 20f
+
+.ic v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
+.options method=gear reltol=1e-3
+.save v(CLK) v(BIT) v(VCM) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
+.save v(vddsrc) v(refpsrc) v(refnsrc) v(cmsrc) i(vdd) i(vrefp) i(vrefn) i(vcm)
+.save @m.xdut.xcore.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xcore.xint1.xopen.xunit1.xmln2.msky130_fd_pr__nfet_01v8_lvt[id]
+
+.control
+set num_threads=1
+tran 1n $&tstop
+
+* POWER
+let psupply = -v(vddsrc)*i(vdd) - v(refpsrc)*i(vrefp) - v(refnsrc)*i(vrefn) - v(cmsrc)*i(vcm)
+meas tran ppos avg psupply from=$&tstart1 to=$&tend1
+meas tran pneg avg psupply from=$&tstart2 to=$&tend2
+let power_uw = 1e6*(ppos*(ppos >= pneg) + pneg*(pneg > ppos))
+echo "power_uw = $&power_uw"
+
+* STATE PEAKS
+let v1dev = abs(v(xdut.xcore.v1p)-v(xdut.xcore.v1n))/2
+let v2diff = abs(v(xdut.xcore.v2p)-v(xdut.xcore.v2n))
+meas tran v1a max v1dev from=$&tstart1 to=$&tend1
+meas tran v1b max v1dev from=$&tstart2 to=$&tend2
+meas tran v2a max v2diff from=$&tstart1 to=$&tend1
+meas tran v2b max v2diff from=$&tstart2 to=$&tend2
+let v1_peak_v = v1a*(v1a >= v1b) + v1b*(v1b > v1a)
+let v2_peak_v = v2a*(v2a >= v2b) + v2b*(v2b > v2a)
+echo "v1_peak_v = $&v1_peak_v"
+echo "v2_peak_v = $&v2_peak_v"
+
+* LEAST MLN CURRENT
+meas tran mln1a min @m.xdut.xcore.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[id] from=$&tstart1 to=$&tend2
+meas tran mln2a min @m.xdut.xcore.xint1.xopen.xunit1.xmln2.msky130_fd_pr__nfet_01v8_lvt[id] from=$&tstart1 to=$&tend2
+let mln_min_ua = 1e6*(mln1a*(mln1a <= mln2a) + mln2a*(mln2a < mln1a))
+echo "mln_min_ua = $&mln_min_ua"
+
+wrdata dc_bits.txt v(CLK) v(BIT)
+.endc
+.end

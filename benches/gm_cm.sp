@@ -1,0 +1,99 @@
+* gm_cm: first-integrator Gm over input common mode, HD3 at 0.3 V peak, enhancement, codes 0 and 31
+.include spice/int1.spice
+
+.param vdd=1.8
+.param cm=0.9 vd=0 code=0
+.csparam supply={vdd}
+.csparam midsupply={vdd/2}
+
+vdd VDD 0 {vdd}
+vcm VCM 0 {vdd/2}
+ibias IBIAS 0 5u
+vtr0 TRIM0 0 {vdd*(code-2*floor(code/2))}
+vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtr4 TRIM4 0 {vdd*floor(code/16)}
+xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 bias
+
+* Outputs held at VCM, so the output currents read Gm directly.
+vinp inpsrc 0 dc {cm+vd/2} ac 0.5
+vinn innsrc 0 dc {cm-vd/2} ac -0.5
+rinp inpsrc INP 1k
+rinn innsrc INN 1k
+vfbp FBP 0 {vdd/2}
+vfbn FBN 0 {vdd/2}
+voutp OUTP 0 {vdd/2}
+voutn OUTN 0 {vdd/2}
+xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 int1
+
+.control
+set num_threads=1
+set ratio = 0
+foreach code 0 31
+  alterparam code = $code
+
+  * GM OVER INPUT COMMON MODE
+  set gmhigh = 0
+  set gmlow = 1
+  foreach cmv 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.35 1.5 1.65
+    if $cmv <= $&supply - 0.3 + 1e-6
+      alterparam cm = $cmv
+      alterparam vd = 0
+      reset
+      ac lin 1 10k 10k
+      let gm = abs(real(i(voutn) - i(voutp)))/2
+      if gm > $gmhigh
+        set gmhigh = "$&gm"
+      end
+      if gm < $gmlow
+        set gmlow = "$&gm"
+      end
+    end
+  end
+  let ratio_code = $gmhigh/$gmlow
+  echo "ratio_code$code = $&ratio_code"
+  if ratio_code > $ratio
+    set ratio = "$&ratio_code"
+  end
+
+  * HD3 AT 0.3 V PEAK FROM THE DC TRANSFER
+  alterparam cm = $&midsupply
+  alterparam vd = 0.3
+  reset
+  op
+  let iout = i(voutn) - i(voutp)
+  set fullpos = "$&iout"
+  alterparam vd = -0.3
+  reset
+  op
+  let iout = i(voutn) - i(voutp)
+  set fullneg = "$&iout"
+  alterparam vd = 0.15
+  reset
+  op
+  let iout = i(voutn) - i(voutp)
+  set halfpos = "$&iout"
+  alterparam vd = -0.15
+  reset
+  op
+  let iout = i(voutn) - i(voutp)
+  set halfneg = "$&iout"
+  let full = ($fullpos - $fullneg)/2
+  let half = ($halfpos - $halfneg)/2
+  let cubic = (full - 2*half)/0.75
+  let linear = full - cubic
+  let hd3_dbc = 20*log10(abs(cubic/4/linear))
+  echo "hd3_dbc_code$code = $&hd3_dbc"
+
+  * ENHANCEMENT FROM THE LOAD GM RATIO
+  alterparam vd = 0
+  reset
+  op
+  let alpha = @m.xint1.xopen.xunit1.xmlp1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let enhancement = 1/(1-alpha)
+  echo "enhancement_code$code = $&enhancement"
+end
+echo "ratio = $ratio"
+.endc
+.end

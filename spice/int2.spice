@@ -1,0 +1,25 @@
+* Second integrator: one fdda unit, one cmfb, 2C2 per side
+
+.subckt int2 VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4
+xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 VCMC VCMC int2_open
+.ends int2
+
+* Common-mode loop open at VCMC: VCMCO is the cmfb output, VCMCI the fdda gates
+.subckt int2_open VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 VCMCI VCMCO
+
+xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 fdda
+xcm VDD VSS OUTP OUTN VCM VBG VTAIL VCMCO cmfb
+
+* INTEGRATING CAPACITORS
+* 3 units per side, 2.45 pF: Gm2a T/C2 near 0.45, so k1 near 0.13
+xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=3 m=3
+xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=3 m=3
+
+* WELL AND WIRE LOADS
+cwinp INP VSS 10f
+cwinn INN VSS 10f
+cwfbp FBP VSS 10f
+cwfbn FBN VSS 10f
+cwvcmc VCMCI VSS 5f
+
+.ends int2_open
