@@ -1,0 +1,318 @@
+import argparse
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+CLOCK = 6.4e6
+PERIOD = 1.0 / CLOCK
+CLOCK_TO_Q = 1e-9
+VREF = 0.6                          # VREFP - VREFN, differential full scale
+BAND = 25e3
+RECORD = 2**16
+SETTLE = 1024
+TONE = 5.18e3                       # bin 53 of a record of 2^16 clocks
+TONE_AMPLITUDE = 0.3                # -6 dBFS, peak differential
+
+DESIGN_RATIO = 3.0                  # k2/k1
+DESIGN_K1 = 0.1
+DESIGN_SCALE1 = 0.22                # Gm1b T/C1
+DESIGN_C1 = 15e-12
+DESIGN_C2 = 2e-12
+V1_BUDGET = 0.25                     # per side
+V2_BUDGET = 0.5                      # differential
+
+V1, V2, COSINE, SINE, DAC, ONE = range(6)
+
+
+@dataclass(frozen=True)
+class Loop:
+    gm1a: float
+    gm1b: float
+    gm2a: float
+    gm2b: float
+    c1: float                       # differential, 2 C1 from each output to VSS
+    c2: float
+    gain1: float = math.inf         # Gm1a over the int1 output conductance
+    gain2: float = math.inf         # Gm2a over the int2 output conductance
+    offset1: float = 0.0            # referred to the int1 input
+    offset2: float = 0.0            # referred to the int2 input
+    offset_comparator: float = 0.0
+    vref: float = VREF
+    period: float = PERIOD
+    delay: float = PERIOD / 2 + CLOCK_TO_Q   # sampling edge to DAC edge
+
+    @property
+    def k1(self):
+        return self.gm1b * self.gm2a * self.period**2 / (self.c1 * self.c2)
+
+    @property
+    def k2(self):
+        return self.gm2b * self.period / self.c2
+
+    @property
+    def scale1(self):
+        return self.gm1b * self.period / self.c1
+
+    @property
+    def test_fo(self):
+        return math.sqrt(self.k1) / (2 * math.pi * self.period)
+
+    @property
+    def test_q(self):
+        return math.sqrt(self.k1) / self.k2
+
+
+def loop_from_coefficients(k1, k2, scale1=DESIGN_SCALE1, c1=DESIGN_C1, c2=DESIGN_C2, **options):
+    gm1 = scale1 * c1 / PERIOD
+    return Loop(gm1a=gm1, gm1b=gm1, gm2a=k1 * c2 / (scale1 * PERIOD), gm2b=k2 * c2 / PERIOD,
+                c1=c1, c2=c2, **options)
+
+
+# STATE EQUATIONS
+def state_matrix(loop, amplitude=0.0, frequency=0.0, dc=0.0):
+    """dz/dt = M z for z = (V1, V2, cos wt, sin wt, Vdac, 1), Vin = dc + amplitude sin wt."""
+    go1 = loop.gm1a / loop.gain1
+    go2 = loop.gm2a / loop.gain2
+    omega = 2 * math.pi * frequency
+    matrix = np.zeros((6, 6))
+
+    # C1 dV1/dt = Gm1a (Vin + Vos1) - Gm1b Vdac - Go1 V1
+    matrix[V1, SINE] = loop.gm1a * amplitude / loop.c1
+    matrix[V1, ONE] = loop.gm1a * (dc + loop.offset1) / loop.c1
+    matrix[V1, DAC] = -loop.gm1b / loop.c1
+    matrix[V1, V1] = -go1 / loop.c1
+
+    # C2 dV2/dt = Gm2a (V1 + Vos2) - Gm2b Vdac - Go2 V2
+    matrix[V2, V1] = loop.gm2a / loop.c2
+    matrix[V2, ONE] = loop.gm2a * loop.offset2 / loop.c2
+    matrix[V2, DAC] = -loop.gm2b / loop.c2
+    matrix[V2, V2] = -go2 / loop.c2
+
+    # input tone
+    matrix[COSINE, SINE] = -omega
+    matrix[SINE, COSINE] = omega
+    return matrix
+
+
+def expm(matrix):
+    norm = np.linalg.norm(matrix, np.inf)
+    squarings = max(0, math.ceil(math.log2(norm)) + 1) if norm > 0 else 0
+    scaled = matrix / 2.0**squarings
+    term = np.eye(len(matrix))
+    result = term.copy()
+    for k in range(1, 18):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+# SIMULATION
+class Extremes:
+    def __init__(self):
+        self.high = -math.inf
+        self.low = math.inf
+
+    def add(self, value):
+        if value > self.high:
+            self.high = value
+        if value < self.low:
+            self.low = value
+
+    def add_segment(self, start, end, slope_start, slope_end, duration):
+        # Between DAC edges the slope is linear in time, apart from the leak and
+        # the input change over the segment, so the turning point follows from the end slopes.
+        self.add(end)
+        if slope_start * slope_end < 0:
+            fraction = slope_start / (slope_start - slope_end)
+            self.add(start + 0.5 * slope_start * fraction * duration)
+
+    @property
+    def peak(self):
+        return max(self.high, -self.low)
+
+
+@dataclass
+class Run:
+    bits: np.ndarray                # 1 where V2 was above the comparator threshold
+    v1_peak: float                  # differential
+    v2_peak: float                  # differential
+
+
+def simulate(loop, clocks=RECORD, amplitude=0.0, frequency=0.0, dc=0.0, settle=SETTLE):
+    matrix = state_matrix(loop, amplitude, frequency, dc)
+    to_edge = expm(matrix * loop.delay)
+    to_sample = expm(matrix * (loop.period - loop.delay))
+    state = np.zeros(6)
+    state[COSINE] = 1.0
+    state[DAC] = -loop.vref
+    state[ONE] = 1.0
+    bits = np.zeros(clocks, dtype=np.int8)
+    v1 = Extremes()
+    v2 = Extremes()
+
+    for n in range(settle + clocks):
+        bit = state[V2] > loop.offset_comparator
+        recording = n >= settle
+        if recording:
+            bits[n - settle] = bit
+
+        # old DAC level until the retimed edge
+        start = state
+        state = to_edge @ start
+        if recording:
+            slope_start = matrix @ start
+            slope_end = matrix @ state
+            v1.add_segment(start[V1], state[V1], slope_start[V1], slope_end[V1], loop.delay)
+            v2.add_segment(start[V2], state[V2], slope_start[V2], slope_end[V2], loop.delay)
+
+        # new DAC level until the next sample
+        state[DAC] = loop.vref if bit else -loop.vref
+        start = state
+        state = to_sample @ start
+        if recording:
+            slope_start = matrix @ start
+            slope_end = matrix @ state
+            rest = loop.period - loop.delay
+            v1.add_segment(start[V1], state[V1], slope_start[V1], slope_end[V1], rest)
+            v2.add_segment(start[V2], state[V2], slope_start[V2], slope_end[V2], rest)
+
+    return Run(bits=bits, v1_peak=v1.peak, v2_peak=v2.peak)
+
+
+# SPECTRUM
+def hann(length):
+    return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(length) / length)
+
+
+def band_bins(length, band=BAND, clock=CLOCK):
+    return int(length * band / clock)
+
+
+def tone_bin(length, tone=TONE, clock=CLOCK):
+    # An odd bin is coprime with a record of 2^n clocks, so every sample
+    # falls on a different phase of the tone.
+    return max(3, round(length * tone / clock)) | 1
+
+
+def sqnr(samples, tone_bin, band_bins):
+    """SQNR in dB of a coherent tone, Hann window, bins 2 to band_bins."""
+    if not 3 <= tone_bin <= band_bins - 1:
+        raise ValueError(f"tone bin {tone_bin} is not inside bins 3 to {band_bins - 1}")
+    samples = np.asarray(samples, dtype=float)
+    power = np.abs(np.fft.rfft(samples * hann(len(samples))))**2
+
+    # A coherent tone under a periodic Hann window fills exactly three bins,
+    # and DC fills bins 0 and 1.
+    tone = power[tone_bin - 1:tone_bin + 2].sum()
+    noise = power[2:band_bins + 1].sum() - tone
+    if noise <= 0:
+        raise ValueError("no noise in band")
+    return 10 * math.log10(tone / noise)
+
+
+@dataclass
+class Measurement:
+    loop: Loop
+    sqnr: float
+    v1_peak: float                  # differential
+    v2_peak: float                  # differential
+
+    @property
+    def v1_per_side(self):
+        return self.v1_peak / 2
+
+    @property
+    def v1_full_scales(self):
+        return self.v1_peak / (self.loop.scale1 * self.loop.vref)
+
+    @property
+    def v2_full_scales(self):
+        return self.v2_peak / (self.loop.k1 * self.loop.vref)
+
+
+def measure(loop, clocks=RECORD, amplitude=TONE_AMPLITUDE):
+    signal_bin = tone_bin(clocks)
+    run = simulate(loop, clocks, amplitude=amplitude, frequency=signal_bin * CLOCK / clocks)
+    levels = 2.0 * run.bits - 1.0
+    return Measurement(loop, sqnr(levels, signal_bin, band_bins(clocks)), run.v1_peak, run.v2_peak)
+
+
+# DESIGN
+def design_loop(c1=DESIGN_C1, c2=DESIGN_C2, **options):
+    return loop_from_coefficients(DESIGN_K1, DESIGN_RATIO * DESIGN_K1, DESIGN_SCALE1, c1, c2, **options)
+
+
+def _against(value, budget):
+    if value > budget:
+        return f"(budget {budget} V, over by {100 * (value / budget - 1):.0f}%)"
+    return f"(budget {budget} V)"
+
+
+def print_table(c1, c2, clocks):
+    print(f"Two Gm-C integrators, 1-bit NRZ DAC {PERIOD / 2 * 1e9:.2f} ns + {CLOCK_TO_Q * 1e9:.0f} ns "
+          f"after sampling, Vref {VREF} V")
+    print(f"{clocks} clocks, periodic Hann window, tone {TONE_AMPLITUDE} V peak at "
+          f"{tone_bin(clocks) * CLOCK / clocks / 1e3:.2f} kHz, band {BAND / 1e3:.0f} kHz")
+    print()
+
+    # RATIO SWEEP
+    print(f"k2/k1 sweep at k1 = {DESIGN_K1}, Gm1b T/C1 = {DESIGN_SCALE1}")
+    print(f"{'k2/k1':>6} {'SQNR dB':>8} {'V1/(Gm1b T/C1 Vref)':>20} {'V2/(k1 Vref)':>13}")
+    for ratio in (1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0):
+        result = measure(loop_from_coefficients(DESIGN_K1, ratio * DESIGN_K1), clocks)
+        print(f"{ratio:6.1f} {result.sqnr:8.1f} {result.v1_full_scales:20.2f} {result.v2_full_scales:13.2f}")
+    reference = measure(loop_from_coefficients(1.0, 1.5, delay=0.0), clocks)
+    print(f"no excess delay, k1 = 1, k2 = 1.5: SQNR {reference.sqnr:.1f} dB")
+    print()
+
+    # K1 SWEEP
+    print(f"k1 sweep at k2/k1 = {DESIGN_RATIO}, Gm1b T/C1 = {DESIGN_SCALE1}")
+    print(f"{'k1':>6} {'SQNR dB':>8} {'V1 side V':>10} {'V2 diff V':>10} {'fo kHz':>8} {'Q':>6}")
+    for k1 in (0.08, 0.09, 0.1, 0.15, 0.2):
+        result = measure(loop_from_coefficients(k1, DESIGN_RATIO * k1), clocks)
+        loop = result.loop
+        print(f"{k1:6.2f} {result.sqnr:8.1f} {result.v1_per_side:10.3f} {result.v2_peak:10.3f} "
+              f"{loop.test_fo / 1e3:8.1f} {loop.test_q:6.2f}")
+    print()
+
+    # FINITE GAIN
+    print("Design loop with finite integrator DC gain")
+    print(f"{'A':>6} {'SQNR dB':>8} {'V1 side V':>10} {'V2 diff V':>10}")
+    for gain in (math.inf, 1000.0, 100.0, 30.0):
+        result = measure(design_loop(c1, c2, gain1=gain, gain2=gain), clocks)
+        print(f"{gain:6.0f} {result.sqnr:8.1f} {result.v1_per_side:10.3f} {result.v2_peak:10.3f}")
+    print()
+
+    # TARGETS
+    result = measure(design_loop(c1, c2), clocks)
+    loop = result.loop
+    print(f"Design: k1 = {loop.k1:.3f}, k2 = {loop.k2:.3f}, Gm1b T/C1 = {loop.scale1:.3f}, "
+          f"C1 = {c1 * 1e12:g} pF, C2 = {c2 * 1e12:g} pF")
+    print(f"{'Gm1a = Gm1b':>12} {loop.gm1b * 1e6:8.2f} uS")
+    print(f"{'Gm2a':>12} {loop.gm2a * 1e6:8.2f} uS")
+    print(f"{'Gm2b':>12} {loop.gm2b * 1e6:8.2f} uS")
+    print(f"{'test fo':>12} {loop.test_fo / 1e3:8.1f} kHz")
+    print(f"{'test Q':>12} {loop.test_q:8.3f}")
+    print(f"{'SQNR':>12} {result.sqnr:8.1f} dB")
+    print(f"{'V1 per side':>12} {result.v1_per_side:8.3f} V {_against(result.v1_per_side, V1_BUDGET)}")
+    print(f"{'V2 diff':>12} {result.v2_peak:8.3f} V {_against(result.v2_peak, V2_BUDGET)}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Loop coefficients and Gm targets of Tobera-sigma")
+    parser.add_argument("--c1", type=float, default=DESIGN_C1 * 1e12, help="C1 in pF")
+    parser.add_argument("--c2", type=float, default=DESIGN_C2 * 1e12, help="C2 in pF")
+    parser.add_argument("--clocks", type=int, default=RECORD, help="record length, a power of 2")
+    arguments = parser.parse_args(arguments)
+    if arguments.c1 <= 0 or arguments.c2 <= 0:
+        parser.error("C1 and C2 must be positive")
+    if arguments.clocks < 2**12 or arguments.clocks & (arguments.clocks - 1):
+        parser.error("clocks must be a power of 2, at least 4096")
+    print_table(arguments.c1 * 1e-12, arguments.c2 * 1e-12, arguments.clocks)
+
+
+if __name__ == "__main__":
+    main()
