@@ -40,7 +40,7 @@ foreach code 0 31
   meas ac phu1 find phase at=fu1
   let pm = 180 + phu1
   echo "pm1_deg_code$code = $&pm"
-  if pm < $pm1
+  if pm lt $pm1
     set pm1 = "$&pm"
   end
   alter vinj1 ac = 0
@@ -53,7 +53,7 @@ foreach code 0 31
   meas ac phu2 find phase at=fu2
   let pm = 180 + phu2
   echo "pm2_deg_code$code = $&pm"
-  if pm < $pm2
+  if pm lt $pm2
     set pm2 = "$&pm"
   end
 end

@@ -67,7 +67,7 @@ tran 1n $&tstop
 let psupply = -v(vddsrc)*i(vdd) - v(refpsrc)*i(vrefp) - v(refnsrc)*i(vrefn) - v(cmsrc)*i(vcm)
 meas tran ppos avg psupply from=$&tstart1 to=$&tend1
 meas tran pneg avg psupply from=$&tstart2 to=$&tend2
-let power_uw = 1e6*(ppos*(ppos >= pneg) + pneg*(pneg > ppos))
+let power_uw = 1e6*(ppos*(ppos ge pneg) + pneg*(pneg gt ppos))
 echo "power_uw = $&power_uw"
 
 * STATE PEAKS
@@ -77,15 +77,15 @@ meas tran v1a max v1dev from=$&tstart1 to=$&tend1
 meas tran v1b max v1dev from=$&tstart2 to=$&tend2
 meas tran v2a max v2diff from=$&tstart1 to=$&tend1
 meas tran v2b max v2diff from=$&tstart2 to=$&tend2
-let v1_peak_v = v1a*(v1a >= v1b) + v1b*(v1b > v1a)
-let v2_peak_v = v2a*(v2a >= v2b) + v2b*(v2b > v2a)
+let v1_peak_v = v1a*(v1a ge v1b) + v1b*(v1b gt v1a)
+let v2_peak_v = v2a*(v2a ge v2b) + v2b*(v2b gt v2a)
 echo "v1_peak_v = $&v1_peak_v"
 echo "v2_peak_v = $&v2_peak_v"
 
 * LEAST MLN CURRENT
 meas tran mln1a min @m.xdut.xcore.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[id] from=$&tstart1 to=$&tend2
 meas tran mln2a min @m.xdut.xcore.xint1.xopen.xunit1.xmln2.msky130_fd_pr__nfet_01v8_lvt[id] from=$&tstart1 to=$&tend2
-let mln_min_ua = 1e6*(mln1a*(mln1a <= mln2a) + mln2a*(mln2a < mln1a))
+let mln_min_ua = 1e6*(mln1a*(mln1a le mln2a) + mln2a*(mln2a lt mln1a))
 echo "mln_min_ua = $&mln_min_ua"
 
 wrdata dc_bits.txt v(CLK) v(BIT)

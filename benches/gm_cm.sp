@@ -37,23 +37,23 @@ foreach code 0 31
   set gmhigh = 0
   set gmlow = 1
   foreach cmv 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.35 1.5 1.65
-    if $cmv <= $&supply - 0.3 + 1e-6
+    if $cmv le $&supply - 0.3 + 1e-6
       alterparam cm = $cmv
       alterparam vd = 0
       reset
       ac lin 1 10k 10k
       let gm = abs(real(i(voutn) - i(voutp)))/2
-      if gm > $gmhigh
+      if gm gt $gmhigh
         set gmhigh = "$&gm"
       end
-      if gm < $gmlow
+      if gm lt $gmlow
         set gmlow = "$&gm"
       end
     end
   end
   let ratio_code = $gmhigh/$gmlow
   echo "ratio_code$code = $&ratio_code"
-  if ratio_code > $ratio
+  if ratio_code gt $ratio
     set ratio = "$&ratio_code"
   end
 

@@ -50,7 +50,7 @@ set num_threads=1
 tran 2n 15u uic
 let cm1 = abs((v(xdut.xcore.v1p)+v(xdut.xcore.v1n))/2 - v(VCM))
 let cm2 = abs((v(xdut.xcore.v2p)+v(xdut.xcore.v2n))/2 - v(VCM))
-let worst = cm1*(cm1 >= cm2) + cm2*(cm2 > cm1)
+let worst = cm1*(cm1 ge cm2) + cm2*(cm2 gt cm1)
 let v90 = 0.9*supply
 meas tran t90 when v(VDD)=$&v90 rise=1
 meas tran tin when worst=0.02 fall=last

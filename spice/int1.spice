@@ -19,9 +19,9 @@ xunit4 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 
 xcm VDD VSS OUTP OUTN VCM VBG VTAIL VCMCO cmfb
 
 * INTEGRATING CAPACITORS
-* 18 units of 20 um x 20 um per side, 14.7 pF, so Gm1b T/C1 is near 0.3
-xc1p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=18 m=18
-xc1n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=18 m=18
+* 19 units of 14 um x 14 um per side, 7.7 pF, so Gm1b T/C1 is near 0.3
+xc1p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=19 m=19
+xc1n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=19 m=19
 
 * WELL AND WIRE LOADS
 * n-well to substrate of the bulk-driven inputs, about 5 fF a well (40 um2,

@@ -11,9 +11,9 @@ xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 
 xcm VDD VSS OUTP OUTN VCM VBG VTAIL VCMCO cmfb
 
 * INTEGRATING CAPACITORS
-* 3 units per side, 2.45 pF: Gm2a T/C2 near 0.45, so k1 near 0.13
-xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=3 m=3
-xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=3 m=3
+* 3 units per side, 1.21 pF: Gm2a T/C2 near 0.47, so k1 near 0.14
+xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=3 m=3
+xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=3 m=3
 
 * WELL AND WIRE LOADS
 cwinp INP VSS 10f

@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 320 230 0 0 {name=lMIA2d lab=X2}
 C {devices/lab_pin.sym} 320 200 0 0 {name=lMIA2b lab=INAN}
 
 T {PAIR A DEGENERATION} 0 340 0 0 0.3 0.3 {}
-T {Conductance is 24 units plus TRIM units, so gm R stays near 1.3 at every code} 0 370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=RAB W=0.35 L=103 model=res_high_po spiceprefix=X mult=1}
+T {Conductance is 24 units plus TRIM units, so D stays constant over codes. Heavy degeneration (D near 7) for HD3 near -70 dBc and a load current well inside its knee} 0 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=RAB W=0.35 L=309 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=lRABp lab=SA1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=lRABm lab=SA2}
 C {devices/lab_pin.sym} -20 440 0 0 {name=lRABb lab=VSS}
-T {base, 24 units, 97 kohm} 20 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 200 440 0 0 {name=RA0 W=0.35 L=2480 model=res_high_po spiceprefix=X mult=1}
+T {base, 24 units, 288 kohm} 20 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 440 0 0 {name=RA0 W=0.35 L=7440 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 410 0 0 {name=lRA0p lab=SA1}
 C {devices/lab_pin.sym} 200 470 0 0 {name=lRA0m lab=SWA0}
 C {devices/lab_pin.sym} 180 440 0 0 {name=lRA0b lab=VSS}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 180 560 0 0 {name=lMSA0g lab=T0}
 C {devices/lab_pin.sym} 220 590 0 0 {name=lMSA0s lab=SA2}
 C {devices/lab_pin.sym} 220 560 0 0 {name=lMSA0b lab=VSS}
 T {switch width follows its bit, Ron under 1% of the leg} 240 550 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 440 0 0 {name=RA1 W=0.35 L=1240 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 440 0 0 {name=RA1 W=0.35 L=3720 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 410 0 0 {name=lRA1p lab=SA1}
 C {devices/lab_pin.sym} 400 470 0 0 {name=lRA1m lab=SWA1}
 C {devices/lab_pin.sym} 380 440 0 0 {name=lRA1b lab=VSS}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 420 530 0 0 {name=lMSA1d lab=SWA1}
 C {devices/lab_pin.sym} 380 560 0 0 {name=lMSA1g lab=T1}
 C {devices/lab_pin.sym} 420 590 0 0 {name=lMSA1s lab=SA2}
 C {devices/lab_pin.sym} 420 560 0 0 {name=lMSA1b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 440 0 0 {name=RA2 W=0.35 L=620 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 440 0 0 {name=RA2 W=0.35 L=1860 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 410 0 0 {name=lRA2p lab=SA1}
 C {devices/lab_pin.sym} 600 470 0 0 {name=lRA2m lab=SWA2}
 C {devices/lab_pin.sym} 580 440 0 0 {name=lRA2b lab=VSS}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 620 530 0 0 {name=lMSA2d lab=SWA2}
 C {devices/lab_pin.sym} 580 560 0 0 {name=lMSA2g lab=T2}
 C {devices/lab_pin.sym} 620 590 0 0 {name=lMSA2s lab=SA2}
 C {devices/lab_pin.sym} 620 560 0 0 {name=lMSA2b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 440 0 0 {name=RA3 W=0.35 L=310 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 440 0 0 {name=RA3 W=0.35 L=930 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 410 0 0 {name=lRA3p lab=SA1}
 C {devices/lab_pin.sym} 800 470 0 0 {name=lRA3m lab=SWA3}
 C {devices/lab_pin.sym} 780 440 0 0 {name=lRA3b lab=VSS}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 820 530 0 0 {name=lMSA3d lab=SWA3}
 C {devices/lab_pin.sym} 780 560 0 0 {name=lMSA3g lab=T3}
 C {devices/lab_pin.sym} 820 590 0 0 {name=lMSA3s lab=SA2}
 C {devices/lab_pin.sym} 820 560 0 0 {name=lMSA3b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1000 440 0 0 {name=RA4 W=0.35 L=155 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 440 0 0 {name=RA4 W=0.35 L=465 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 410 0 0 {name=lRA4p lab=SA1}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=lRA4m lab=SWA4}
 C {devices/lab_pin.sym} 980 440 0 0 {name=lRA4b lab=VSS}
@@ -134,11 +134,11 @@ C {devices/lab_pin.sym} 1620 230 0 0 {name=lMIB2d lab=X1}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=lMIB2b lab=INBN}
 
 T {PAIR B DEGENERATION} 1300 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 440 0 0 {name=RBB W=0.35 L=103 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 440 0 0 {name=RBB W=0.35 L=309 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 410 0 0 {name=lRBBp lab=SB1}
 C {devices/lab_pin.sym} 1300 470 0 0 {name=lRBBm lab=SB2}
 C {devices/lab_pin.sym} 1280 440 0 0 {name=lRBBb lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 440 0 0 {name=RB0 W=0.35 L=2480 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 440 0 0 {name=RB0 W=0.35 L=7440 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 410 0 0 {name=lRB0p lab=SB1}
 C {devices/lab_pin.sym} 1500 470 0 0 {name=lRB0m lab=SWB0}
 C {devices/lab_pin.sym} 1480 440 0 0 {name=lRB0b lab=VSS}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1520 530 0 0 {name=lMSB0d lab=SWB0}
 C {devices/lab_pin.sym} 1480 560 0 0 {name=lMSB0g lab=T0}
 C {devices/lab_pin.sym} 1520 590 0 0 {name=lMSB0s lab=SB2}
 C {devices/lab_pin.sym} 1520 560 0 0 {name=lMSB0b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1700 440 0 0 {name=RB1 W=0.35 L=1240 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 440 0 0 {name=RB1 W=0.35 L=3720 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 410 0 0 {name=lRB1p lab=SB1}
 C {devices/lab_pin.sym} 1700 470 0 0 {name=lRB1m lab=SWB1}
 C {devices/lab_pin.sym} 1680 440 0 0 {name=lRB1b lab=VSS}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1720 530 0 0 {name=lMSB1d lab=SWB1}
 C {devices/lab_pin.sym} 1680 560 0 0 {name=lMSB1g lab=T1}
 C {devices/lab_pin.sym} 1720 590 0 0 {name=lMSB1s lab=SB2}
 C {devices/lab_pin.sym} 1720 560 0 0 {name=lMSB1b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1900 440 0 0 {name=RB2 W=0.35 L=620 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 440 0 0 {name=RB2 W=0.35 L=1860 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 410 0 0 {name=lRB2p lab=SB1}
 C {devices/lab_pin.sym} 1900 470 0 0 {name=lRB2m lab=SWB2}
 C {devices/lab_pin.sym} 1880 440 0 0 {name=lRB2b lab=VSS}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1920 530 0 0 {name=lMSB2d lab=SWB2}
 C {devices/lab_pin.sym} 1880 560 0 0 {name=lMSB2g lab=T2}
 C {devices/lab_pin.sym} 1920 590 0 0 {name=lMSB2s lab=SB2}
 C {devices/lab_pin.sym} 1920 560 0 0 {name=lMSB2b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 440 0 0 {name=RB3 W=0.35 L=310 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 440 0 0 {name=RB3 W=0.35 L=930 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 410 0 0 {name=lRB3p lab=SB1}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=lRB3m lab=SWB3}
 C {devices/lab_pin.sym} 2080 440 0 0 {name=lRB3b lab=VSS}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 2120 530 0 0 {name=lMSB3d lab=SWB3}
 C {devices/lab_pin.sym} 2080 560 0 0 {name=lMSB3g lab=T3}
 C {devices/lab_pin.sym} 2120 590 0 0 {name=lMSB3s lab=SB2}
 C {devices/lab_pin.sym} 2120 560 0 0 {name=lMSB3b lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2300 440 0 0 {name=RB4 W=0.35 L=155 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 440 0 0 {name=RB4 W=0.35 L=465 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 410 0 0 {name=lRB4p lab=SB1}
 C {devices/lab_pin.sym} 2300 470 0 0 {name=lRB4m lab=SWB4}
 C {devices/lab_pin.sym} 2280 440 0 0 {name=lRB4b lab=VSS}

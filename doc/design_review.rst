@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand
+calculation only. The table keeps each failing case, its severity, the fix taken
+into the design, and the test or run that covers it in this project. "Not yet
+covered" means that no bench or run of ours shows the case yet, and the reason is
+given.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - Regular-threshold pfet pairs at ff, 85 C and 0.3 V input common mode
+       forward-bias the source junction and spread Gm over common mode.
+     - Pairs in pfet_01v8_lvt, load in nfet_01v8_lvt, VBG from a replica that
+       holds the sources a margin above the load's VGS.
+     - gm_cm and bulk benches at every corner (rows gm_cm_ratio and
+       bulk_current_stretch). One run at ff, 85 C, 1.62 V, recorded in
+       ``doc/runs.rst``. The planted fault ``pair_a_regular_vt`` puts pair A
+       back in pfet_01v8 and must fail gm_cm_ratio.
+   * - R2
+     - blocker
+     - The partially positive feedback load passes only (1-alpha)/(1+alpha) of
+       its current each way, so the DAC step cuts off one MLN.
+     - Both pairs degenerated alike, and 1.5 tail units of standing current
+       added at nodes X1 and X2.
+     - dc prints the least MLN current (``mln_min_ua``) over both counting
+       windows; rows conversion_typical and conversion.
+   * - R3
+     - blocker
+     - Undegenerated bulk-driven pairs give HD3 of -46 to -59 dBc at 0.3 V peak.
+     - Degeneration raised until HD3 reached about -70 dBc at typical.
+     - gm_cm prints HD3 at 0.3 V peak at codes 0 and 31 at every corner. The
+       -74 dBc budget is not met yet and is listed in ``signoff/pending``.
+   * - R4
+     - blocker
+     - k1 near 1 with T/2 of delay drives V2 to about 5 V differential.
+     - k2/k1 near 3.4 and k1 near 0.14, from the loop equations in
+       ``tobera/loop.py``.
+     - dc prints ``v1_peak_v`` and ``v2_peak_v``. The model bench is not built
+       yet (listed).
+   * - R5
+     - major
+     - A -90 dBFS quantization budget cannot be met by a 1-bit loop with T/2 of
+       delay.
+     - Quantization budgeted at -77 dBc.
+     - ``python3 -m tobera.loop`` prints the ideal SQNR against k2/k1. The model
+       bench is not built yet (listed).
+   * - R6
+     - major
+     - A sign read at the sine's peak is biased by offsets referred to V2.
+     - The tester steps the comparator's sampling phase and takes the midpoint
+       of the two crossings.
+     - Not yet covered: the confirming transient through the comparator is not
+       built (listed).
+   * - R7
+     - major
+     - A 1.4 to 1 trim range does not cover the crossings of process, cap and
+       temperature.
+     - 24 fixed units plus 31 switched units, about 2.1 to 1 in Gm.
+     - trim_fo at every corner. The trim bench at the crossings outside CI is
+       not run yet (listed).
+   * - R8
+     - major
+     - Trimming only the tail current takes trim leverage away from a
+       degenerated pair.
+     - The degeneration conductance is switched by the same TRIM bits (24 base
+       units plus binary legs), so D stays constant over codes.
+     - gm_cm prints HD3 and the enhancement at codes 0 and 31; trim_fo.
+   * - R9
+     - major
+     - Five sign-only decisions leave up to one full step of error.
+     - A sixth decision tests code c+1 half a step above the target and keeps
+       the nearer code.
+     - The trim bench runs that search; ``tests/test_trimsearch.py`` checks it
+       against known fo(code) tables.
+   * - R10
+     - major
+     - The load pole and test gates nearly off at ss_cold shift the -90 degree
+       crossing.
+     - fo reported from a fit of the whole biquad; test gates in wide lvt nfets.
+     - trim prints ``extra_phase_deg`` beside the fitted fo at every corner.
+       At typical it reads about 0.7 degree, over the 0.5 degree budget (listed).
+   * - R11
+     - minor
+     - Pair B wells load V2 only in test mode and move fo there.
+     - Well load budgeted at 0.5% of 2C2.
+     - trim fit at every corner. The well and DAC load on V2 is well above 0.5%
+       of 2C2 in this first cut (listed).
+   * - R12
+     - minor
+     - The dc transient is long and runs twice a corner.
+     - dc starts from an .ic near the settled state; faults aimed at short
+       benches.
+     - CPU time of one dc run at typical is recorded in ``doc/cpu_time.rst``.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - What we did
+     - Covered by
+   * - 1
+     - Each corner was re-trimmed at its own temperature and supply, but a part
+       is trimmed once on the tester, at 27 C.
+     - The trim bench searches each process corner at 27 C and 1.8 V and then
+       fits fo at the corner's own temperature and supply with that code held.
+       The dc bench still uses a fixed mid code (listed).
+     - trim_fo at ss_cold and ff_hot.
+   * - 2
+     - A target corrected per corner for pair B's compression hides the error
+       of a tester that applies one frequency.
+     - One target frequency for every corner and seed. Counting each corner's
+       difference in compression as fo error is not built yet (listed).
+     - trim_fo, trim_fo_mismatch.
+   * - 3
+     - The 0.5 degree phase budget and the noise budget pull the load size in
+       opposite directions.
+     - The load keeps L = 0.5 um for the pole. Extra phase is measured; .noise
+       is not run yet, so the trade is still open (listed).
+     - trim prints ``extra_phase_deg``.
