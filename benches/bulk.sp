@@ -11,13 +11,13 @@ vtr1 TRIM1 0 {vdd}
 vtr2 TRIM2 0 {vdd}
 vtr3 TRIM3 0 {vdd}
 vtr4 TRIM4 0 0
-xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 bias
+xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
 
 vinp INP 0 0.3
 vinn INN 0 0.3
 vfbp FBP 0 {vdd/2}
 vfbn FBN 0 {vdd/2}
-xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 int1
+xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 int1
 coutp OUTP 0 1p
 coutn OUTN 0 1p
 

@@ -12,15 +12,15 @@ vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtr4 TRIM4 0 {vdd*floor(code/16)}
-xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 bias
+xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
 
 * Series injection at VCMC: the cmfb output drives the fdda gates through vinj,
 * which keeps the DC loop closed and every load in place.
 vin VIN 0 {vdd/2}
 vfb VFB 0 {vdd/2}
-xint1 VDD 0 VIN VIN VFB VFB O1P O1N VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 G1 C1 int1_open
+xint1 VDD 0 VIN VIN VFB VFB O1P O1N VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 G1 C1 int1_open
 vinj1 G1 C1 dc 0 ac 1
-xint2 VDD 0 O1P O1N VFB VFB O2P O2N VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 G2 C2 int2_open
+xint2 VDD 0 O1P O1N VFB VFB O2P O2N VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 G2 C2 int2_open
 vinj2 G2 C2 dc 0 ac 0
 
 .control

@@ -14,7 +14,7 @@ vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtr4 TRIM4 0 {vdd*floor(code/16)}
-xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 bias
+xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
 
 * Outputs held at VCM, so the output currents read Gm directly.
 vinp inpsrc 0 dc {cm+vd/2} ac 0.5
@@ -25,7 +25,7 @@ vfbp FBP 0 {vdd/2}
 vfbn FBN 0 {vdd/2}
 voutp OUTP 0 {vdd/2}
 voutn OUTN 0 {vdd/2}
-xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 int1
+xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 int1
 
 .control
 set num_threads=1

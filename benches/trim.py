@@ -88,11 +88,13 @@ def simulate(run, name, header, netlist, overrides, analysis):
     deck = run / f"{name}.sp"
     deck.write_text(BENCH.format(header=header, netlist=netlist, overrides=overrides,
                                  analysis=analysis))
+    # ngspice's notes go to stderr and can land inside an echoed line, so the two are kept apart.
     log = run / f"{name}.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT)
+    notes = run / f"{name}.stderr"
+    with log.open("w") as stream, notes.open("w") as errors:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=errors)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+        raise RuntimeError(f"ngspice failed on {deck}, see {log} and {notes}")
     return log.read_text()
 
 

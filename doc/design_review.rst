@@ -76,7 +76,8 @@ Findings on the plan
      - Trimming only the tail current takes trim leverage away from a
        degenerated pair.
      - The degeneration conductance is switched by the same TRIM bits (24 base
-       units plus binary legs), so D stays constant over codes.
+       units plus binary legs, each through an nfet and lvt pfet pair), so D
+       stays constant over codes.
      - gm_cm prints HD3 and the enhancement at codes 0 and 31; trim_fo.
    * - R9
      - major

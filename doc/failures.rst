@@ -47,3 +47,22 @@ least MLN current then rose only to about 40 nA. That minimum falls just after
 the DAC edges, where the bulk junctions of pair B couple the 0.6 V step into the
 sources and drains, so the remaining dip is a transient of a few nanoseconds.
 It is recorded, and the conversion row holds at typical.
+
+Density offset at ss_cold from the degeneration switches
+--------------------------------------------------------
+
+The first full sign-off run converted at tt and ff_hot (density error 0.0039) but
+not at ss_cold, where both densities sat 0.012 to 0.020 low (0.7305 and 0.2383
+against 0.75 and 0.25), an offset rather than a gain error. gm_cm at ss_cold also
+showed Gm spreading 2.54 to 1 over common mode at code 31, with HD3 at -53 dBc.
+
+The degeneration legs were switched by nfets alone, on the SA2 and SB2 side. At
+1.62 V and -40 C, with pair B's sources near 1 V, those nfets were nearly off, and
+their resistance followed the DAC level on INBN. Pair B's Gm then differed between
+the two DAC states, which is a DAC level error, so the loop converted with an
+offset.
+
+Every leg now has an lvt pfet beside its nfet, driven from TB in the bias cell,
+so the switch conducts at any source voltage in the range. With it, gm_cm at
+ss_cold gives 1.53 to 1 and -70 dBc at code 31, and dc at ss_cold gives 0.0039
+(``signoff sim signoff/tobera.toml gm_cm --corner ss_cold`` and the same for dc).

@@ -29,3 +29,25 @@ Bulk current per pin (nA),             9.6          stretch 50, budget 30
 
 The Gm spread and the bulk current hold there. HD3 misses its budget, as it
 does at typical (about -70 dBc), and is listed in ``signoff/pending``.
+
+Pair B compression at the full DAC step
+---------------------------------------
+
+The tester applies one target frequency, so a difference between corners in pair
+B's Gm at the full DAC step (0.6 V differential) against its small-signal Gm
+becomes fo error after trim. We ran ``benches/compression.sp`` from ``benches/``
+with ngspice, on the int1 schematic at code 18, once for each corner (the .lib
+line, ``supply`` and ``.temp`` edited for ff at 1.98 V and 85 C, and ss at
+1.62 V and -40 C):
+
+=========  ===============================
+Corner     Compression at the DAC step (%)
+=========  ===============================
+tt         0.49
+ff_hot     0.37
+ss_cold    0.74
+=========  ===============================
+
+The heavy degeneration keeps pair B nearly linear over the step. The corners
+differ by at most 0.4%, or about 0.2% in fo, which the trim rows do not count
+yet.

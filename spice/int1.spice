@@ -1,19 +1,19 @@
 * First integrator: four fdda units in parallel, one cmfb, 2C1 per side
 
-.subckt int1 VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4
-xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 VCMC VCMC int1_open
+.subckt int1 VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
+xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VCMC VCMC int1_open
 .ends int1
 
 * Common-mode loop open at VCMC: VCMCO is the cmfb output, VCMCI the fdda gates
-.subckt int1_open VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 VCMCI VCMCO
+.subckt int1_open VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VCMCI VCMCO
 
 * FDDA UNITS
 * Four equal units in parallel keep int1 a scaled copy of int2 (same density,
 * degeneration and MIM unit), so Gm2a/C2 tracks Gm1b/C1 over corners.
-xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 fdda
-xunit2 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 fdda
-xunit3 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 fdda
-xunit4 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 fdda
+xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 fdda
+xunit2 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 fdda
+xunit3 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 fdda
+xunit4 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 fdda
 
 * COMMON-MODE LOOP
 xcm VDD VSS OUTP OUTN VCM VBG VTAIL VCMCO cmfb

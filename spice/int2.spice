@@ -1,13 +1,13 @@
 * Second integrator: one fdda unit, one cmfb, 2C2 per side
 
-.subckt int2 VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4
-xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 VCMC VCMC int2_open
+.subckt int2 VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
+xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VCMC VCMC int2_open
 .ends int2
 
 * Common-mode loop open at VCMC: VCMCO is the cmfb output, VCMCI the fdda gates
-.subckt int2_open VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 VCMCI VCMCO
+.subckt int2_open VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VCMCI VCMCO
 
-xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 fdda
+xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 fdda
 xcm VDD VSS OUTP OUTN VCM VBG VTAIL VCMCO cmfb
 
 * INTEGRATING CAPACITORS

@@ -22,6 +22,11 @@ C {devices/opin.sym} -300 40 0 0 {name=p14 lab=T1}
 C {devices/opin.sym} -300 70 0 0 {name=p15 lab=T2}
 C {devices/opin.sym} -300 100 0 0 {name=p16 lab=T3}
 C {devices/opin.sym} -300 130 0 0 {name=p17 lab=T4}
+C {devices/opin.sym} -300 170 0 0 {name=p18 lab=TB0}
+C {devices/opin.sym} -300 200 0 0 {name=p19 lab=TB1}
+C {devices/opin.sym} -300 230 0 0 {name=p20 lab=TB2}
+C {devices/opin.sym} -300 260 0 0 {name=p21 lab=TB3}
+C {devices/opin.sym} -300 290 0 0 {name=p22 lab=TB4}
 
 T {REFERENCE DIODE} 0 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB0 L=4 W=1 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}

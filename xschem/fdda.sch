@@ -24,6 +24,11 @@ C {devices/ipin.sym} -400 220 0 0 {name=p15 lab=T1}
 C {devices/ipin.sym} -400 250 0 0 {name=p16 lab=T2}
 C {devices/ipin.sym} -400 280 0 0 {name=p17 lab=T3}
 C {devices/ipin.sym} -400 310 0 0 {name=p18 lab=T4}
+C {devices/ipin.sym} -400 360 0 0 {name=p19 lab=TB0}
+C {devices/ipin.sym} -400 390 0 0 {name=p20 lab=TB1}
+C {devices/ipin.sym} -400 420 0 0 {name=p21 lab=TB2}
+C {devices/ipin.sym} -400 450 0 0 {name=p22 lab=TB3}
+C {devices/ipin.sym} -400 480 0 0 {name=p23 lab=TB4}
 
 T {PAIR A TAILS} 0 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTA1 L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -183,6 +188,58 @@ C {devices/lab_pin.sym} 2320 530 0 0 {name=lMSB4d lab=SWB4}
 C {devices/lab_pin.sym} 2280 560 0 0 {name=lMSB4g lab=T4}
 C {devices/lab_pin.sym} 2320 590 0 0 {name=lMSB4s lab=SB2}
 C {devices/lab_pin.sym} 2320 560 0 0 {name=lMSB4b lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 680 0 0 {name=MPSA0 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 650 0 0 {name=lMPSA0s lab=SWA0}
+C {devices/lab_pin.sym} 180 680 0 0 {name=lMPSA0g lab=TB0}
+C {devices/lab_pin.sym} 220 710 0 0 {name=lMPSA0d lab=SA2}
+C {devices/lab_pin.sym} 220 680 0 0 {name=lMPSA0b lab=VDD}
+T {pfet beside each nfet switch: the sources reach 1 V at high common mode and 1.62 V, where the nfet alone is nearly off} 240 670 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 680 0 0 {name=MPSA1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 650 0 0 {name=lMPSA1s lab=SWA1}
+C {devices/lab_pin.sym} 380 680 0 0 {name=lMPSA1g lab=TB1}
+C {devices/lab_pin.sym} 420 710 0 0 {name=lMPSA1d lab=SA2}
+C {devices/lab_pin.sym} 420 680 0 0 {name=lMPSA1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 680 0 0 {name=MPSA2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 650 0 0 {name=lMPSA2s lab=SWA2}
+C {devices/lab_pin.sym} 580 680 0 0 {name=lMPSA2g lab=TB2}
+C {devices/lab_pin.sym} 620 710 0 0 {name=lMPSA2d lab=SA2}
+C {devices/lab_pin.sym} 620 680 0 0 {name=lMPSA2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 680 0 0 {name=MPSA3 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 650 0 0 {name=lMPSA3s lab=SWA3}
+C {devices/lab_pin.sym} 780 680 0 0 {name=lMPSA3g lab=TB3}
+C {devices/lab_pin.sym} 820 710 0 0 {name=lMPSA3d lab=SA2}
+C {devices/lab_pin.sym} 820 680 0 0 {name=lMPSA3b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 680 0 0 {name=MPSA4 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 650 0 0 {name=lMPSA4s lab=SWA4}
+C {devices/lab_pin.sym} 980 680 0 0 {name=lMPSA4g lab=TB4}
+C {devices/lab_pin.sym} 1020 710 0 0 {name=lMPSA4d lab=SA2}
+C {devices/lab_pin.sym} 1020 680 0 0 {name=lMPSA4b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 680 0 0 {name=MPSB0 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 650 0 0 {name=lMPSB0s lab=SWB0}
+C {devices/lab_pin.sym} 1480 680 0 0 {name=lMPSB0g lab=TB0}
+C {devices/lab_pin.sym} 1520 710 0 0 {name=lMPSB0d lab=SB2}
+C {devices/lab_pin.sym} 1520 680 0 0 {name=lMPSB0b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 680 0 0 {name=MPSB1 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 650 0 0 {name=lMPSB1s lab=SWB1}
+C {devices/lab_pin.sym} 1680 680 0 0 {name=lMPSB1g lab=TB1}
+C {devices/lab_pin.sym} 1720 710 0 0 {name=lMPSB1d lab=SB2}
+C {devices/lab_pin.sym} 1720 680 0 0 {name=lMPSB1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 680 0 0 {name=MPSB2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 650 0 0 {name=lMPSB2s lab=SWB2}
+C {devices/lab_pin.sym} 1880 680 0 0 {name=lMPSB2g lab=TB2}
+C {devices/lab_pin.sym} 1920 710 0 0 {name=lMPSB2d lab=SB2}
+C {devices/lab_pin.sym} 1920 680 0 0 {name=lMPSB2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 680 0 0 {name=MPSB3 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 650 0 0 {name=lMPSB3s lab=SWB3}
+C {devices/lab_pin.sym} 2080 680 0 0 {name=lMPSB3g lab=TB3}
+C {devices/lab_pin.sym} 2120 710 0 0 {name=lMPSB3d lab=SB2}
+C {devices/lab_pin.sym} 2120 680 0 0 {name=lMPSB3b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 680 0 0 {name=MPSB4 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 650 0 0 {name=lMPSB4s lab=SWB4}
+C {devices/lab_pin.sym} 2280 680 0 0 {name=lMPSB4g lab=TB4}
+C {devices/lab_pin.sym} 2320 710 0 0 {name=lMPSB4d lab=SB2}
+C {devices/lab_pin.sym} 2320 680 0 0 {name=lMPSB4b lab=VDD}
 
 T {LOAD} 0 740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MBM1 L=4 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
