@@ -54,7 +54,33 @@ in ngspice through the kit's cell netlists.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (nothing is extracted yet) in
+`signoff run signoff/tobera.toml`, the run that `.ci/run` makes, at the corners tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+85 C, low R and C). Rows without a figure wait for parts that are not built yet and
+stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0.0039 | tt | schematic | met |
+| DC density error, every corner | at most 0.015 | 0.0039 | all three | schematic | met |
+| Power, 1.8 V, 27 C, typical | at most 250 uW | 199 uW | tt | schematic | met |
+| Start-up to common modes within 20 mV | at most 10 us | 0.96 us | ss_cold | schematic | met |
+| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.55 | tt | schematic | met (extracted not yet) |
+| Common-mode loop phase margin, int1 | at least 55 deg | 83.1 deg | ff_hot | schematic | met (extracted not yet) |
+| Common-mode loop phase margin, int2 | at least 55 deg | 78.9 deg | ff_hot | schematic | met |
+| Test-mode fo after trim against target | at most 3% | 1.86% | ff_hot | schematic | met (extracted not yet) |
+| Same, 10 mismatch seeds at typical | at most 3% | 2.02% | tt, seed 9 | schematic | met (extracted not yet) |
+| SNDR, -6 dBFS, 25 kHz | at least 62 dB | | | model | model not built |
+| Model against transistors, DC density | at most 0.01 | | | model | model not built |
+| Stretch: SNDR | at least 70 dB | | | model | model not built |
+| Stretch: bulk current per pin, 85 C, 0.3 V common mode | at most 50 nA | 83 nA | ss_cold at 85 C | schematic | missed |
+| Logic bench, reset test, flow violations and slack | | | | | not built |
+
+The trim bench searches the code at 27 C and 1.8 V, as the tester does, and holds
+it at the corner's own temperature and supply. The codes it found were 18 (tt), 26
+(ss) and 10 (ff). The dc bench also printed the state peaks: V1 reached 0.345 V per
+side and V2 0.735 V differential at tt, above their budgets (see `signoff/pending`).
 
 ## Use
 
