@@ -180,6 +180,7 @@ C {devices/lab_pin.sym} 1480 620 0 0 {name=lMCPSg lab=NF}
 C {devices/lab_pin.sym} 1520 650 0 0 {name=lMCPSs lab=VSS}
 C {devices/lab_pin.sym} 1520 620 0 0 {name=lMCPSb lab=VSS}
 T {TRIM BUFFERS} 0 820 0 0 0.3 0.3 {}
+T {minimum inverters: TB drives the mirror switches and the fdda pfet switches, T the fdda nfet switches} 0 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=lMIP0s lab=VDD}
 C {devices/lab_pin.sym} -20 900 0 0 {name=lMIP0g lab=TRIM0}

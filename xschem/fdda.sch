@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 220 530 0 0 {name=lMSA0d lab=SWA0}
 C {devices/lab_pin.sym} 180 560 0 0 {name=lMSA0g lab=T0}
 C {devices/lab_pin.sym} 220 590 0 0 {name=lMSA0s lab=SA2}
 C {devices/lab_pin.sym} 220 560 0 0 {name=lMSA0b lab=VSS}
-T {switch width follows its bit, Ron under 1% of the leg} 240 550 0 0 0.15 0.15 {}
+T {switch width follows its bit, so Ron stays a fixed share of the leg} 240 550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 400 440 0 0 {name=RA1 W=0.35 L=3720 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 410 0 0 {name=lRA1p lab=SA1}
 C {devices/lab_pin.sym} 400 470 0 0 {name=lRA1m lab=SWA1}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=lMLN1d lab=X1}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=lMLN1g lab=X1}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=lMLN1s lab=VSS}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=lMLN1b lab=VSS}
-T {diode, 3 units; short L keeps the pole at X above 20 MHz} 40 980 0 0 0.15 0.15 {}
+T {diode, 3 units; short L keeps the pole at X well above fo} 40 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MLN2 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 0 {name=lMLN2d lab=X2}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=lMLN2g lab=X2}
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1320 890 0 0 {name=lMCP1s lab=DP1}
 C {devices/lab_pin.sym} 1280 920 0 0 {name=lMCP1g lab=VCP}
 C {devices/lab_pin.sym} 1320 950 0 0 {name=lMCP1d lab=OUTP}
 C {devices/lab_pin.sym} 1320 920 0 0 {name=lMCP1b lab=VDD}
-T {cascode for a DC gain near 40 dB} 1340 900 0 0 0.15 0.15 {}
+T {cascode raises the output resistance, so the integrator leaks less} 1340 900 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 920 0 0 {name=MCP2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 890 0 0 {name=lMCP2s lab=DP2}
 C {devices/lab_pin.sym} 1580 920 0 0 {name=lMCP2g lab=VCP}
