@@ -7,11 +7,7 @@
 vdd VDD 0 {vdd}
 vcm VCM 0 {vdd/2}
 ibias IBIAS 0 5u
-vtr0 TRIM0 0 {vdd*(code-2*floor(code/2))}
-vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtr4 TRIM4 0 {vdd*floor(code/16)}
+.include benches/trim_code.spice
 xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
 
 * Series injection at VCMC: the cmfb output drives the fdda gates through vinj,

@@ -43,11 +43,7 @@ rclk clksrc CLK 50
 vrst rstsrc 0 pwl(0 0 100n 0 101n {vdd})
 rrst rstsrc RST_N 1k
 vtest TEST 0 0
-vtr0 TRIM0 0 {vdd*(code-2*floor(code/2))}
-vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtr4 TRIM4 0 {vdd*floor(code/16)}
+.include benches/trim_code.spice
 
 xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK RST_N TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIT tobera
 cbit BIT 0 20f

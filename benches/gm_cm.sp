@@ -9,11 +9,7 @@
 vdd VDD 0 {vdd}
 vcm VCM 0 {vdd/2}
 ibias IBIAS 0 5u
-vtr0 TRIM0 0 {vdd*(code-2*floor(code/2))}
-vtr1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtr2 TRIM2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtr3 TRIM3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtr4 TRIM4 0 {vdd*floor(code/16)}
+.include benches/trim_code.spice
 xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
 
 * Outputs held at VCM, so the output currents read Gm directly.
@@ -36,19 +32,19 @@ foreach code 0 31
   * GM OVER INPUT COMMON MODE
   set gmhigh = 0
   set gmlow = 1
-  foreach cmv 0.3 0.45 0.6 0.75 0.9 1.05 1.2 1.35 1.5 1.65
-    if $cmv le $&supply - 0.3 + 1e-6
-      alterparam cm = $cmv
-      alterparam vd = 0
-      reset
-      ac lin 1 10k 10k
-      let gm = abs(real(i(voutn) - i(voutp)))/2
-      if gm gt $gmhigh
-        set gmhigh = "$&gm"
-      end
-      if gm lt $gmlow
-        set gmlow = "$&gm"
-      end
+  * Nine points from 0.3 V to VDD - 0.3 V, both ends included.
+  foreach share 0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1
+    let cmv = 0.3 + $share*(supply - 0.6)
+    alterparam cm = $&cmv
+    alterparam vd = 0
+    reset
+    ac lin 1 10k 10k
+    let gm = abs(real(i(voutn) - i(voutp)))/2
+    if gm gt $gmhigh
+      set gmhigh = "$&gm"
+    end
+    if gm lt $gmlow
+      set gmlow = "$&gm"
     end
   end
   let ratio_code = $gmhigh/$gmlow

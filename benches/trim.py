@@ -47,11 +47,7 @@ vsn SN 0 0
 vsnb SNB 0 {{vdd}}
 vts TS 0 {{vdd}}
 vtsb TSB 0 0
-vtr0 TRIM0 0 {{vdd*(code-2*floor(code/2))}}
-vtr1 TRIM1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vtr2 TRIM2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vtr3 TRIM3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
-vtr4 TRIM4 0 {{vdd*floor(code/16)}}
+.include benches/trim_code.spice
 xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q SP SPB SN SNB TS TSB tobera_core
 
 .control

@@ -92,7 +92,8 @@ Findings on the plan
        crossing.
      - fo reported from a fit of the whole biquad; test gates in wide lvt nfets.
      - trim prints ``extra_phase_deg`` beside the fitted fo at every corner.
-       At typical it reads about 0.7 degree, over the 0.5 degree budget (listed).
+       The sign-off run read 1.76 degree at tt, 2.48 at ss_cold and 0.93 at
+       ff_hot, over the 0.5 degree budget (listed).
    * - R11
      - minor
      - Pair B wells load V2 only in test mode and move fo there.

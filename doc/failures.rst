@@ -24,7 +24,8 @@ above VCM at typical. The cmfb diode MUC and the fdda's MU sat at different
 drain voltages, and MDC's short channel made its current depend on VCMC.
 
 We lengthened the cmfb load and MDC to L = 1 um and sized MDC to carry one fdda
-output side's current at balance. The offset fell below 1 mV at typical.
+output side's current at balance. In a scratch operating-point run of both integrators the offset then fell below
+1 mV at typical.
 
 Narrow mirror units in the trim mirror
 --------------------------------------
@@ -64,5 +65,5 @@ offset.
 
 Every leg now has an lvt pfet beside its nfet, driven from TB in the bias cell,
 so the switch conducts at any source voltage in the range. With it, gm_cm at
-ss_cold gives 1.53 to 1 and -70 dBc at code 31, and dc at ss_cold gives 0.0039
+ss_cold gives 1.60 to 1 (worse code) and -70 dBc at code 31, and dc at ss_cold gives 0.0039
 (``signoff sim signoff/tobera.toml gm_cm --corner ss_cold`` and the same for dc).

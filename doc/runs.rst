@@ -19,7 +19,7 @@ We ran the gm_cm and bulk benches there:
 ==============================  ========  ========  ====================
 Figure (schematic)              Code 0    Code 31   Limit or budget
 ==============================  ========  ========  ====================
-Gm largest over smallest,        1.28      1.21     at most 2.2
+Gm largest over smallest,        1.32      1.26     at most 2.2
 0.3 V to VDD-0.3 V
 HD3 at 0.3 V peak (dBc)          -64.1     -62.2    budget -74
 Enhancement 1/(1-alpha)          3.07      3.04     near 3

@@ -31,6 +31,7 @@ cwinn INN VSS 30f
 cwfbp FBP VSS 30f
 cwfbn FBN VSS 30f
 cwvcmc VCMCI VSS 15f
+* outputs: the cmfb detector well, int2's input wells and wire
 cwoutp OUTP VSS 25f
 cwoutn OUTN VSS 25f
 

@@ -96,6 +96,7 @@ C {devices/lab_pin.sym} 1820 150 0 0 {name=lMS4d lab=ITR}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=lMS4b lab=VDD}
 
 T {TAIL REFERENCE} 300 240 0 0 0.3 0.3 {}
+T {nfet mirror carries the trimmed current to the tail diode} 340 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNT L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=lMNTd lab=ITR}
 C {devices/lab_pin.sym} 280 300 0 0 {name=lMNTg lab=ITR}
@@ -151,6 +152,7 @@ C {devices/lab_pin.sym} 880 620 0 0 {name=lMRPg lab=VBG}
 C {devices/lab_pin.sym} 920 650 0 0 {name=lMRPd lab=VBG}
 C {devices/lab_pin.sym} 920 620 0 0 {name=lMRPb lab=N1}
 T {copy of an input device; its well sits low, as the pair's does at low common mode} 940 600 0 0 0.15 0.15 {}
+T {replica sink, 1.56 uA, saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 730 0 0 {name=lMRSd lab=VBG}
 C {devices/lab_pin.sym} 880 760 0 0 {name=lMRSg lab=NF}
@@ -169,6 +171,7 @@ C {devices/lab_pin.sym} 1180 620 0 0 {name=lMCNDg lab=VCN}
 C {devices/lab_pin.sym} 1220 650 0 0 {name=lMCNDs lab=VSS}
 C {devices/lab_pin.sym} 1220 620 0 0 {name=lMCNDb lab=VSS}
 T {narrow and long: VGS of the cascode plus about 0.25 V for MD} 1240 600 0 0 0.15 0.15 {}
+T {long lvt diode: VCP near VDD - 1.2 V leaves MU about 0.5 V} 1540 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MCPD L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=lMCPDs lab=VDD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=lMCPDg lab=VCP}

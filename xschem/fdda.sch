@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 320 230 0 0 {name=lMIA2d lab=X2}
 C {devices/lab_pin.sym} 320 200 0 0 {name=lMIA2b lab=INAN}
 
 T {PAIR A DEGENERATION} 0 340 0 0 0.3 0.3 {}
-T {Conductance is 24 units plus TRIM units, so D stays constant over codes. Heavy degeneration (D near 7) for HD3 near -70 dBc and a load current well inside its knee} 0 370 0 0 0.15 0.15 {}
+T {Conductance is 24 units plus TRIM units, so D stays constant over codes. Three times the first choice of degeneration, for HD3 near -70 dBc at typical} 0 370 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=RAB W=0.35 L=309 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=lRABp lab=SA1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=lRABm lab=SA2}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=lMBM1s lab=VDD}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lMBM1g lab=VTAIL}
 C {devices/lab_pin.sym} 20 830 0 0 {name=lMBM1d lab=X1}
 C {devices/lab_pin.sym} 20 800 0 0 {name=lMBM1b lab=VDD}
-T {1.5 tail units of standing current, so no MLN cuts off at the DAC step} 40 780 0 0 0.15 0.15 {}
+T {1.5 tail units of standing current widen the load's range beside the pairs' share} 40 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MBM2 L=4 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 0 {name=lMBM2s lab=VDD}
 C {devices/lab_pin.sym} 280 800 0 0 {name=lMBM2g lab=VTAIL}
@@ -299,6 +299,7 @@ C {devices/lab_pin.sym} 1620 890 0 0 {name=lMCP2s lab=DP2}
 C {devices/lab_pin.sym} 1580 920 0 0 {name=lMCP2g lab=VCP}
 C {devices/lab_pin.sym} 1620 950 0 0 {name=lMCP2d lab=OUTN}
 C {devices/lab_pin.sym} 1620 920 0 0 {name=lMCP2b lab=VDD}
+T {nfet cascode, gate at VCN from the bias cell} 1340 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1080 0 0 {name=MCN1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1050 0 0 {name=lMCN1d lab=OUTP}
 C {devices/lab_pin.sym} 1280 1080 0 0 {name=lMCN1g lab=VCN}
