@@ -24,8 +24,8 @@ above VCM at typical. The cmfb diode MUC and the fdda's MU sat at different
 drain voltages, and MDC's short channel made its current depend on VCMC.
 
 We lengthened the cmfb load and MDC to L = 1 um and sized MDC to carry one fdda
-output side's current at balance. In a scratch operating-point run of both integrators the offset then fell below
-1 mV at typical.
+output side's current at balance. In a scratch operating-point run of both
+integrators the offset then fell below 1 mV at typical.
 
 Narrow mirror units in the trim mirror
 --------------------------------------
