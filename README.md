@@ -66,7 +66,7 @@ stand in `signoff/pending`.
 | DC density error, every corner | at most 0.015 | 0.0039 | all three | schematic | met |
 | Power, 1.8 V, 27 C, typical | at most 250 uW | 199 uW | tt | schematic | met |
 | Start-up to common modes within 20 mV | at most 10 us | 0.96 us | ss_cold | schematic | met |
-| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.55 | tt | schematic | met (extracted not yet) |
+| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.60 | ss_cold | schematic | met (extracted not yet) |
 | Common-mode loop phase margin, int1 | at least 55 deg | 83.1 deg | ff_hot | schematic | met (extracted not yet) |
 | Common-mode loop phase margin, int2 | at least 55 deg | 78.9 deg | ff_hot | schematic | met |
 | Test-mode fo after trim against target | at most 3% | 1.86% | ff_hot | schematic | met (extracted not yet) |
