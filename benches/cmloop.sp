@@ -8,7 +8,7 @@ vdd VDD 0 {vdd}
 vcm VCM 0 {vdd/2}
 ibias IBIAS 0 5u
 .include benches/trim_code.spice
-xbias VDD 0 IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
+xbias VDD 0 IBIAS VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
 
 * Series injection at VCMC: the cmfb output drives the fdda gates through vinj,
 * which keeps the DC loop closed and every load in place.

@@ -1,13 +1,15 @@
-* dc: +0.3 V then -0.3 V differential at mid-supply common mode, 256 counted clocks each
+* dc: +0.3 V then -0.3 V differential at mid-supply common mode (or cm), 256 counted clocks each
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include spice/int1.spice
 .include spice/int2.spice
 .include spice/tobera.spice
 .include build/logic/tobera_logic.spice
 
-.param vdd=1.8
 .param period=156.25n
 .param settle=48 count=256
-.param vin=0.3 code=15
+.param vin=0.3
+.include $SIGNOFF_DIR/dc_code.spice
 .param tswitch={(settle+count)*period}
 .param tstop={2*(settle+count)*period}
 .csparam tstop={tstop}
@@ -32,8 +34,8 @@ ibias IBIAS 0 5u
 
 * INPUT
 * VREFP - VREFN = 0.6 V sets a 0.6 V differential full scale, so +/-0.3 V is ideal density 0.75 and 0.25.
-vinp inpsrc 0 pwl(0 {vdd/2+vin/2} {tswitch} {vdd/2+vin/2} {tswitch+10n} {vdd/2-vin/2})
-vinn innsrc 0 pwl(0 {vdd/2-vin/2} {tswitch} {vdd/2-vin/2} {tswitch+10n} {vdd/2+vin/2})
+vinp inpsrc 0 pwl(0 {cm+vin/2} {tswitch} {cm+vin/2} {tswitch+10n} {cm-vin/2})
+vinn innsrc 0 pwl(0 {cm-vin/2} {tswitch} {cm-vin/2} {tswitch+10n} {cm+vin/2})
 rinp inpsrc VINP 1k
 rinn innsrc VINN 1k
 
@@ -84,6 +86,6 @@ meas tran mln2a min @m.xdut.xcore.xint1.xopen.xunit1.xmln2.msky130_fd_pr__nfet_0
 let mln_min_ua = 1e6*(mln1a*(mln1a le mln2a) + mln2a*(mln2a lt mln1a))
 echo "mln_min_ua = $&mln_min_ua"
 
-wrdata dc_bits.txt v(CLK) v(BIT)
+wrdata $SIGNOFF_DIR/dc_bits.txt v(CLK) v(BIT)
 .endc
 .end

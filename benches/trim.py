@@ -1,54 +1,62 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from tobera import tester
 from tobera.biquad import fit_lowpass, read_ac
-from tobera.trimsearch import TOP_CODE, fo_error_percent, search_code
+from tobera.trimsearch import compression_fo_error_percent, compression_percent, fo_error_percent
 
-# The tester's target, one value for every corner and seed: fo = sqrt(k1) fs / 2 pi
-# with the design's k1 of 0.13 at 6.4 MHz.
-TARGET_HZ = 367.3e3
-STEP = 0.038                        # nominal relative fo step at code 0
-TESTER_TEMP = 27
-TESTER_VDD = 1.8
+FIT = """\
+ac dec 40 {start:.9e} {stop:.9e}
+let response = {response}
+wrdata {output} response
+"""
 
-BENCH = """\
+# Pair B of int1 on DAC1 in conversion, outputs held at VCM so that their currents
+# read Gm. int2's pair B takes the same step, but its Gm enters k2 alone (Q and the
+# noise shaping) and not fo, so only int1 is measured. With mismatch, this deck
+# draws its own int1, not the one of the fitted test-mode deck.
+COMPRESSION = """\
+* pair B of int1 through DAC1 in conversion, outputs held at VCM
 .include {header}
 .include {netlist}
 .include spice/int1.spice
-.include spice/int2.spice
-.include spice/tobera.spice
-{overrides}
-.param code=0
+.param code={code}
 
-* TEST MODE, DAC SELECTS HELD BY THE BENCH
+* BIAS AT THE HELD CODE
 vdd VDD 0 {{vdd}}
 vcm cmsrc 0 {{vdd/2}}
 rcm cmsrc VCM 100
 ccm VCM 0 20p
-vrefp refpsrc 0 {{vdd/2+0.3}}
-vrefn refnsrc 0 {{vdd/2-0.3}}
+ibias IBIAS 0 5u
+.include benches/trim_code.spice
+xbias VDD 0 IBIAS VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VTAIL VBG VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 bias
+
+* DAC1
+vrefp refpsrc 0 {{vdd/2}}
+vrefn refnsrc 0 {{vdd/2}}
 rrefp refpsrc VREFP 50
 rrefn refnsrc VREFN 50
-ibias IBIAS 0 5u
-vinp inpsrc 0 dc {{vdd/2}} ac 0.5
-vinn innsrc 0 dc {{vdd/2}} ac -0.5
-rinp inpsrc VINP 1k
-rinn innsrc VINN 1k
-vclk CLK 0 0
-vsp SP 0 0
-vspb SPB 0 {{vdd}}
+vsp SP 0 {{vdd}}
+vspb SPB 0 0
 vsn SN 0 0
 vsnb SNB 0 {{vdd}}
-vts TS 0 {{vdd}}
-vtsb TSB 0 0
-.include benches/trim_code.spice
-xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q SP SPB SN SNB TS TSB tobera_core
+vts TS 0 0
+vtsb TSB 0 {{vdd}}
+rv2p VCM V2P 1k
+rv2n VCM V2N 1k
+xdac VDD 0 SP SPB SN SNB TS TSB VREFP VREFN V2P V2N FBP FBN dac
+
+* INT1
+vinp inpsrc 0 {{vdd/2}}
+vinn innsrc 0 {{vdd/2}}
+rinp inpsrc INP 1k
+rinn innsrc INN 1k
+voutp OUTP 0 {{vdd/2}}
+voutn OUTN 0 {{vdd/2}}
+xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 int1
 
 .control
 set num_threads=1
@@ -57,91 +65,79 @@ set num_threads=1
 .end
 """
 
-# Phase at the target and half a step above it, for every code.
-SEARCH = """\
-foreach code {codes}
-  alterparam code = $code
-  reset
-  ac lin 1 {low} {low}
-  let phaselow = 180/pi*cph((v(xdut.v2p)-v(xdut.v2n))/(v(VINP)-v(VINN)))
-  set phaselow = "$&phaselow"
-  ac lin 1 {high} {high}
-  let phasehigh = 180/pi*cph((v(xdut.v2p)-v(xdut.v2n))/(v(VINP)-v(VINN)))
-  echo "phase $code $phaselow $&phasehigh"
-end
-"""
-
-FIT = """\
-alterparam code = {code}
-reset
-ac dec 40 {start} {stop}
-let response = (v(xdut.v2p)-v(xdut.v2n))/(v(VINP)-v(VINN))
-wrdata {output} response
-"""
+SMALL_SIGNAL = 0.01                 # V differential on pair B
+DAC_STEP = 0.6                      # VREFP - VREFN
+LEVELS = {"small": SMALL_SIGNAL, "step": DAC_STEP}
+STATES = {"positive": (1, 0), "negative": (0, 1)}     # SP, SN
 
 
-def simulate(run, name, header, netlist, overrides, analysis):
-    deck = run / f"{name}.sp"
-    deck.write_text(BENCH.format(header=header, netlist=netlist, overrides=overrides,
-                                 analysis=analysis))
-    # ngspice's notes go to stderr and can land inside an echoed line, so the two are kept apart.
-    log = run / f"{name}.log"
-    notes = run / f"{name}.stderr"
-    with log.open("w") as stream, notes.open("w") as errors:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=errors)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log} and {notes}")
-    return log.read_text()
+def compression_analysis(vdd):
+    lines = []
+    for level, swing in LEVELS.items():
+        lines += [f"alter @vrefp[dc] = {vdd / 2 + swing / 2:.9e}",
+                  f"alter @vrefn[dc] = {vdd / 2 - swing / 2:.9e}"]
+        for state, (positive, negative) in STATES.items():
+            lines += [f"alter @vsp[dc] = {vdd * positive}", f"alter @vspb[dc] = {vdd * (1 - positive)}",
+                      f"alter @vsn[dc] = {vdd * negative}", f"alter @vsnb[dc] = {vdd * (1 - negative)}",
+                      "op",
+                      "let current = i(voutn)-i(voutp)",
+                      f'echo "{level}_{state} = $&current"']
+    return "\n".join(lines)
 
 
-def tester_phases(text, low, high):
-    phases = {}
-    for line in text.splitlines():
-        if line.startswith("phase "):
-            fields = line.split()
-            if len(fields) != 4:
-                raise ValueError(f"garbled line: {line}")
-            phases[int(fields[1])] = {low: float(fields[2]), high: float(fields[3])}
-    if sorted(phases) != list(range(TOP_CODE + 1)):
-        raise ValueError(f"phases for {len(phases)} codes, expected {TOP_CODE + 1}")
-    return phases
+def fit(run, name, header, netlist, conditions, code):
+    output = run / f"{name}_response.txt"
+    analysis = FIT.format(start=tester.TARGET_HZ / 4, stop=tester.TARGET_HZ * 4, response=tester.RESPONSE,
+                          output=output)
+    tester.simulate(run, name, tester.test_mode_deck(header, netlist, conditions, code, analysis))
+    frequency, response = read_ac(output)
+    return fit_lowpass(frequency, response, extra_delay=True)
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    low, high = TARGET_HZ, TARGET_HZ * (1 + STEP / 2)
 
     # SIGN-ONLY SEARCH AT THE TESTER'S TEMPERATURE AND SUPPLY
     # The part is trimmed once, so the corner's process is searched at 27 C and 1.8 V
     # and the code is then held at the corner's own temperature and supply.
-    tester = f".temp {TESTER_TEMP}\n.param vdd={TESTER_VDD}"
-    text = simulate(run, "search", header, netlist, tester,
-                    SEARCH.format(codes=" ".join(str(c) for c in range(TOP_CODE + 1)), low=low, high=high))
-    phases = tester_phases(text, low, high)
+    code = tester.search(run, header, netlist).code
 
-    def lower(code, frequency):
-        return bool(phases[code][frequency] < -90.0)
+    # BIQUAD FITS
+    # The fit's delay term takes up the extra phase, so fo is sqrt(Gm1b Gm2a / C1 C2).
+    corner = fit(run, "fit", header, netlist, "", code)
+    if (temp, vdd) == (tester.TEMP, tester.VDD):
+        at_tester = corner
+    else:
+        at_tester = fit(run, "fit_tester", header, netlist, tester.CONDITIONS, code)
+    extra_phase = corner.extra_phase(corner.fo)
 
-    search = search_code(lower, TARGET_HZ, STEP)
-    if search.code == 0 and not lower(0, TARGET_HZ):
-        print("note: fo at code 0 is already above the target")
+    # PAIR B COMPRESSION AT THE CORNER
+    deck = COMPRESSION.format(header=header, netlist=netlist, code=code, analysis=compression_analysis(vdd))
+    currents = tester.read_figures(tester.simulate(run, "compression", deck),
+                                   [f"{level}_{state}" for level in LEVELS for state in STATES])
+    compression = compression_percent(currents["small_positive"], currents["small_negative"],
+                                      currents["step_positive"], currents["step_negative"],
+                                      SMALL_SIGNAL, DAC_STEP)
 
-    # BIQUAD FIT AT THE CORNER
-    output = run / "fit_response.txt"
-    simulate(run, "fit", header, netlist, f".param vdd={vdd}",
-             FIT.format(code=search.code, start=TARGET_HZ / 4, stop=TARGET_HZ * 4, output=output))
-    frequency, response = read_ac(output)
-    plain = fit_lowpass(frequency, response)
-    delayed = fit_lowpass(frequency, response, extra_delay=True)
+    # FO ERROR
+    # The search's rounding error can fall on either side of the target, so the
+    # compression term is added to its magnitude.
+    fo_error = (abs(fo_error_percent(corner.fo, tester.TARGET_HZ))
+                + abs(compression_fo_error_percent(compression, tester.TYPICAL_COMPRESSION_PCT)))
 
-    print(f"code = {search.code}")
-    print(f"fo_khz = {plain.fo / 1e3:.3f}")
-    print(f"q = {plain.q:.4f}")
-    print(f"extra_phase_deg = {abs(delayed.extra_phase(delayed.fo)):.4f}")
-    print(f"fo_error_pct = {abs(fo_error_percent(plain.fo, TARGET_HZ)):.4f}")
+    print(f"code = {code}")
+    print(f"applied_khz = {tester.APPLIED_HZ / 1e3:.3f}")
+    print(f"fo_khz = {corner.fo / 1e3:.3f}")
+    print(f"q = {corner.q:.4f}")
+    print(f"extra_phase_deg = {extra_phase:.4f}")
+    print(f"extra_phase_spread_deg = {abs(extra_phase - tester.TYPICAL_EXTRA_PHASE_DEG):.4f}")
+    print(f"fo_drift_pct = {abs(fo_error_percent(corner.fo, at_tester.fo)):.4f}")
+    print(f"compression_pct = {compression:.4f}")
+    print(f"fo_error_pct = {fo_error:.4f}")
     return 0
 
 

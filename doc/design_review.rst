@@ -124,20 +124,73 @@ Cases from the second review
        is trimmed once on the tester, at 27 C.
      - The trim bench searches each process corner at 27 C and 1.8 V and then
        fits fo at the corner's own temperature and supply with that code held.
-       The dc bench still uses a fixed mid code (listed).
+       The dc bench runs the same search (``tobera/tester.py``) and converts with
+       that code.
      - trim_fo at ss_cold and ff_hot. With the code held, the fitted fo lands
        within 1.9% of the target at every corner.
    * - 2
      - A target corrected per corner for pair B's compression hides the error
        of a tester that applies one frequency.
-     - One target frequency for every corner and seed. Pair B compresses by
-       0.4 to 0.7% at the full DAC step over the corners (runs outside CI), so
-       the case is small here. Counting the difference as fo error is not built
-       yet (listed).
-     - trim_fo, trim_fo_mismatch, ``benches/compression.sp``.
+     - One target frequency for every corner and seed, raised by the typical
+       compression. The trim bench measures pair B's compression at the full DAC
+       step at the corner and adds the fo error that its difference from the typical
+       value gives to ``fo_error_pct``.
+     - trim_fo, trim_fo_mismatch.
    * - 3
      - The 0.5 degree phase budget and the noise budget pull the load size in
        opposite directions.
-     - The load keeps L = 0.5 um for the pole. Extra phase is measured; .noise
-       is not run yet, so the trade is still open (listed).
-     - trim prints ``extra_phase_deg``.
+     - The noise bench now measures the noise, and the load was resized with the
+       test-mode phase measured beside it (noise notes). The tester's frequency is
+       corrected for the typical extra phase; the spread is budgeted.
+     - noise bench; trim prints ``extra_phase_deg`` and ``extra_phase_spread_deg``.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - blocker
+     - Lower pair degeneration makes Gm follow gm's temperature law, and the code
+       is held from 27 C.
+     - D stays near 7, since HD3 needs it (noise notes, "Attempts"). VBG sits a
+       VGS multiplier below VCM, so Gm no longer moves with the supply through the
+       common mode, and the multiplier's temperature coefficient is chosen against
+       the drift.
+     - The trim bench prints ``fo_drift_pct``, the held-code fo drift from 27 C
+       and 1.8 V to the corner. The 1% budget is not met yet (listed).
+   * - D2
+     - major
+     - The bulk junction is worst at slow and hot, and a -6 dBFS tone at 0.3 V
+       common mode takes a pin to 0.15 V.
+     - VBG from VCM sits lower at 1.62 V, so the sources' forward bias falls at low
+       supply, and no noise lever raised the sources.
+     - The bulk bench prints ``current_pin_na`` with the pins at 0.15 V and 0.45 V.
+       The run at ss, 85 C and 1.62 V is not made yet (listed under crossings).
+   * - D3
+     - major
+     - Full scale follows the input common mode, since pair B's wells sit at VCM
+       +/- 0.3 V.
+     - Stated, not cured: the transfer bench prints the gain against ideal and HD3
+       at 0.3 V, mid-supply and VDD-0.3 V.
+     - Transfer bench at every corner. The dc runs at both ends outside CI are not
+       made yet (listed).
+   * - D4
+     - major
+     - A 1-bit loop's 256-clock window error differs between model and transistors
+       once their bit streams diverge.
+     - Not built yet: belongs to the model_dc bench (listed).
+     - Not yet covered.
+   * - D5
+     - minor
+     - The dc transient and the confirming transients outrun CI's time.
+     - The dc bench keeps its length. The confirming transient is not built yet.
+     - CPU per bench in the note "CPU time of the benches"; CI's wall time in the
+       README.

@@ -67,3 +67,54 @@ Every leg now has an lvt pfet beside its nfet, driven from TB in the bias cell,
 so the switch conducts at any source voltage in the range. With it, gm_cm at
 ss_cold gives 1.60 to 1 (worse code) and -70 dBc at code 31, and dc at ss_cold gives 0.0039
 (``signoff sim signoff/tobera.toml gm_cm --corner ss_cold`` and the same for dc).
+
+Load cut off at the DAC step without the standing current
+---------------------------------------------------------
+
+In the noise resize, the standing current MBM was first removed, since it adds
+load current and noise without adding Gm. With the load at W = 12 um, L = 2 um the
+transfer bench then gave HD3 of -18 dBc and a gain 37% low at mid-supply, code 0
+(scratch run, tt, schematic). Pair B's full DAC step alone took about 80% of the
+(1-alpha)/(1+alpha) range of the load, so a small input cut one MLN off.
+
+MBM stays, at about 2.1 uA a side, with 33 kohm in its source against its noise.
+
+HD3 of a degenerated load
+-------------------------
+
+A load with 20 to 30 kohm in the sources of MLN, MLP and MD lowered the noise, but
+the transfer bench gave -46 dBc at tt. Degenerating MLP alone, to give alpha a
+temperature coefficient against the Gm drift, gave -57 to -64 dBc. The load's output
+current is linear in the pair current only while the diode, the cross-coupled device
+and the mirror share one exponential law, and a source resistor breaks that.
+
+The load is undegenerated, in weak inversion (W = 12 and 8 um, L = 2 um).
+
+Common mode 115 mV low after the load resize
+--------------------------------------------
+
+With the resized load and MBM, both integrator outputs settled 115 mV below VCM at
+tt in an operating point of int1 and int2 with their common-mode loops closed. The
+cmfb's MDC was sized for the first cut's output current. We swept MDC at the three
+corners and took W = 7.9 um, which gives +1.0 mV at tt, +9.6 mV at ss_cold and
+-7.4 mV at ff_hot.
+
+Degenerated tails moved the common mode in conversion
+-----------------------------------------------------
+
+With 50 kohm under every tail (fdda and cmfb) and 25 kohm under the tail diode,
+the operating point of the two integrators sat within 1 mV of VCM, but in the
+startup bench both integrator common modes sat 118 mV below VCM while converting,
+and the startup row found no settling time. With 100 kohm, the transfer bench gave
+-57 dBc at ss_cold, code 31, because the tails lost headroom at 1.62 V. The tail
+degeneration was removed, and the startup bench then settled in 1.01 us at tt.
+
+Gm moved with the supply through VCM
+------------------------------------
+
+With VBG fixed by the first cut's replica, int1's Gm at mid-supply common mode moved
+by +3.8% and -3.1% between 1.8 V and 1.62 V or 1.98 V at tt, because the input and
+pair B common mode is VDD/2 while the gates stayed put, so the pair's source-to-well
+voltage moved. With the common mode held at 0.9 V, the supply moved Gm by under
+0.5%. VBG now sits a VGS multiplier below VCM (bias cell), and the same run gave
+-0.4% and +0.3%.

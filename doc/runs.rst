@@ -1,7 +1,8 @@
 Runs outside CI
 ===============
 
-These runs were made once, by hand, on the schematic netlists built by ``make``.
+These runs were made once, each by the command shown with it (``signoff sim`` or ngspice in batch mode),
+on the schematic netlists built by ``make``.
 Each names the command that made it. None of them is repeated by CI.
 
 Bulk junction at the fast, hot, low-supply crossing

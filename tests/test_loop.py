@@ -5,7 +5,7 @@ import pytest
 
 from tobera import loop as model
 from tobera.loop import (COSINE, DAC, ONE, SINE, V1, V2, Extremes, Loop, expm, loop_from_coefficients,
-                         simulate, sqnr, state_matrix)
+                         simulate, sqnr, state_matrix, state_size, x_states)
 
 PERIOD = 1 / 6.4e6
 
@@ -204,3 +204,161 @@ def test_command_prints_targets(capsys):
     assert "Gm1a = Gm1b    42.24 uS" in output
     assert "Gm2b     7.68 uS" in output
     assert "test fo    322.1 kHz" in output
+
+
+# X POLES
+def x_loop(**options):
+    return loop_from_coefficients(0.1, 0.3, **options)
+
+
+def unequal_loop(**options):
+    # Unequal pairs, so that a swapped Gm shows in the step tests.
+    return Loop(gm1a=20e-6, gm1b=25e-6, gm2a=8e-6, gm2b=5e-6, c1=15e-12, c2=2e-12, **options)
+
+
+def test_x_pole_from_the_load():
+    # (1 - 2/3) 30 uS / (2 pi 1 pF)
+    assert model.x_pole_hz(2 / 3, 30e-6, 1e-12) == pytest.approx(1.591549e6, rel=1e-6)
+
+
+def test_x_states_follow_the_finite_poles():
+    assert x_states(x_loop()) == (None, None)
+    assert state_size(x_loop()) == 6
+    assert x_states(x_loop(x_pole1_hz=2e6)) == (6, None)
+    assert x_states(x_loop(x_pole2_hz=2e6)) == (None, 6)
+    assert x_states(x_loop(x_pole1_hz=2e6, x_pole2_hz=5e6)) == (6, 7)
+    assert state_matrix(x_loop(x_pole1_hz=2e6, x_pole2_hz=5e6)).shape == (8, 8)
+
+
+@pytest.mark.parametrize("pole", [0.0, -1e6, math.nan, -math.inf])
+def test_x_pole_must_be_positive(pole):
+    with pytest.raises(ValueError):
+        state_matrix(x_loop(x_pole2_hz=pole))
+
+
+def test_no_pole_matrix_is_unchanged():
+    loop = x_loop(gain1=50.0, gain2=80.0, offset1=0.002, offset2=0.003)
+    matrix = state_matrix(loop, 0.3, 5e3, 0.1)
+    assert matrix[V1, SINE] == loop.gm1a * 0.3 / loop.c1
+    assert matrix[V1, ONE] == pytest.approx(loop.gm1a * 0.102 / loop.c1, rel=1e-15)
+    assert matrix[V1, V1] == -loop.gm1a / 50.0 / loop.c1
+    assert matrix[V2, V1] == loop.gm2a / loop.c2
+    assert matrix[V2, DAC] == -loop.gm2b / loop.c2
+
+
+def pole_state(size, v1=0.0, v2=0.0, dac=0.0):
+    state = np.zeros(size)
+    state[:6] = start_state(v1, v2, dac)
+    return state
+
+
+def test_int1_x_pole_step_closed_form():
+    pole = 2e6
+    loop = unequal_loop(x_pole1_hz=pole)
+    dc, dac, v1, h = 0.2, 0.6, 0.01, 0.7 * PERIOD
+    omega = 2 * math.pi * pole
+    state = expm(state_matrix(loop, dc=dc) * h) @ pole_state(7, v1, 0.0, dac)
+    target = dc - loop.gm1b / loop.gm1a * dac
+    assert state[6] == pytest.approx(target * (1 - math.exp(-omega * h)), rel=1e-12)
+    lagged = h - (1 - math.exp(-omega * h)) / omega
+    assert state[V1] == pytest.approx(v1 + loop.gm1a / loop.c1 * target * lagged, rel=1e-12)
+
+
+def test_int2_x_pole_step_closed_form():
+    # An input of Gm1b/Gm1a times the DAC level holds V1, so int2's X state sees a clean step.
+    pole = 5e6
+    loop = unequal_loop(x_pole2_hz=pole)
+    dac, v1, v2, h = 0.6, 0.05, -0.02, 1.3 * PERIOD
+    omega = 2 * math.pi * pole
+    state = expm(state_matrix(loop, dc=1.25 * dac) * h) @ pole_state(7, v1, v2, dac)
+    target = v1 - loop.gm2b / loop.gm2a * dac
+    assert state[V1] == pytest.approx(v1, rel=1e-12)
+    assert state[6] == pytest.approx(target * (1 - math.exp(-omega * h)), rel=1e-12)
+    lagged = h - (1 - math.exp(-omega * h)) / omega
+    assert state[V2] == pytest.approx(v2 + loop.gm2a / loop.c2 * target * lagged, rel=1e-12)
+
+
+def test_x_poles_of_both_integrators_keep_their_states():
+    # int1 has no net current, so its X state stays at zero and int2's is number 7.
+    loop = unequal_loop(x_pole1_hz=1e6, x_pole2_hz=3e6)
+    dac, v1, h = -0.6, 0.08, PERIOD
+    state = expm(state_matrix(loop, dc=1.25 * dac) * h) @ pole_state(8, v1, 0.0, dac)
+    target = v1 - loop.gm2b / loop.gm2a * dac
+    assert state[6] == pytest.approx(0.0, abs=1e-15)
+    assert state[7] == pytest.approx(target * (1 - math.exp(-2 * math.pi * 3e6 * h)), rel=1e-12)
+
+
+def test_x_pole_is_in_hertz():
+    # One time constant is 1/(2 pi f): the X state has covered 1 - 1/e of its step.
+    # Read as rad/s, it would have covered 1 - exp(-2 pi).
+    pole = 3e6
+    loop = x_loop(x_pole1_hz=pole)
+    state = expm(state_matrix(loop, dc=0.3) * (1 / (2 * math.pi * pole))) @ pole_state(7)
+    assert state[6] / 0.3 == pytest.approx(1 - math.exp(-1), rel=1e-9)
+
+
+@pytest.mark.parametrize("dc, amplitude", [(0.137, 0.0), (0.0, 0.3)])
+def test_very_high_x_poles_equal_the_loop_without(dc, amplitude):
+    # A 1-bit loop amplifies any difference once a bit flips, so the record is
+    # short enough that a 100 GHz pole leaves every bit as it was.
+    frequency = 53 * 6.4e6 / 65536
+    plain = simulate(x_loop(), clocks=3000, amplitude=amplitude, frequency=frequency, dc=dc, settle=0)
+    fast = simulate(x_loop(x_pole1_hz=1e11, x_pole2_hz=1e11), clocks=3000, amplitude=amplitude,
+                    frequency=frequency, dc=dc, settle=0)
+    assert np.array_equal(plain.bits, fast.bits)
+    assert fast.v1_peak == pytest.approx(plain.v1_peak, rel=1e-4)
+    assert fast.v2_peak == pytest.approx(plain.v2_peak, rel=1e-4)
+
+
+def test_x_pole_peaks_against_fine_steps():
+    loop = x_loop(x_pole1_hz=2e6, x_pole2_hz=5e6)
+    clocks, amplitude, frequency = 2000, 0.3, 53 * 6.4e6 / 65536
+    run = simulate(loop, clocks=clocks, amplitude=amplitude, frequency=frequency, settle=0)
+
+    matrix = state_matrix(loop, amplitude, frequency)
+    pieces = 256
+    early = expm(matrix * loop.delay / pieces)
+    late = expm(matrix * (loop.period - loop.delay) / pieces)
+    state = model.initial_state(loop)
+    v1 = [0.0]
+    v2 = [0.0]
+    for n in range(clocks):
+        bit = run.bits[n]
+        for step, level in ((early, None), (late, 0.6 if bit else -0.6)):
+            if level is not None:
+                state[DAC] = level
+            for _ in range(pieces):
+                state = step @ state
+                v1.append(state[V1])
+                v2.append(state[V2])
+    assert run.v1_peak == pytest.approx(np.max(np.abs(v1)), rel=2e-5)
+    assert run.v2_peak == pytest.approx(np.max(np.abs(v2)), rel=2e-5)
+
+
+def test_low_x_pole_delays_the_state():
+    # The X pole lags V1 behind the pair current, so after a DAC edge V1 keeps its
+    # old slope for a while: with the pole, V1 ends the clock higher when the DAC
+    # has just turned negative.
+    plain = x_loop()
+    lagged = x_loop(x_pole1_hz=2e6)
+    state = pole_state(7, 0.0, 0.0, 0.6)
+    state[6] = 0.6
+    after = expm(state_matrix(lagged) * PERIOD) @ state
+    before = expm(state_matrix(plain) * PERIOD) @ start_state(dac=0.6)
+    assert after[V1] > before[V1]
+
+
+def test_command_prints_x_poles(capsys):
+    model.main(["--clocks", "4096", "--x-poles", "20", "1e5,inf"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[:3] == ["X1", "MHz", "X2"]
+    assert lines[2].split()[:2] == ["none", "none"]
+    assert lines[3].split()[:2] == ["20", "20"]
+    assert lines[4].split()[:2] == ["100000", "inf"]
+    assert len(lines) == 5
+
+
+@pytest.mark.parametrize("poles", ["0", "-2", "abc", "1,2,3", "1,", "nan"])
+def test_command_refuses_bad_x_poles(poles, capsys):
+    with pytest.raises(SystemExit):
+        model.main(["--clocks", "4096", "--x-poles", poles])

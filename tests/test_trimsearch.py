@@ -1,7 +1,9 @@
+import math
+
 import numpy as np
 import pytest
 
-from tobera.trimsearch import fo_error_percent, search_code
+from tobera.trimsearch import compression_fo_error_percent, compression_percent, fo_error_percent, search_code
 
 STEP = 0.03
 GEOMETRIC = [250e3 * (1 + STEP)**code for code in range(32)]
@@ -112,3 +114,47 @@ def test_bad_step_and_target():
         search_code(answers(GEOMETRIC), -300e3, STEP)
     with pytest.raises(ValueError):
         fo_error_percent(300e3, 0.0)
+
+
+# PAIR B COMPRESSION
+def currents(gm_small, gm_step, offset=0.0):
+    # per DAC state: small-signal positive and negative, then full step positive and negative
+    return (offset + gm_small * 0.01, offset - gm_small * 0.01,
+            offset + gm_step * 0.6, offset - gm_step * 0.6)
+
+
+def test_compression_of_known_gm():
+    assert compression_percent(*currents(10e-6, 9.95e-6), 0.01, 0.6) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_compression_ignores_offset():
+    compression = compression_percent(*currents(10e-6, 9.95e-6, offset=3e-8), 0.01, 0.6)
+    assert compression == pytest.approx(0.5, rel=1e-9)
+
+
+def test_compression_levels_in_order():
+    with pytest.raises(ValueError):
+        compression_percent(*currents(10e-6, 9.95e-6), 0.6, 0.01)
+    with pytest.raises(ValueError):
+        compression_percent(*currents(10e-6, 9.95e-6), 0.0, 0.6)
+
+
+def test_compression_sign_mismatch():
+    small_positive, small_negative, step_positive, step_negative = currents(10e-6, 9.95e-6)
+    with pytest.raises(ValueError, match="sign"):
+        compression_percent(small_positive, small_negative, step_negative, step_positive, 0.01, 0.6)
+
+
+def test_compression_fo_error():
+    # fo goes as the square root of Gm1b, so 2% less Gm is about 1% less fo.
+    assert compression_fo_error_percent(0.59, 0.59) == 0.0
+    assert compression_fo_error_percent(2.0, 0.0) == pytest.approx(100 * (math.sqrt(0.98) - 1), rel=1e-12)
+    assert compression_fo_error_percent(0.0, 2.0) == pytest.approx(100 * (1 / math.sqrt(0.98) - 1), rel=1e-12)
+    assert compression_fo_error_percent(0.0, 2.0) == pytest.approx(1.0153, abs=1e-4)
+
+
+def test_compression_out_of_range():
+    with pytest.raises(ValueError):
+        compression_fo_error_percent(100.0, 0.5)
+    with pytest.raises(ValueError):
+        compression_fo_error_percent(0.5, -100.0)

@@ -38,6 +38,8 @@ class Loop:
     offset1: float = 0.0            # referred to the int1 input
     offset2: float = 0.0            # referred to the int2 input
     offset_comparator: float = 0.0
+    x_pole1_hz: float = math.inf    # pole at the int1 nodes X, (1 - alpha) g_load / (2 pi C_X)
+    x_pole2_hz: float = math.inf    # same for int2
     vref: float = VREF
     period: float = PERIOD
     delay: float = PERIOD / 2 + CLOCK_TO_Q   # sampling edge to DAC edge
@@ -63,6 +65,11 @@ class Loop:
         return math.sqrt(self.k1) / self.k2
 
 
+def x_pole_hz(alpha, load_conductance, capacitance):
+    """Pole of the nodes X of a partially positive feedback load, in Hz."""
+    return (1 - alpha) * load_conductance / (2 * math.pi * capacitance)
+
+
 def loop_from_coefficients(k1, k2, scale1=DESIGN_SCALE1, c1=DESIGN_C1, c2=DESIGN_C2, **options):
     gm1 = scale1 * c1 / PERIOD
     return Loop(gm1a=gm1, gm1b=gm1, gm2a=k1 * c2 / (scale1 * PERIOD), gm2b=k2 * c2 / PERIOD,
@@ -70,29 +77,66 @@ def loop_from_coefficients(k1, k2, scale1=DESIGN_SCALE1, c1=DESIGN_C1, c2=DESIGN
 
 
 # STATE EQUATIONS
+def x_states(loop):
+    """Indices of the X states of int1 and int2, None where the pole is infinite."""
+    indices = []
+    size = ONE + 1
+    for pole in (loop.x_pole1_hz, loop.x_pole2_hz):
+        if math.isnan(pole) or pole <= 0:
+            raise ValueError(f"X pole {pole} Hz is not positive")
+        if math.isinf(pole):
+            indices.append(None)
+        else:
+            indices.append(size)
+            size += 1
+    return tuple(indices)
+
+
+def state_size(loop):
+    return ONE + 1 + sum(index is not None for index in x_states(loop))
+
+
 def state_matrix(loop, amplitude=0.0, frequency=0.0, dc=0.0):
-    """dz/dt = M z for z = (V1, V2, cos wt, sin wt, Vdac, 1), Vin = dc + amplitude sin wt."""
+    """dz/dt = M z for z = (V1, V2, cos wt, sin wt, Vdac, 1[, X1][, X2]), Vin = dc + amplitude sin wt."""
     go1 = loop.gm1a / loop.gain1
     go2 = loop.gm2a / loop.gain2
     omega = 2 * math.pi * frequency
-    matrix = np.zeros((6, 6))
+    x1, x2 = x_states(loop)
+    size = state_size(loop)
+    matrix = np.zeros((size, size))
 
     # C1 dV1/dt = Gm1a (Vin + Vos1) - Gm1b Vdac - Go1 V1
-    matrix[V1, SINE] = loop.gm1a * amplitude / loop.c1
-    matrix[V1, ONE] = loop.gm1a * (dc + loop.offset1) / loop.c1
-    matrix[V1, DAC] = -loop.gm1b / loop.c1
-    matrix[V1, V1] = -go1 / loop.c1
+    current = np.zeros(size)
+    current[SINE] = loop.gm1a * amplitude / loop.c1
+    current[ONE] = loop.gm1a * (dc + loop.offset1) / loop.c1
+    current[DAC] = -loop.gm1b / loop.c1
+    _charge(matrix, V1, current, x1, loop.x_pole1_hz, loop.gm1a / loop.c1)
+    matrix[V1, V1] -= go1 / loop.c1
 
     # C2 dV2/dt = Gm2a (V1 + Vos2) - Gm2b Vdac - Go2 V2
-    matrix[V2, V1] = loop.gm2a / loop.c2
-    matrix[V2, ONE] = loop.gm2a * loop.offset2 / loop.c2
-    matrix[V2, DAC] = -loop.gm2b / loop.c2
-    matrix[V2, V2] = -go2 / loop.c2
+    current = np.zeros(size)
+    current[V1] = loop.gm2a / loop.c2
+    current[ONE] = loop.gm2a * loop.offset2 / loop.c2
+    current[DAC] = -loop.gm2b / loop.c2
+    _charge(matrix, V2, current, x2, loop.x_pole2_hz, loop.gm2a / loop.c2)
+    matrix[V2, V2] -= go2 / loop.c2
 
     # input tone
     matrix[COSINE, SINE] = -omega
     matrix[SINE, COSINE] = omega
     return matrix
+
+
+def _charge(matrix, output, current, x_index, pole_hz, gain):
+    # The X state is the pair current over Gm_a, in volts. It settles to the
+    # current through the pole, and the capacitor integrates gain times it.
+    if x_index is None:
+        matrix[output] += current
+        return
+    pole = 2 * math.pi * pole_hz
+    matrix[x_index] += pole * current / gain
+    matrix[x_index, x_index] -= pole
+    matrix[output, x_index] += gain
 
 
 def expm(matrix):
@@ -115,19 +159,20 @@ class Extremes:
         self.high = -math.inf
         self.low = math.inf
 
-    def add(self, value):
-        if value > self.high:
-            self.high = value
-        if value < self.low:
-            self.low = value
+    def add(self, values):
+        values = np.atleast_1d(values)
+        if values.size:
+            self.high = max(self.high, float(values.max()))
+            self.low = min(self.low, float(values.min()))
 
     def add_segment(self, start, end, slope_start, slope_end, duration):
-        # Between DAC edges the slope is linear in time, apart from the leak and
-        # the input change over the segment, so the turning point follows from the end slopes.
+        # Over a short enough piece the slope is linear in time, so the turning
+        # point follows from the end slopes. Arrays hold one piece per element.
         self.add(end)
-        if slope_start * slope_end < 0:
-            fraction = slope_start / (slope_start - slope_end)
-            self.add(start + 0.5 * slope_start * fraction * duration)
+        start, slope_start, slope_end = (np.atleast_1d(value) for value in (start, slope_start, slope_end))
+        turning = slope_start * slope_end < 0
+        fraction = slope_start[turning] / (slope_start[turning] - slope_end[turning])
+        self.add(start[turning] + 0.5 * slope_start[turning] * fraction * duration)
 
     @property
     def peak(self):
@@ -141,43 +186,72 @@ class Run:
     v2_peak: float                  # differential
 
 
-def simulate(loop, clocks=RECORD, amplitude=0.0, frequency=0.0, dc=0.0, settle=SETTLE):
-    matrix = state_matrix(loop, amplitude, frequency, dc)
-    to_edge = expm(matrix * loop.delay)
-    to_sample = expm(matrix * (loop.period - loop.delay))
-    state = np.zeros(6)
+def piece_ends(loop, duration):
+    """Times from a DAC edge at which the states are traced for their peaks.
+
+    Without an X pole the slopes are linear between edges and one piece is
+    exact. An X pole bends them for a few time constants after each edge, so
+    the pieces start at an eighth of the fastest time constant and grow by
+    sqrt(2), which keeps each piece short against the decay still left in it.
+    """
+    fastest = max((pole for pole in (loop.x_pole1_hz, loop.x_pole2_hz) if math.isfinite(pole)), default=None)
+    ends = []
+    if fastest is not None:
+        end = 0.125 / (2 * math.pi * fastest)
+        while end < duration:
+            ends.append(end)
+            end *= math.sqrt(2)
+    ends.append(duration)
+    return ends
+
+
+def initial_state(loop):
+    # The X states start at zero, as the pair currents do in the loop without
+    # X poles, where they first flow at time zero.
+    state = np.zeros(state_size(loop))
     state[COSINE] = 1.0
     state[DAC] = -loop.vref
     state[ONE] = 1.0
+    return state
+
+
+def simulate(loop, clocks=RECORD, amplitude=0.0, frequency=0.0, dc=0.0, settle=SETTLE):
+    matrix = state_matrix(loop, amplitude, frequency, dc)
+    rest = loop.period - loop.delay
+    to_edge = expm(matrix * loop.delay)
+    to_sample = expm(matrix * rest)
+    state = initial_state(loop)
     bits = np.zeros(clocks, dtype=np.int8)
-    v1 = Extremes()
-    v2 = Extremes()
+    at_sample = np.zeros((clocks, len(state)))    # old DAC level until the retimed edge
+    at_edge = np.zeros((clocks, len(state)))      # new DAC level until the next sample
 
     for n in range(settle + clocks):
         bit = state[V2] > loop.offset_comparator
         recording = n >= settle
         if recording:
             bits[n - settle] = bit
-
-        # old DAC level until the retimed edge
-        start = state
-        state = to_edge @ start
-        if recording:
-            slope_start = matrix @ start
-            slope_end = matrix @ state
-            v1.add_segment(start[V1], state[V1], slope_start[V1], slope_end[V1], loop.delay)
-            v2.add_segment(start[V2], state[V2], slope_start[V2], slope_end[V2], loop.delay)
-
-        # new DAC level until the next sample
+            at_sample[n - settle] = state
+        state = to_edge @ state
         state[DAC] = loop.vref if bit else -loop.vref
-        start = state
-        state = to_sample @ start
         if recording:
-            slope_start = matrix @ start
-            slope_end = matrix @ state
-            rest = loop.period - loop.delay
-            v1.add_segment(start[V1], state[V1], slope_start[V1], slope_end[V1], rest)
-            v2.add_segment(start[V2], state[V2], slope_start[V2], slope_end[V2], rest)
+            at_edge[n - settle] = state
+        state = to_sample @ state
+
+    # PEAKS
+    v1 = Extremes()
+    v2 = Extremes()
+    for starts, duration in ((at_sample, loop.delay), (at_edge, rest)):
+        before = starts
+        previous = 0.0
+        for end in piece_ends(loop, duration):
+            after = starts @ expm(matrix * end).T
+            slope_before = before @ matrix.T
+            slope_after = after @ matrix.T
+            for extremes, index in ((v1, V1), (v2, V2)):
+                extremes.add_segment(before[:, index], after[:, index], slope_before[:, index],
+                                     slope_after[:, index], end - previous)
+            before = after
+            previous = end
 
     return Run(bits=bits, v1_peak=v1.peak, v2_peak=v2.peak)
 
@@ -301,17 +375,51 @@ def print_table(c1, c2, clocks):
     print(f"{'V2 diff':>12} {result.v2_peak:8.3f} V {_against(result.v2_peak, V2_BUDGET)}")
 
 
+def print_x_poles(c1, c2, clocks, poles):
+    print(f"Design loop with X poles, tone {TONE_AMPLITUDE} V peak, {clocks} clocks, "
+          f"C1 = {c1 * 1e12:g} pF, C2 = {c2 * 1e12:g} pF")
+    print(f"{'X1 MHz':>7} {'X2 MHz':>7} {'SQNR dB':>8} {'change':>7} {'V1 side V':>10} {'change':>7} "
+          f"{'V2 diff V':>10} {'change':>7}")
+    reference = measure(design_loop(c1, c2), clocks)
+    print(f"{'none':>7} {'none':>7} {reference.sqnr:8.1f} {'':>7} {reference.v1_per_side:10.3f} {'':>7} "
+          f"{reference.v2_peak:10.3f}")
+    for pole1, pole2 in poles:
+        result = measure(design_loop(c1, c2, x_pole1_hz=pole1 * 1e6, x_pole2_hz=pole2 * 1e6), clocks)
+        v1_change = 100 * (result.v1_per_side / reference.v1_per_side - 1)
+        v2_change = 100 * (result.v2_peak / reference.v2_peak - 1)
+        print(f"{pole1:7g} {pole2:7g} {result.sqnr:8.1f} {result.sqnr - reference.sqnr:+7.1f} "
+              f"{result.v1_per_side:10.3f} {v1_change:+6.1f}% {result.v2_peak:10.3f} {v2_change:+6.1f}%")
+
+
+def x_pole_pair(text):
+    """MHz for both integrators, or int1,int2; inf for no pole."""
+    parts = text.split(",")
+    try:
+        poles = [float(part) for part in parts]
+    except ValueError:
+        poles = []
+    if len(poles) not in (1, 2) or not all(pole > 0 for pole in poles):
+        raise argparse.ArgumentTypeError(f"'{text}' is not one positive X pole in MHz or two joined by a comma")
+    return poles[0], poles[-1]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Loop coefficients and Gm targets of Tobera-sigma")
     parser.add_argument("--c1", type=float, default=DESIGN_C1 * 1e12, help="C1 in pF")
     parser.add_argument("--c2", type=float, default=DESIGN_C2 * 1e12, help="C2 in pF")
     parser.add_argument("--clocks", type=int, default=RECORD, help="record length, a power of 2")
+    parser.add_argument("--x-poles", type=x_pole_pair, nargs="+", metavar="MHZ[,MHZ]",
+                        help="compare the design loop with these X poles against none: one value sets "
+                             "both integrators, two set int1 and int2, inf is no pole")
     arguments = parser.parse_args(arguments)
     if arguments.c1 <= 0 or arguments.c2 <= 0:
         parser.error("C1 and C2 must be positive")
     if arguments.clocks < 2**12 or arguments.clocks & (arguments.clocks - 1):
         parser.error("clocks must be a power of 2, at least 4096")
-    print_table(arguments.c1 * 1e-12, arguments.c2 * 1e-12, arguments.clocks)
+    if arguments.x_poles:
+        print_x_poles(arguments.c1 * 1e-12, arguments.c2 * 1e-12, arguments.clocks, arguments.x_poles)
+    else:
+        print_table(arguments.c1 * 1e-12, arguments.c2 * 1e-12, arguments.clocks)
 
 
 if __name__ == "__main__":

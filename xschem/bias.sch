@@ -8,6 +8,7 @@ T {BIAS AND TRIM} -40 -260 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=IBIAS}
+C {devices/ipin.sym} -400 80 0 0 {name=p23 lab=VCM}
 C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=TRIM0}
 C {devices/ipin.sym} -400 -50 0 0 {name=p5 lab=TRIM1}
 C {devices/ipin.sym} -400 -20 0 0 {name=p6 lab=TRIM2}
@@ -121,39 +122,14 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=lMF1g lab=IBIAS}
 C {devices/lab_pin.sym} 20 530 0 0 {name=lMF1d lab=NF}
 C {devices/lab_pin.sym} 20 500 0 0 {name=lMF1b lab=VDD}
 T {1.56 uA, untrimmed} 40 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MNF L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MNF L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 590 0 0 {name=lMNFd lab=NF}
 C {devices/lab_pin.sym} -20 620 0 0 {name=lMNFg lab=NF}
 C {devices/lab_pin.sym} 20 650 0 0 {name=lMNFs lab=VSS}
 C {devices/lab_pin.sym} 20 620 0 0 {name=lMNFb lab=VSS}
 
-T {VBG REPLICA} 300 440 0 0 0.3 0.3 {}
-T {Holds the pair sources about 0.2 V above the load's VGS at the lowest input common mode} 300 470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 560 0 0 {name=MFY L=4 W=1 nf=1 mult=40 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 530 0 0 {name=lMFYs lab=VDD}
-C {devices/lab_pin.sym} 280 560 0 0 {name=lMFYg lab=IBIAS}
-C {devices/lab_pin.sym} 320 590 0 0 {name=lMFYd lab=Y}
-C {devices/lab_pin.sym} 320 560 0 0 {name=lMFYb lab=VDD}
-T {3.1 uA: half to the margin resistor, half to the pair replica} 340 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RM W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 590 0 0 {name=lRMp lab=Y}
-C {devices/lab_pin.sym} 600 650 0 0 {name=lRMm lab=N1}
-C {devices/lab_pin.sym} 580 620 0 0 {name=lRMb lab=VSS}
-T {131 kohm: margin for the pair's VDS} 620 610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 760 0 0 {name=MRN L=0.5 W=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 730 0 0 {name=lMRNd lab=N1}
-C {devices/lab_pin.sym} 580 760 0 0 {name=lMRNg lab=N1}
-C {devices/lab_pin.sym} 620 790 0 0 {name=lMRNs lab=VSS}
-C {devices/lab_pin.sym} 620 760 0 0 {name=lMRNb lab=VSS}
-T {MLN replica at its current density} 640 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 620 0 0 {name=MRP L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 590 0 0 {name=lMRPs lab=Y}
-C {devices/lab_pin.sym} 880 620 0 0 {name=lMRPg lab=VBG}
-C {devices/lab_pin.sym} 920 650 0 0 {name=lMRPd lab=VBG}
-C {devices/lab_pin.sym} 920 620 0 0 {name=lMRPb lab=N1}
-T {copy of an input device; its well sits low, as the pair's does at low common mode} 940 600 0 0 0.15 0.15 {}
-T {replica sink, 1.56 uA, saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBG sink, 1.56 uA; W = 8 keeps it saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 730 0 0 {name=lMRSd lab=VBG}
 C {devices/lab_pin.sym} 880 760 0 0 {name=lMRSg lab=NF}
 C {devices/lab_pin.sym} 920 790 0 0 {name=lMRSs lab=VSS}
@@ -177,7 +153,7 @@ C {devices/lab_pin.sym} 1520 470 0 0 {name=lMCPDs lab=VDD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=lMCPDg lab=VCP}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=lMCPDd lab=VCP}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=lMCPDb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 620 0 0 {name=MCPS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 620 0 0 {name=MCPS L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 590 0 0 {name=lMCPSd lab=VCP}
 C {devices/lab_pin.sym} 1480 620 0 0 {name=lMCPSg lab=NF}
 C {devices/lab_pin.sym} 1520 650 0 0 {name=lMCPSs lab=VSS}
@@ -284,3 +260,20 @@ C {devices/lab_pin.sym} 1340 970 0 0 {name=lMJN4d lab=T4}
 C {devices/lab_pin.sym} 1300 1000 0 0 {name=lMJN4g lab=TB4}
 C {devices/lab_pin.sym} 1340 1030 0 0 {name=lMJN4s lab=VSS}
 C {devices/lab_pin.sym} 1340 1000 0 0 {name=lMJN4b lab=VSS}
+T {VBG FROM VCM} 300 440 0 0 0.3 0.3 {}
+T {VBG sits a VGS multiplier below VCM, so the pair sources follow the input common mode and the pair's Gm stays put when VDD moves} 300 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 620 0 0 {name=MYN L=1 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 590 0 0 {name=lMYNd lab=VCM}
+C {devices/lab_pin.sym} 280 620 0 0 {name=lMYNg lab=GY}
+C {devices/lab_pin.sym} 320 650 0 0 {name=lMYNs lab=VBG}
+C {devices/lab_pin.sym} 320 620 0 0 {name=lMYNb lab=VSS}
+T {deep weak inversion: its VGS falls about 0.6 mV/K, which raises VBG with temperature as the pair needs} 340 600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=375.93 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 590 0 0 {name=lRY1p lab=VCM}
+C {devices/lab_pin.sym} 600 650 0 0 {name=lRY1m lab=GY}
+C {devices/lab_pin.sym} 580 620 0 0 {name=lRY1b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 760 0 0 {name=RY2 W=0.35 L=537.47 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 730 0 0 {name=lRY2p lab=GY}
+C {devices/lab_pin.sym} 600 790 0 0 {name=lRY2m lab=VBG}
+C {devices/lab_pin.sym} 580 760 0 0 {name=lRY2b lab=VSS}
+T {350 and 500 kohm: 1.7 times VGS, so VBG near 0.28 V at tt} 620 610 0 0 0.15 0.15 {}

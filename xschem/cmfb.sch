@@ -52,23 +52,23 @@ C {devices/lab_pin.sym} 920 230 0 0 {name=lMC4d lab=Y2}
 C {devices/lab_pin.sym} 920 200 0 0 {name=lMC4b lab=VCM}
 
 T {PARTIALLY POSITIVE FEEDBACK LOAD} 0 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MLN1 L=1 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MLN1 L=2 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=lMLN1d lab=Y1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lMLN1g lab=Y1}
 C {devices/lab_pin.sym} 20 430 0 0 {name=lMLN1s lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=lMLN1b lab=VSS}
-T {3 units against 2 cross-coupled, as in the fdda; L=1 for a smaller systematic offset} 40 380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MLN2 L=1 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {3 units against 2 cross-coupled, as in the fdda; L=2 as the fdda load, so MDC tracks MD over process} 40 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MLN2 L=2 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=lMLN2d lab=Y2}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lMLN2g lab=Y2}
 C {devices/lab_pin.sym} 320 430 0 0 {name=lMLN2s lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 0 {name=lMLN2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MLP1 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MLP1 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=lMLP1d lab=Y1}
 C {devices/lab_pin.sym} 580 400 0 0 {name=lMLP1g lab=Y2}
 C {devices/lab_pin.sym} 620 430 0 0 {name=lMLP1s lab=VSS}
 C {devices/lab_pin.sym} 620 400 0 0 {name=lMLP1b lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MLP2 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MLP2 L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 0 {name=lMLP2d lab=Y2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=lMLP2g lab=Y1}
 C {devices/lab_pin.sym} 920 430 0 0 {name=lMLP2s lab=VSS}
@@ -81,9 +81,10 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=lMUCg lab=VCMC}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=lMUCd lab=VCMC}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=lMUCb lab=VDD}
 T {diode equal to each fdda MU} 1240 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MDC L=1 W=7.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MDC L=2 W=17 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=lMDCd lab=VCMC}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=lMDCg lab=Y1}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=lMDCs lab=VSS}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=lMDCb lab=VSS}
-T {2.5 times MLN: carries the current of one fdda output side when OUT equals VCM} 1240 380 0 0 0.15 0.15 {}
+T {carries the current of one fdda output side when OUT equals VCM; 17 um set on the closed loop at tt, ss_cold and ff_hot} 1240 380 0 0 0.15 0.15 {}
+

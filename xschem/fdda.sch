@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=lMIA1s lab=SA1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lMIA1g lab=VBG}
 C {devices/lab_pin.sym} 20 230 0 0 {name=lMIA1d lab=X1}
 C {devices/lab_pin.sym} 20 200 0 0 {name=lMIA1b lab=INAP}
-T {own n-well driven by INAP; wide for weak inversion, gmb/I near 4 /V} 40 180 0 0 0.15 0.15 {}
+T {own n-well driven by INAP; wide for weak inversion, gmb/I near 4 /V; kept small, since pair B wells load V2 in test mode} 40 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MIA2 L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=lMIA2s lab=SA2}
 C {devices/lab_pin.sym} 280 200 0 0 {name=lMIA2g lab=VBG}
@@ -242,35 +242,35 @@ C {devices/lab_pin.sym} 2320 710 0 0 {name=lMPSB4d lab=SB2}
 C {devices/lab_pin.sym} 2320 680 0 0 {name=lMPSB4b lab=VDD}
 
 T {LOAD} 0 740 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MBM1 L=4 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=lMBM1s lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MBM1 L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=lMBM1s lab=SBM1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lMBM1g lab=VTAIL}
 C {devices/lab_pin.sym} 20 830 0 0 {name=lMBM1d lab=X1}
 C {devices/lab_pin.sym} 20 800 0 0 {name=lMBM1b lab=VDD}
-T {1.5 tail units of standing current widen the load's range beside the pairs' share} 40 780 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MBM2 L=4 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 770 0 0 {name=lMBM2s lab=VDD}
+T {standing current, 2.1 uA at code 15, widens the load's range beside the pairs' share; 33 kohm in the source cuts its noise at X, and W=8 restores the current} 40 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MBM2 L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 0 {name=lMBM2s lab=SBM2}
 C {devices/lab_pin.sym} 280 800 0 0 {name=lMBM2g lab=VTAIL}
 C {devices/lab_pin.sym} 320 830 0 0 {name=lMBM2d lab=X2}
 C {devices/lab_pin.sym} 320 800 0 0 {name=lMBM2b lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MLN1 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MLN1 L=2 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=lMLN1d lab=X1}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=lMLN1g lab=X1}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=lMLN1s lab=VSS}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=lMLN1b lab=VSS}
-T {diode, 3 units; short L keeps the pole at X well above fo} 40 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MLN2 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode in weak inversion, undegenerated, so the output current stays linear in the pair current up to the cutoff; 24 um2 for flicker} 40 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MLN2 L=2 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 970 0 0 {name=lMLN2d lab=X2}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=lMLN2g lab=X2}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=lMLN2s lab=VSS}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=lMLN2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MLP1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MLP1 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 0 {name=lMLP1d lab=X1}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=lMLP1g lab=X2}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=lMLP1s lab=VSS}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=lMLP1b lab=VSS}
-T {cross-coupled, 2 units: alpha = 2/3, enhancement 3} 640 980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MLP2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cross-coupled, two thirds of MLN: alpha = 2/3, enhancement 3. Its 4 um fingers sit in another width bin of the kit model than the 6 um fingers of MLN and MD, so alpha rises with temperature and holds Gm against the drift of the degeneration resistors} 640 980 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MLP2 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 0 {name=lMLP2d lab=X2}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=lMLP2g lab=X1}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=lMLP2s lab=VSS}
@@ -310,14 +310,23 @@ C {devices/lab_pin.sym} 1620 1050 0 0 {name=lMCN2d lab=OUTN}
 C {devices/lab_pin.sym} 1580 1080 0 0 {name=lMCN2g lab=VCN}
 C {devices/lab_pin.sym} 1620 1110 0 0 {name=lMCN2s lab=DN2}
 C {devices/lab_pin.sym} 1620 1080 0 0 {name=lMCN2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1200 0 0 {name=MD1 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1200 0 0 {name=MD1 L=2 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1170 0 0 {name=lMD1d lab=DN1}
 C {devices/lab_pin.sym} 1280 1200 0 0 {name=lMD1g lab=X1}
 C {devices/lab_pin.sym} 1320 1230 0 0 {name=lMD1s lab=VSS}
 C {devices/lab_pin.sym} 1320 1200 0 0 {name=lMD1b lab=VSS}
 T {equal to MLN, output mirror ratio 1} 1340 1180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MD2 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MD2 L=2 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=lMD2d lab=DN2}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=lMD2g lab=X2}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=lMD2s lab=VSS}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=lMD2b lab=VSS}
+
+C {sky130_fd_pr/res_high_po.sym} 3900 0 0 0 {name=RBM1 W=0.35 L=34.87 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3900 -30 0 0 {name=lRBM1p lab=VDD}
+C {devices/lab_pin.sym} 3900 30 0 0 {name=lRBM1m lab=SBM1}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=lRBM1b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4200 0 0 0 {name=RBM2 W=0.35 L=34.87 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4200 -30 0 0 {name=lRBM2p lab=VDD}
+C {devices/lab_pin.sym} 4200 30 0 0 {name=lRBM2m lab=SBM2}
+C {devices/lab_pin.sym} 4180 0 0 0 {name=lRBM2b lab=VSS}

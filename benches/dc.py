@@ -1,0 +1,55 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tobera import tester
+from tobera.density import dc_density_error, density_from_wrdata
+
+DECK = Path(__file__).with_name("dc.sp")
+FIGURES = ("power_uw", "v1_peak_v", "v2_peak_v", "mln_min_ua")
+SETTLE = 48
+COUNT = 256
+VIN = 0.3
+VREF = 0.6
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRIM AT THE TESTER'S TEMPERATURE AND SUPPLY
+    code = tester.search(run, header, netlist).code
+
+    # CONVERSION AT THE CORNER WITH THE CODE HELD
+    # The input common mode is mid-supply unless a run outside CI sets it (--at cm=0.3).
+    common_mode = float(os.environ.get("SIGNOFF_CM", vdd / 2))
+    (run / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n")
+    deck = DECK.read_text()
+    places = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$SIGNOFF_DIR": str(run)}
+    for name, value in places.items():
+        deck = deck.replace(name, value)
+    figures = tester.read_figures(tester.simulate(run, "dc", deck), FIGURES)
+
+    # ONES DENSITY
+    # The wave holds SETTLE + COUNT clocks at +VIN, then the same at -VIN.
+    bits = run / "dc_bits.txt"
+    positive = density_from_wrdata(bits, vdd, SETTLE, COUNT)
+    negative = density_from_wrdata(bits, vdd, 2 * SETTLE + COUNT, COUNT)
+    error = dc_density_error(positive, negative, VIN, vdd / 2 + VREF / 2, vdd / 2 - VREF / 2)
+
+    print(f"code = {code}")
+    print(f"common_mode_v = {common_mode:.4f}")
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"density_pos = {positive:.6f}")
+    print(f"density_neg = {negative:.6f}")
+    print(f"density_error = {error.worst:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
