@@ -113,8 +113,22 @@ Gm moved with the supply through VCM
 ------------------------------------
 
 With VBG fixed by the first cut's replica, int1's Gm at mid-supply common mode moved
-by +3.8% and -3.1% between 1.8 V and 1.62 V or 1.98 V at tt, because the input and
-pair B common mode is VDD/2 while the gates stayed put, so the pair's source-to-well
-voltage moved. With the common mode held at 0.9 V, the supply moved Gm by under
-0.5%. VBG now sits a VGS multiplier below VCM (bias cell), and the same run gave
--0.4% and +0.3%.
+by +3.8% and -3.1% between 1.8 V and 1.62 V or 1.98 V at tt in a scratch variant of
+the resized load, because the input and pair B common mode is VDD/2 while the gates
+stayed put, so the pair's source-to-well voltage moved. With the common mode held at
+0.9 V, the supply moved the first cut's Gm by under 0.5%. VBG now sits a VGS
+multiplier below VCM (bias cell). The same operating-point run on the drawn design
+gives -1.2% at 1.62 V and +0.1% at 1.98 V.
+
+Held-code drift of the resized load
+-----------------------------------
+
+With MLN, MD and MLP all in single fingers of 12 and 8 um, the trim bench gave a
+held-code fo drift of 3.9% at ss_cold and 3.4% at ff_hot, and trim_fo missed at
+ss_cold (3.29%). The first cut had held near 1% only because its MLN and MLP (3 and
+2 um wide) sat in different width bins of the kit model, which gave alpha a rising
+temperature coefficient. The degeneration resistors' own coefficient (+0.05%/K)
+leaves Gm falling with temperature. MLN and MD now use two 6 um fingers and MLP two
+4 um fingers, again in different bins, and the drift fell to 0.82% at ss_cold and
+0.85% at ff_hot. A source resistor under MLP gave the same effect but cost HD3
+(section "HD3 of a degenerated load").

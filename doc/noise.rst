@@ -84,11 +84,12 @@ then drawn in the schematics and rerun with the project's own benches.
      - -2.7 to -5.4
      - degenerated tails gave -57 dBc at ss_cold, code 31, and moved the
        integrator common mode 118 mV in conversion, so they were removed
-   * - 5 (drawn): as 4 without tail degeneration, pairs W=10 L=1, VBG from VCM
-     - see below
-     - see below
-     - see below
-     - the design of this release
+   * - 5 (drawn): as 4 without tail degeneration, pairs W=10 L=1, VBG from VCM, the
+       load in two fingers (6 um for MLN and MD, 4 um for MLP)
+     - 258 (tt), 237 (ss_cold), 270 (ff_hot)
+     - -86.2 (tt), -79.6 (ss_cold), -81.6 (ff_hot)
+     - held-code fo drift 0.85 (trim bench)
+     - the design of this release, benches of the project at every corner
    * - D at 0.85 of the first cut's, otherwise as 4
      - 208 (tt), 214 (ff_hot)
      - -73.2 (tt), -66.7 (ss_cold)

@@ -5,8 +5,8 @@ These runs were made once, each by the command shown with it (``signoff sim`` or
 on the schematic netlists built by ``make``.
 Each names the command that made it. None of them is repeated by CI.
 
-Bulk junction at the fast, hot, low-supply crossing
----------------------------------------------------
+Bulk junction at the fast, hot, low-supply crossing (first cut)
+---------------------------------------------------------------
 
 The bulk-driven pairs are most at risk of forward source-to-well current at the
 fast corner, 85 C, the lowest supply and the lowest input common mode (0.3 V).
@@ -34,21 +34,9 @@ does at typical (about -70 dBc), and is listed in ``signoff/pending``.
 Pair B compression at the full DAC step
 ---------------------------------------
 
-The tester applies one target frequency, so a difference between corners in pair
-B's Gm at the full DAC step (0.6 V differential) against its small-signal Gm
-becomes fo error after trim. We ran ``benches/compression.sp`` from ``benches/``
-with ngspice, on the int1 schematic at code 18, once for each corner (the .lib
-line, ``supply`` and ``.temp`` edited for ff at 1.98 V and 85 C, and ss at
-1.62 V and -40 C):
-
-=========  ===============================
-Corner     Compression at the DAC step (%)
-=========  ===============================
-tt         0.49
-ff_hot     0.37
-ss_cold    0.74
-=========  ===============================
-
-The heavy degeneration keeps pair B nearly linear over the step. The corners
-differ by at most 0.4%, or about 0.2% in fo, which the trim rows do not count
-yet.
+The first cut's figures (0.49% at tt, 0.37% at ff_hot, 0.74% at ss_cold) came from
+a deck run by ngspice without signoff's start-up file, which reads 0.49% where the
+same deck under signoff reads 0.59% at tt, code 18. That deck is gone: the trim
+bench now measures the compression at each corner (``compression_pct``) and counts
+its difference from the typical value as fo error. On this release's netlists it
+read 0.51% at tt, 0.54% at ss_cold and 0.55% at ff_hot.

@@ -137,29 +137,31 @@ def test_turning_point_inside_a_segment():
     assert extremes.peak == pytest.approx(0.5, rel=1e-12)
 
 
-def test_peaks_against_fine_steps():
-    loop = loop_from_coefficients(0.1, 0.3)
-    clocks, amplitude, frequency = 3000, 0.3, 53 * 6.4e6 / 65536
-    run = simulate(loop, clocks=clocks, amplitude=amplitude, frequency=frequency, settle=0)
-
+def fine_peaks(loop, run, clocks, amplitude, frequency, pieces, state):
+    """Largest |V1| and |V2| of the run's bit stream stepped in fine pieces."""
     matrix = state_matrix(loop, amplitude, frequency)
-    pieces = 64
     early = expm(matrix * loop.delay / pieces)
     late = expm(matrix * (loop.period - loop.delay) / pieces)
-    state = start_state(dac=-0.6)
-    v1 = [0.0]
-    v2 = [0.0]
+    v1, v2 = [0.0], [0.0]
     for n in range(clocks):
-        bit = run.bits[n]
-        for step, level in ((early, None), (late, 0.6 if bit else -0.6)):
+        for step, level in ((early, None), (late, 0.6 if run.bits[n] else -0.6)):
             if level is not None:
                 state[DAC] = level
             for _ in range(pieces):
                 state = step @ state
                 v1.append(state[V1])
                 v2.append(state[V2])
-    assert run.v1_peak == pytest.approx(np.max(np.abs(v1)), rel=1e-4)
-    assert run.v2_peak == pytest.approx(np.max(np.abs(v2)), rel=1e-4)
+    return np.max(np.abs(v1)), np.max(np.abs(v2))
+
+
+def test_peaks_against_fine_steps():
+    loop = loop_from_coefficients(0.1, 0.3)
+    clocks, amplitude, frequency = 3000, 0.3, 53 * 6.4e6 / 65536
+    run = simulate(loop, clocks=clocks, amplitude=amplitude, frequency=frequency, settle=0)
+
+    v1, v2 = fine_peaks(loop, run, clocks, amplitude, frequency, 64, start_state(dac=-0.6))
+    assert run.v1_peak == pytest.approx(v1, rel=1e-4)
+    assert run.v2_peak == pytest.approx(v2, rel=1e-4)
 
 
 # SPECTRUM
@@ -315,24 +317,9 @@ def test_x_pole_peaks_against_fine_steps():
     clocks, amplitude, frequency = 2000, 0.3, 53 * 6.4e6 / 65536
     run = simulate(loop, clocks=clocks, amplitude=amplitude, frequency=frequency, settle=0)
 
-    matrix = state_matrix(loop, amplitude, frequency)
-    pieces = 256
-    early = expm(matrix * loop.delay / pieces)
-    late = expm(matrix * (loop.period - loop.delay) / pieces)
-    state = model.initial_state(loop)
-    v1 = [0.0]
-    v2 = [0.0]
-    for n in range(clocks):
-        bit = run.bits[n]
-        for step, level in ((early, None), (late, 0.6 if bit else -0.6)):
-            if level is not None:
-                state[DAC] = level
-            for _ in range(pieces):
-                state = step @ state
-                v1.append(state[V1])
-                v2.append(state[V2])
-    assert run.v1_peak == pytest.approx(np.max(np.abs(v1)), rel=2e-5)
-    assert run.v2_peak == pytest.approx(np.max(np.abs(v2)), rel=2e-5)
+    v1, v2 = fine_peaks(loop, run, clocks, amplitude, frequency, 256, model.initial_state(loop))
+    assert run.v1_peak == pytest.approx(v1, rel=2e-5)
+    assert run.v2_peak == pytest.approx(v2, rel=2e-5)
 
 
 def test_low_x_pole_delays_the_state():

@@ -106,3 +106,12 @@ def test_report_missing_code_fails(cases, tmp_path):
     (tmp_path / "noise_code0.raw").write_text((cases / "noise_known.txt").read_text())
     with pytest.raises(FileNotFoundError):
         report(tmp_path, codes=(0, 31))
+
+
+def test_units_merge_into_one_device():
+    from tobera.noise import Breakdown, Contribution
+    result = Breakdown(5.0, (Contribution("m.xint1.xopen.xunit1.xmln1.m", "id", 1.0),
+                             Contribution("m.xint1.xopen.xunit2.xmln1.m", "id", 1.0),
+                             Contribution("m.xint1.xopen.xunit1.xmlp1.m", "id", 1.5)))
+    assert result.by_device()[0] == ("m.xint1.xopen.xunit1.xmlp1.m", 1.5)
+    assert result.by_device(merge_units=True)[0] == ("m.xint1.xopen.xunit*.xmln1.m", 2.0)

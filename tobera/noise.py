@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -109,10 +110,12 @@ class Breakdown:
     def thermal_uv(self):
         return self.share_uv(lambda c: not c.flicker)
 
-    def by_device(self):
+    def by_device(self, merge_units=False):
+        """Noise power a device, largest first; merge_units adds up the fdda units of an integrator."""
         devices = {}
         for c in self.contributions:
-            devices[c.device] = devices.get(c.device, 0.0) + c.power
+            device = re.sub(r"\.xunit\d+\.", ".xunit*.", c.device) if merge_units else c.device
+            devices[device] = devices.get(device, 0.0) + c.power
         return sorted(devices.items(), key=lambda item: -item[1])
 
 
@@ -190,7 +193,7 @@ def report(run, codes=CODES, out=None):
         print(f"thermal_uv_code{code} = {result.thermal_uv:.3f}", file=out)
         print(f"int2_uv_code{code} = {int2:.3f}", file=out)
         largest = ", ".join(f"{device} {1e6 * math.sqrt(power):.1f} uV"
-                            for device, power in result.by_device()[:3])
+                            for device, power in result.by_device(merge_units=True)[:3])
         print(f"largest at code {code}: {largest}", file=out)
 
     worst = max(results, key=lambda code: results[code].total)

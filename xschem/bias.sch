@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 320 590 0 0 {name=lMYNd lab=VCM}
 C {devices/lab_pin.sym} 280 620 0 0 {name=lMYNg lab=GY}
 C {devices/lab_pin.sym} 320 650 0 0 {name=lMYNs lab=VBG}
 C {devices/lab_pin.sym} 320 620 0 0 {name=lMYNb lab=VSS}
-T {deep weak inversion: its VGS falls about 0.6 mV/K, which raises VBG with temperature as the pair needs} 340 600 0 0 0.15 0.15 {}
+T {deep weak inversion: VBG rises from 0.20 V at -40 C to 0.36 V at 85 C (tt), which the pair needs against the drift} 340 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=375.93 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 590 0 0 {name=lRY1p lab=VCM}
 C {devices/lab_pin.sym} 600 650 0 0 {name=lRY1m lab=GY}

@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=lMIA1s lab=SA1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lMIA1g lab=VBG}
 C {devices/lab_pin.sym} 20 230 0 0 {name=lMIA1d lab=X1}
 C {devices/lab_pin.sym} 20 200 0 0 {name=lMIA1b lab=INAP}
-T {own n-well driven by INAP; wide for weak inversion, gmb/I near 4 /V; kept small, since pair B wells load V2 in test mode} 40 180 0 0 0.15 0.15 {}
+T {own n-well driven by INAP; wide for weak inversion, gmb/I near 4 /V} 40 180 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MIA2 L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=lMIA2s lab=SA2}
 C {devices/lab_pin.sym} 280 200 0 0 {name=lMIA2g lab=VBG}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 620 970 0 0 {name=lMLP1d lab=X1}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=lMLP1g lab=X2}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=lMLP1s lab=VSS}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=lMLP1b lab=VSS}
-T {cross-coupled, two thirds of MLN: alpha = 2/3, enhancement 3. Its 4 um fingers sit in another width bin of the kit model than the 6 um fingers of MLN and MD, so alpha rises with temperature and holds Gm against the drift of the degeneration resistors} 640 980 0 0 0.15 0.15 {}
+T {cross-coupled, two thirds of MLN; enhancement 2.5 to 2.8 over the corners (gm_cm). Its 4 um fingers sit in another width bin of the kit model than the 6 um fingers of MLN and MD, so alpha rises with temperature and holds the held-code fo drift under 1% against the degeneration resistors} 640 980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MLP2 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 0 {name=lMLP2d lab=X2}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=lMLP2g lab=X1}
