@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := fdda cmfb comparator bias dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic dc test signoff clean
+.PHONY: all netlists logic dc crossings test signoff clean
 all: netlists logic
 
 # LEAF NETLISTS
@@ -24,6 +24,16 @@ build/xschem/%.spice: xschem/%.sch
 # RUNS
 dc: all
 	signoff sim signoff/tobera.toml dc --corner tt
+
+# Once a release, outside CI; the figures go into doc/runs.rst. signoff sim exits 1
+# when a row misses, which is a result to record here, so every run goes on.
+CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high,ss_hot
+crossings: all
+	-for bench in gm_cm cmloop bulk transfer noise startup; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2; done
+	-signoff sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j 2
+	-signoff sim benches/crossings.toml dc --corner ss_hot --at cm=0.3 -j 1
+	-signoff sim benches/crossings.toml dc --corner tt --at cm=0.3,1.5 -j 1
 
 test:
 	$(PYTHON) -m pytest -q tests

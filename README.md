@@ -101,6 +101,12 @@ common-mode range: +22.7 to +27.0% at 0.3 V and -17.6 to -18.1% at VDD-0.3 V (co
 since pair B's wells sit at VCM +/- 0.3 V while pair A's follow the input. HD3 at
 -6 dBFS is -35.5 dBc at 0.3 V common mode at ff_hot, code 31.
 
+Each block's shortest bench and the trim bench were also run once at four crossings
+of the specification's ranges (`make crossings`, figures in the note "Runs outside
+CI"). The trim runs out of range at ff, 85 C, 1.98 V with high passives (fo 4.3% low
+at code 31), and the held-code drift reaches 3.9% at ff, 85 C, 1.62 V; both are
+listed in `signoff/pending`.
+
 ### Noise
 
 The noise bench gives, from 97.66 Hz to 25 kHz referred to the input, 258 uVrms at
