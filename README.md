@@ -11,7 +11,7 @@ on the tester, in a test mode that turns the two integrators into an OTA-C low-p
 
 Every block is a transistor-level schematic and the modulator converts at every
 corner. In this release the first integrator was resized against its noise, VBG now
-follows VCM, and the dc bench trims before it converts. The noise is still about 2.3
+follows VCM, and the dc bench trims before it converts. The noise is still about 2.4
 times its limit (see "Noise" below), so the first integrator is not drawn yet.
 
 ## Block diagram
@@ -113,8 +113,8 @@ The noise bench gives, from 97.66 Hz to 25 kHz referred to the input, 258 uVrms 
 tt, 237 at ss_cold and 270 at ff_hot at code 0, and 199, 181 and 206 at code 31
 (flicker and thermal parts about equal at code 0). MLN and MLP of int1 give most of
 it. Against 0.212 Vrms at -6 dBFS that is an SNR near 58 dB, so the 62 dB sndr row
-cannot be met with this loop filter as it stands. The note "Noise of the first integrator" in
-`doc/` gives the attempts and why sizing alone does not reach 110 uVrms.
+cannot be met with this loop filter as it stands. The note "Noise of the first
+integrator" in `doc/` gives the attempts and why sizing alone does not reach 110 uVrms.
 
 ## Use
 
@@ -136,4 +136,6 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone.
+clean clone; on a clean clone of this release it took 13 min 35 s of wall time and
+83 min of CPU on 8 cores, and ended SIGNOFF OPEN with every open item in
+`signoff/pending`.
