@@ -162,10 +162,11 @@ Findings on the revised plan
        is held from 27 C.
      - D stays near 7, since HD3 needs it (noise notes, "Attempts"). VBG sits a
        VGS multiplier below VCM, so Gm no longer moves with the supply through the
-       common mode, and the multiplier's temperature coefficient is chosen against
-       the drift.
-     - The trim bench prints ``fo_drift_pct``, the held-code fo drift from 27 C
-       and 1.8 V to the corner. The 1% budget is not met yet (listed).
+       common mode. MLP's 4 um fingers sit in another width bin of the kit model
+       than MLN's 6 um fingers, which gives alpha a rising temperature coefficient.
+     - The trim bench prints ``fo_drift_pct``, the held-code fo drift from 27 C and
+       1.8 V to the corner, held by the row fo_drift at 1% (0.82% at ss_cold, 0.85%
+       at ff_hot). At the crossings outside CI it reaches 3.9% (listed).
    * - D2
      - major
      - The bulk junction is worst at slow and hot, and a -6 dBFS tone at 0.3 V
@@ -173,15 +174,17 @@ Findings on the revised plan
      - VBG from VCM sits lower at 1.62 V, so the sources' forward bias falls at low
        supply, and no noise lever raised the sources.
      - The bulk bench prints ``current_pin_na`` with the pins at 0.15 V and 0.45 V.
-       The run at ss, 85 C and 1.62 V is not made yet (listed under crossings).
+       The run at ss, 85 C and 1.62 V is recorded in the note "Runs outside CI"
+       (119 nA into the pin at 0.15 V, listed).
    * - D3
      - major
      - Full scale follows the input common mode, since pair B's wells sit at VCM
        +/- 0.3 V.
      - Stated, not cured: the transfer bench prints the gain against ideal and HD3
        at 0.3 V, mid-supply and VDD-0.3 V.
-     - Transfer bench at every corner. The dc runs at both ends outside CI are not
-       made yet (listed).
+     - Transfer bench at every corner. The dc runs at both ends of the common-mode
+       range at tt are recorded in the note "Runs outside CI" (density errors 0.059
+       and 0.043, listed).
    * - D4
      - major
      - A 1-bit loop's 256-clock window error differs between model and transistors

@@ -83,7 +83,7 @@ HD3 of a degenerated load
 -------------------------
 
 A load with 20 to 30 kohm in the sources of MLN, MLP and MD lowered the noise, but
-the transfer bench gave -46 dBc at tt. Degenerating MLP alone, to give alpha a
+the transfer bench gave -46 dBc at tt (scratch runs on netlist variants, schematic). Degenerating MLP alone, to give alpha a
 temperature coefficient against the Gm drift, gave -57 to -64 dBc. The load's output
 current is linear in the pair current only while the diode, the cross-coupled device
 and the mirror share one exponential law, and a source resistor breaks that.
@@ -94,10 +94,22 @@ Common mode 115 mV low after the load resize
 --------------------------------------------
 
 With the resized load and MBM, both integrator outputs settled 115 mV below VCM at
-tt in an operating point of int1 and int2 with their common-mode loops closed. The
-cmfb's MDC was sized for the first cut's output current. We swept MDC at the three
-corners and took W = 7.9 um, which gives +1.0 mV at tt, +9.6 mV at ss_cold and
--7.4 mV at ff_hot.
+tt in an operating point of int1 and int2 with their common-mode loops closed
+(scratch deck, schematic). The cmfb's MDC was sized for the first cut's output
+current. We swept MDC at the three corners and first took W = 7.9 um, L = 1 um,
+which gave +1.0 mV at tt, +9.6 mV at ss_cold and -7.4 mV at ff_hot.
+
+Start-up at ss_cold took 13 us
+------------------------------
+
+With that MDC, the startup bench at ss_cold gave 12.99 us against the 10 us limit.
+The common modes settled about 11 mV above VCM while converting, and their ripple
+crossed 20 mV until late in the run. MDC (L = 1 um) tracked the fdda's MD (L = 2 um)
+poorly over process. The cmfb load went to L = 2 um (W = 6 and 4 um) and MDC to
+W = 17 um, L = 2 um: the operating point then sat -0.7, +2.3 and -4.2 mV from VCM at
+tt, ss_cold and ff_hot, and the startup bench gave 1.10 us at ss_cold. The int2
+common-mode margin fell from 80 to 65 degrees at tt and reads 61 degrees at ff_hot,
+above the 55 degree limit and below the 65 degree budget (listed).
 
 Degenerated tails moved the common mode in conversion
 -----------------------------------------------------

@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 1300 1000 0 0 {name=lMJN4g lab=TB4}
 C {devices/lab_pin.sym} 1340 1030 0 0 {name=lMJN4s lab=VSS}
 C {devices/lab_pin.sym} 1340 1000 0 0 {name=lMJN4b lab=VSS}
 T {VBG FROM VCM} 300 440 0 0 0.3 0.3 {}
-T {VBG sits a VGS multiplier below VCM, so the pair sources follow the input common mode and the pair's Gm stays put when VDD moves} 300 470 0 0 0.15 0.15 {}
+T {VBG sits a VGS multiplier below VCM, so the pair sources follow VCM; int1's Gm then moved by 1.2% at most between 1.62 V and 1.98 V at tt. VCM sources about 1.5 uA} 300 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 620 0 0 {name=MYN L=1 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 590 0 0 {name=lMYNd lab=VCM}
 C {devices/lab_pin.sym} 280 620 0 0 {name=lMYNg lab=GY}

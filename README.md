@@ -46,7 +46,7 @@ in ngspice through the kit's cell netlists.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VINP, VINN | analog in | common mode 0.3 V to VDD-0.3 V, 0.6 V differential full scale |
 | VREFP, VREFN | analog in | VCM +/- 0.3 V, they set full scale |
-| VCM | analog in | VDD/2; sources about 1.6 uA into the VBG multiplier |
+| VCM | analog in | VDD/2; sources 1.50 to 1.56 uA into the VBG multiplier (operating point, tt, ss_cold, ff_hot) |
 | IBIAS | analog in | 5 uA drawn out of the pin |
 | CLK | digital in | 6.4 MHz |
 | RST_N | digital in | asynchronous reset, low active |
