@@ -34,7 +34,8 @@ load may be:
 
 The thermal part is then about 2qn A / Gm_A^2 with A fixed by the DAC step, so it
 falls only as 1/Gm_A, that is as the power of int1. We estimate that 110 uV at code
-0 would take about five times int1's present power, well past the 250 uW limit.
+0 would take five to six times int1's present power, (258/110)^2 with the units
+replicated so that flicker falls too, well past the 250 uW limit.
 
 Attempts
 --------
