@@ -3,11 +3,11 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := fdda cmfb comparator bias dac
+CELLS := fdda degen1 degen2 cmfb comparator bias dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists logic dc crossings test signoff clean
-all: netlists logic
+.PHONY: all netlists layout plots logic dc crossings test signoff clean
+all: netlists layout logic
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -18,6 +18,24 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(<F)
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+
+layout: build/layout/int1_open.gds
+
+build/layout/int1_open.gds: $(LAYOUT_TCL)
+	@rm -rf $(@D); mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/int1.tcl) > magic.log 2>&1 </dev/null \
+	  || { tail -20 $(@D)/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no GDS written"; exit 1; }
+
+# Committed plot of the drawn first integrator, made outside CI
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots: build/layout/int1_open.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/int1_layout.png \
+	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 -include mk/*.mk
 
