@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,11 +9,29 @@ from tobera import tester
 from tobera.density import dc_density_error, density_from_wrdata
 
 DECK = Path(__file__).with_name("dc.sp")
-FIGURES = ("power_uw", "v1_peak_v", "v2_peak_v", "mln_min_ua")
+REPLICA = Path(__file__).with_name("mln_replica.sp")
+FIGURES = ("power_uw", "v1_peak_v", "v2_peak_v", "x_min_v")
 SETTLE = 48
 COUNT = 256
 VIN = 0.3
 VREF = 0.6
+
+
+def unit_nodes(netlist):
+    """Names of unit 1's load nodes inside int1_open: flat where int1 is extracted."""
+    flat = re.search(r"^\.subckt\s+int1_open\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if flat is None:
+        raise ValueError("the netlist has no int1_open")
+    names = {}
+    for node in ("X1", "X2"):
+        extracted = f"xunit1_{node}"
+        if re.search(rf"\s{extracted}\s", flat.group(0), re.I):
+            names[f"$UNIT1_{node}"] = extracted.lower()
+        elif re.search(r"^xunit1\s", flat.group(0), re.M | re.I):
+            names[f"$UNIT1_{node}"] = f"xunit1.{node.lower()}"
+        else:
+            raise ValueError(f"int1_open has neither {extracted} nor an instance xunit1")
+    return names
 
 
 def main():
@@ -30,9 +49,15 @@ def main():
     (run / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n")
     deck = DECK.read_text()
     places = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$SIGNOFF_DIR": str(run)}
+    places.update(unit_nodes(Path(netlist).read_text()))
     for name, value in places.items():
         deck = deck.replace(name, value)
     figures = tester.read_figures(tester.simulate(run, "dc", deck), FIGURES)
+
+    # LEAST MLN CURRENT
+    (run / "mln_replica.spice").write_text(f".param vx={figures['x_min_v']}\n")
+    replica = REPLICA.read_text().replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_DIR", str(run))
+    figures.update(tester.read_figures(tester.simulate(run, "mln_replica", replica), ("mln_min_ua",)))
 
     # ONES DENSITY
     # The wave holds SETTLE + COUNT clocks at +VIN, then the same at -VIN.
@@ -43,7 +68,7 @@ def main():
 
     print(f"code = {code}")
     print(f"common_mode_v = {common_mode:.4f}")
-    for name in FIGURES:
+    for name in FIGURES + ("mln_min_ua",):
         print(f"{name} = {figures[name]:.6g}")
     print(f"density_pos = {positive:.6f}")
     print(f"density_neg = {negative:.6f}")

@@ -54,8 +54,7 @@ cbit BIT 0 20f
 .options method=gear reltol=1e-3
 .save v(CLK) v(BIT) v(VCM) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 .save v(vddsrc) v(refpsrc) v(refnsrc) v(cmsrc) i(vdd) i(vrefp) i(vrefn) i(vcm)
-.save @m.xdut.xcore.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xcore.xint1.xopen.xunit1.xmln2.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(xdut.xcore.xint1.xopen.$UNIT1_X1) v(xdut.xcore.xint1.xopen.$UNIT1_X2)
 
 .control
 set num_threads=1
@@ -80,11 +79,14 @@ let v2_peak_v = v2a*(v2a ge v2b) + v2b*(v2b gt v2a)
 echo "v1_peak_v = $&v1_peak_v"
 echo "v2_peak_v = $&v2_peak_v"
 
-* LEAST MLN CURRENT
-meas tran mln1a min @m.xdut.xcore.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[id] from=$&tstart1 to=$&tend2
-meas tran mln2a min @m.xdut.xcore.xint1.xopen.xunit1.xmln2.msky130_fd_pr__nfet_01v8_lvt[id] from=$&tstart1 to=$&tend2
-let mln_min_ua = 1e6*(mln1a*(mln1a le mln2a) + mln2a*(mln2a lt mln1a))
-echo "mln_min_ua = $&mln_min_ua"
+* LEAST LOAD VOLTAGE
+* MLN is a diode, so its least current comes with the least X-node voltage. dc.py
+* turns that voltage into a current on a copy of MLN, because the extracted int1 has
+* no device names.
+meas tran x1min min v(xdut.xcore.xint1.xopen.$UNIT1_X1) from=$&tstart1 to=$&tend2
+meas tran x2min min v(xdut.xcore.xint1.xopen.$UNIT1_X2) from=$&tstart1 to=$&tend2
+let x_min_v = x1min*(x1min le x2min) + x2min*(x2min lt x1min)
+echo "x_min_v = $&x_min_v"
 
 wrdata $SIGNOFF_DIR/dc_bits.txt v(CLK) v(BIT)
 .endc

@@ -1,5 +1,6 @@
 * gm_cm: first-integrator Gm over input common mode, HD3 at 0.3 V peak, enhancement, codes 0 and 31
 .include spice/int1.spice
+.include spice/int2.spice
 
 .param vdd=1.8
 .param cm=0.9 vd=0 code=0
@@ -22,6 +23,13 @@ vfbn FBN 0 {vdd/2}
 voutp OUTP 0 {vdd/2}
 voutn OUTN 0 {vdd/2}
 xint1 VDD 0 INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 int1
+
+* The load's gm ratio is read in int2, whose unit is int1's on the schematic, because
+* the extracted int1 has no device names. Its DC point equals int1's.
+vin2 IN2 0 {cm}
+vout2p OUT2P 0 {vdd/2}
+vout2n OUT2N 0 {vdd/2}
+xint2 VDD 0 IN2 IN2 FBP FBN OUT2P OUT2N VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 int2
 
 .control
 set num_threads=1
@@ -86,7 +94,7 @@ foreach code 0 31
   alterparam vd = 0
   reset
   op
-  let alpha = @m.xint1.xopen.xunit1.xmlp1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xint1.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let alpha = @m.xint2.xopen.xunit1.xmlp1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xint2.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[gm]
   let enhancement = 1/(1-alpha)
   echo "enhancement_code$code = $&enhancement"
 end

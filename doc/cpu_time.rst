@@ -1,11 +1,10 @@
 CPU time of the benches
 =======================
 
-Every figure is the CPU time of one run at the typical corner on the schematic
-netlists (ngspice 45, one thread), taken by ``/usr/bin/time`` around
+Every figure is the CPU time of one run at the typical corner with int1 extracted
+(ngspice 45, one thread), taken by ``/usr/bin/time`` around
 ``signoff sim signoff/tobera.toml BENCH --corner tt -j 1`` unless another source is
-named. int1 is not extracted yet, so the figures on the extracted int1 are still to
-come (listed in ``signoff/pending``).
+named.
 
 .. list-table::
    :header-rows: 1
@@ -15,39 +14,43 @@ come (listed in ``signoff/pending``).
      - CPU
      - Notes
    * - dc
-     - not timed alone
-     - the trim search (about 20 s) and 608 clocks of the whole modulator. The three
-       corners, run side by side with other jobs on 8 cores, took about 15 min of
-       wall time each, about 1.5 s a clock
+     - about 12 min
+     - wall time of one run alone: the trim search (18 s) and 608 clocks of the whole
+       modulator, about 1.16 s a clock
    * - trim
-     - about 25 s a run, 4 min with the 10 seeds
-     - search, two biquad fits and the compression op; timed on the netlists
-       before the resize
+     - 23.5 s a run, about 4 min with the 10 seeds
+     - search, two biquad fits and the compression op
    * - offset
      - about 2.7 min a sample, 27 min for the 10 seeds
-     - the comparator's slow ramp dominates; timed on the netlists before the
-       resize; the seeds run in parallel in CI
+     - timed on the schematic before the resize; the comparator's slow ramp
+       dominates and the seeds run in parallel in CI
    * - startup
-     - 86 s
+     - 94 s
      - 15 us of transient
    * - transfer
-     - 40 s
+     - 56 s
      - 12 DC sweeps of 121 points
    * - noise
-     - 13 s
+     - 20 s
      - two .noise runs, codes 0 and 31
    * - gm_cm
-     - 8 s
-     -
+     - 13 s
+     - int2 added for the load's gm ratio
    * - cmloop
-     - 3 s
+     - 6 s
      -
    * - bulk
-     - 1.3 s
+     - 4 s
      -
+   * - balance
+     - 10 s
+     - ``signoff run signoff/int1.toml --only spec``, three corners
+
+The extraction adds about 10% to the transient benches against the schematic
+(startup 94 s against 86 s) and about half to the small-signal ones.
 
 The dc transient runs once a corner. When model_dc runs the same transient, each
 corner needs two, and the deck's step control (1 ns maximum, gear, reltol 1e-3) is
 the first place to save time. The confirming transient of the trim procedure is
-planned at about 200 clocks, about 4 to 5 minutes a run at this cost, so its 10
-seeds take about 45 CPU-minutes.
+planned at about 200 clocks, about 4 minutes a run at 1.16 s a clock, so its 10
+seeds take about 40 CPU-minutes, which run in parallel in CI.

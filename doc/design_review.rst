@@ -162,11 +162,14 @@ Findings on the revised plan
        is held from 27 C.
      - D stays near 7, since HD3 needs it (noise notes, "Attempts"). VBG sits a
        VGS multiplier below VCM, so Gm no longer moves with the supply through the
-       common mode. MLP's 4 um fingers sit in another width bin of the kit model
-       than MLN's 6 um fingers, which gives alpha a rising temperature coefficient.
+       common mode. MLP's 4.15 um fingers sit in another width bin of the kit model
+       than MLN's 6 um fingers, which gives alpha a rising temperature coefficient;
+       the width went from 4 to 4.15 um when the extracted int1 read 1.08% at
+       ff_hot (note "Design failures").
      - The trim bench prints ``fo_drift_pct``, the held-code fo drift from 27 C and
-       1.8 V to the corner, held by the row fo_drift at 1% (0.82% at ss_cold, 0.85%
-       at ff_hot). At the crossings outside CI it reaches 3.9% (listed).
+       1.8 V to the corner, held by the row fo_drift at 1% (0.81% at ss_cold, 0.98%
+       at ff_hot, int1 extracted). At the crossings outside CI, on the schematic
+       before drawing, it reaches 3.9% (listed).
    * - D2
      - major
      - The bulk junction is worst at slow and hot, and a -6 dBFS tone at 0.3 V
@@ -174,8 +177,11 @@ Findings on the revised plan
      - VBG from VCM sits lower at 1.62 V, so the sources' forward bias falls at low
        supply, and no noise lever raised the sources.
      - The bulk bench prints ``current_pin_na`` with the pins at 0.15 V and 0.45 V.
-       The run at ss, 85 C and 1.62 V is recorded in the note "Runs outside CI"
-       (119 nA into the pin at 0.15 V, listed).
+       On the schematic the run at ss, 85 C and 1.62 V gave 119 nA into the pin at
+       0.15 V. The drawn input devices share their source between their two
+       fingers, so the extracted source junctions are half the schematic's estimate,
+       and the same run with int1 extracted gives 14.5 nA, within the 30 nA budget
+       (note "Runs outside CI", where the rest of the difference is not analysed).
    * - D3
      - major
      - Full scale follows the input common mode, since pair B's wells sit at VCM
@@ -194,6 +200,7 @@ Findings on the revised plan
    * - D5
      - minor
      - The dc transient and the confirming transients outrun CI's time.
-     - The dc bench keeps its length. The confirming transient is not built yet.
-     - CPU per bench in the note "CPU time of the benches"; CI's wall time in the
-       README.
+     - The dc bench keeps its length. The confirming transient is not built yet and
+       is planned at about 200 clocks, about 4 minutes a run.
+     - CPU per bench with int1 extracted in the note "CPU time of the benches"; CI's
+       wall time in the README.

@@ -144,3 +144,22 @@ leaves Gm falling with temperature. MLN and MD now use two 6 um fingers and MLP 
 4 um fingers, again in different bins, and the drift fell to 0.82% at ss_cold and
 0.85% at ff_hot. A source resistor under MLP gave the same effect but cost HD3
 (section "HD3 of a degenerated load").
+
+Held-code drift after extraction
+--------------------------------
+
+Once int1 was drawn and simulated extracted, the held-code fo drift at ff_hot rose
+to 1.08% against the 1% row (trim bench, ``signoff sim signoff/tobera.toml trim
+--corner ss_cold,ff_hot --samples 0``), with 0.84% at ss_cold. Part of it came with
+the joined degeneration network, which gave 0.93% at ff_hot on the schematic, and
+the rest with the extraction. Split at 1.8 V, the temperature alone moves fo by
+-1.66% from 27 C to 85 C at ff and by -0.12% to -40 C at ss, so the drift is curved
+and only a slope can be traded between the two ends. The supply adds +0.58% at
+1.98 V and -0.72% at 1.62 V, through the common mode.
+
+We widened MLP's fingers, which raises alpha and its rise with temperature. At
+4.05 um the extracted drift read 1.04% at ff_hot and 0.87% at ss_cold; at 4.15 um
+(MLP W = 8.3 um in two fingers) it reads 0.98% and 0.81%, and the enhancement rises
+to 2.83 to 2.89 at tt (gm_cm). The margin at ff_hot is small. The row holds no seeds, and
+the 10 seeds at ff_hot read 0.80 to 1.25% (same bench with its seeds at every
+corner).

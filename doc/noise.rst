@@ -101,3 +101,9 @@ The limit of 110 uV is missed by the drawn design (figures in the README and in
 ``signoff/pending``), and the analysis above shows that sizing alone cannot reach it
 with alpha = 2/3, D near 7 and the power limit. Chopping int1 removes the flicker
 part only, which is about half of the noise power at code 0.
+
+With int1 drawn and extracted, its degeneration joined into one network a pair and
+MLP at 4.15 um fingers, the noise bench gives 254 uVrms at tt, 233 at ss_cold and
+267 at ff_hot at code 0 (``signoff run signoff/tobera.toml``). On the extracted
+netlist the run log names the extraction's device numbers, so the breakdown by
+device above is read from runs with ``--schematic``.

@@ -281,3 +281,29 @@ dc, ss_hot at 0.3 V                  13 min 3 s
 dc, tt at 0.3 V and 1.5 V            28 min 36 s
 All of the above                     53 min 53 s
 ===================================  ===================
+
+Bulk current with int1 extracted
+--------------------------------
+
+Once int1 was drawn, the bulk and gm_cm benches were run again at the two crossings
+where the junction matters, with int1 extracted:
+
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml bulk gm_cm --corner ss_hot,ff_hot_low -j 2
+
+==============================  ========  ===========
+Figure                          ss_hot    ff_hot_low
+==============================  ========  ===========
+Pin at 0.15 V, 85 C (nA)        14.45     3.86
+Mean bulk current, 85 C (nA)    0.56      0.12
+gm_cm ratio                     1.349     1.227
+Enhancement, code 0             2.90      2.95
+==============================  ========  ===========
+
+The same bulk run with ``--schematic`` at tt gives 150 nA into the pin at 0.15 V
+against 14.4 nA extracted. The schematic's junction estimate puts two source areas
+on each input device, while the drawn device shares one source between its two
+fingers and has its drains outside, so the forward-biased source junction is half as
+large. That accounts for a factor of about 2; the rest of the tenfold difference has
+not been analysed.

@@ -15,11 +15,11 @@ CONDITIONS = f".temp {TEMP}\n.param vdd={VDD}"
 STEP = 0.038                        # nominal relative fo step at code 0
 
 # TYPICAL PART
-# Means of the trim bench at tt over the nominal run and its 10 mismatch seeds, on the
-# schematic netlists (signoff sim signoff/tobera.toml trim --corner tt, codes 16 to 20).
-TYPICAL_COMPRESSION_PCT = 0.50      # pair B of int1 at the full DAC step
-TYPICAL_EXTRA_PHASE_DEG = -1.14     # at fo from the fit's delay term, negative is a lag
-TYPICAL_Q = 0.87
+# Means of the trim bench at tt over the nominal run and its 10 mismatch seeds, with
+# int1 extracted (signoff sim signoff/tobera.toml trim --corner tt, codes 15 to 19).
+TYPICAL_COMPRESSION_PCT = 0.54      # pair B of int1 at the full DAC step
+TYPICAL_EXTRA_PHASE_DEG = -3.37     # at fo from the fit's delay term, negative is a lag
+TYPICAL_Q = 0.88
 
 # TARGET
 # The loop wants sqrt(k1) fs / 2 pi with k1 = 0.13 at 6.4 MHz, which holds for pair B's
