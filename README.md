@@ -89,7 +89,7 @@ Rows of the project's own, at the architecture's budgets:
 | Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 0.98% | ff_hot | int1 extracted | met |
 | Input-referred noise, first FFT bin to 25 kHz | at most 110 uVrms | 267 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed; feeds the sndr row |
 | Offset, untrimmed, 10 seeds at tt | printed only | 78.0 mV | tt, worst seed | int1 extracted | stretch row, gates nothing; 11.1 mV at best |
-| int1 alone: pair A against pair B Gm, mid-supply | at most 2% | 0.0004% | ff_hot | extracted (`signoff/int1.toml`) | met |
+| int1 alone: pair A against pair B Gm, mid-supply | at most 2% | 0.0002% | ff_hot | extracted (`signoff/int1.toml`) | met |
 | int1 area | at most 0.06 mm2 | 0.0466 mm2 | | layout | met (goal in `signoff/int1.toml`) |
 
 `signoff run signoff/int1.toml` also checks the drawn int1 alone: zero DRC errors in
@@ -144,6 +144,6 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone; on a clean clone of this release it took 13 min 35 s of wall time and
-83 min of CPU on 8 cores, and ended SIGNOFF OPEN with every open item in
-`signoff/pending`.
+clean clone; on a clean clone of this release, with an empty HOME, it took 17 min
+16 s of wall time on 8 cores, ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF
+OPEN for `signoff/tobera.toml`, with every open item in `signoff/pending`.
