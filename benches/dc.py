@@ -34,6 +34,21 @@ def unit_nodes(netlist):
     return names
 
 
+def load_diode(netlist):
+    """MLN1 of the fdda schematic as a diode from node X to ground, for the replica."""
+    cell = re.search(r"^\.subckt\s+fdda\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if cell is None:
+        raise ValueError("the netlist has no fdda")
+    device = re.search(r"^XMLN1\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)(?=^[^+])", cell.group(0),
+                       re.M | re.S | re.I)
+    if device is None:
+        raise ValueError("the fdda has no XMLN1")
+    drain, gate, source, bulk, rest = device.groups()
+    if not (drain == gate and source == bulk == "VSS"):
+        raise ValueError(f"XMLN1 is not a diode to VSS: {drain} {gate} {source} {bulk}")
+    return "xmln X X 0 0 " + rest.strip() + "\n"
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -56,6 +71,7 @@ def main():
 
     # LEAST MLN CURRENT
     (run / "mln_replica.spice").write_text(f".param vx={figures['x_min_v']}\n")
+    (run / "mln_device.spice").write_text(load_diode(Path(netlist).read_text()))
     replica = REPLICA.read_text().replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_DIR", str(run))
     figures.update(tester.read_figures(tester.simulate(run, "mln_replica", replica), ("mln_min_ua",)))
 
