@@ -268,3 +268,6 @@ namespace eval fdda_layout {
 
 set fdda_pins [fdda_layout::draw]
 set fdda_size $fdda_layout::size
+# Points on the X1 and X2 straps (x, strap bottom, strap top) for the top cell's labels
+set fdda_probes [list [list X1 [expr {$fdda_layout::centre - 6.9}] 13.75 14.05] \
+    [list X2 [expr {$fdda_layout::centre + 6.9}] 13.75 14.05]]

@@ -118,8 +118,8 @@ foreach stub $stubs {
 }
 
 # TRACKS AND PORTS
-# Each track runs from the left edge to its last stub and carries its port label at
-# the left end. The two common-mode nets are ports so that the level above can break
+# A port's track runs from the left edge, where it carries its label, to its last
+# stub; an inner net's track spans its stubs only. The two common-mode nets are ports so that the level above can break
 # the loop for its phase margin.
 set ports {VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP
     T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VCMCI VCMCO}
@@ -128,21 +128,23 @@ foreach net $tracks {
     foreach stub $stubs {
         if {[lindex $stub 0] eq $net} { lappend xs [lindex $stub 1] }
     }
+    set left [expr {$net in $ports ? 0.0 : [tcl::mathfunc::min {*}$xs] - 0.5}]
     set right [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
     set half [expr {$track_w($net) / 2.0}]
-    rect metal3 0 [expr {$track_y($net) - $half}] $right [expr {$track_y($net) + $half}]
+    rect metal3 $left [expr {$track_y($net) - $half}] $right [expr {$track_y($net) + $half}]
     if {$net in $ports} {
         box 0um [expr {$track_y($net) - $half}]um 1um [expr {$track_y($net) + $half}]um
         label $net FreeSans 0.2 0 0 0 c metal3
     }
 }
+
 # PROBES
 # Unit 1's load nodes carry labels in this cell, on a patch over the unit's own strap,
 # so that the extracted netlist keeps their schematic names for the benches' probes.
-foreach {net local_x} {X1 13.89 X2 27.69} {
+foreach probe $fdda_probes {
+    lassign $probe net local_x y1 y2
     set x [expr {$upper_x + $local_x}]
-    set y [expr {$channel + 13.75}]
-    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.3}]
+    rect metal1 [expr {$x - 0.15}] [expr {$channel + $y1}] [expr {$x + 0.15}] [expr {$channel + $y2}]
     label xunit1_$net FreeSans 0.1 0 0 0 c metal1
 }
 
