@@ -30,8 +30,8 @@ happens.
   each device's twin has the same centroid. Each input device sits in its own n-well
   with an n-tap ring on its input net. The cross-coupled MLP1 and MLP2 are one
   four-finger device whose fingers are gated MLP1, MLP2, MLP2, MLP1. MLN and MD keep
-  their 6 um fingers and MLP its 4 um fingers, because the held-code fo drift rests on
-  the kit model's width bins (note "Design failures").
+  their 6 um fingers and MLP its 4.15 um fingers, because the held-code fo drift rests
+  on the kit model's width bins (note "Design failures").
 * The cmfb (36.7 um x 20.0 um) places its four detector pfets in own wells in the
   order MC1 MC2 MC4 MC3, mirrored about the centre.
 * Each degen1 (53.9 um x 64.8 um) holds its six resistors as kit snakes side by side
@@ -55,8 +55,9 @@ Checks and figures
 ``signoff run signoff/int1.toml`` gives zero DRC errors in Magic's full rules and the
 kit's KLayout deck, an LVS match of 142 devices and 25 ports, and SIGNOFF PASS with
 the balance row and the planted layout fault (a mirrored unit with its pair B inputs
-crossed) caught. The figures below are from that run and from the capacitance-only
-extraction that every simulation of int1 uses.
+crossed) caught. The figures below are from that run in CI on a clean clone of this
+release, read from the capacitance-only netlist it extracts, which every simulation
+of int1 uses.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +82,7 @@ extraction that every simulation of int1 uses.
      - 63, 84, 71, 93 fF
      - extracted
    * - unit 1 load nodes X1, X2
-     - 24.8 fF, 23.7 fF
+     - 24.9 fF, 23.8 fF
      - extracted
    * - inputs INP, INN, FBP, FBN
      - 59, 67, 67, 65 fF
