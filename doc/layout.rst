@@ -73,13 +73,13 @@ of int1 uses.
      - 278.8 um x 167.0 um
      - layout/plot.py
    * - wiring capacitance, all nets
-     - 2.52 pF
+     - 2.50 pF
      - extracted
    * - OUTP, OUTN to everything besides the MIM devices
-     - 565 fF, 567 fF
+     - 565 fF, 566 fF
      - extracted
    * - pair sources SA1, SA2, SB1, SB2
-     - 63, 84, 71, 93 fF
+     - 58, 77, 60, 85 fF
      - extracted
    * - unit 1 load nodes X1, X2
      - 24.9 fF, 23.8 fF

@@ -57,8 +57,8 @@ in ngspice through the kit's cell netlists.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tobera.toml` on this
-release: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
+The figures below come from the run of `signoff run signoff/tobera.toml` in `.ci/run`
+on a clean clone of this release: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
 1.98 V, 85 C, low R and C). In every simulation int1 is the netlist extracted from
 its layout (capacitance only) and every other block is the schematic; signoff's
 table calls such a figure "schematic" because not every block is drawn. Rows without
@@ -67,14 +67,14 @@ a figure wait for parts that are not built yet and stand in `signoff/pending`.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0 | tt | int1 extracted | met |
-| DC density error, every corner | at most 0.015 | 0.0039 | ss_cold | int1 extracted | met |
+| DC density error, every corner | at most 0.015 | 0.0078 | ff_hot | int1 extracted | met |
 | Power, 1.8 V, 27 C, typical | at most 250 uW | 211 uW | tt, code 18 | int1 extracted | met |
 | Start-up to common modes within 20 mV | at most 10 us | 1.44 us | ss_cold | int1 extracted | met |
 | int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.56 | ff_hot | extracted | met |
 | Common-mode loop phase margin, int1 | at least 55 deg | 69.9 deg | ff_hot | extracted | met |
 | Common-mode loop phase margin, int2 | at least 55 deg | 61.3 deg | ff_hot | schematic | met |
-| Test-mode fo after trim against target | at most 3% | 1.01% | tt | int1 extracted | met |
-| Same, 10 mismatch seeds at typical | at most 3% | 2.06% | tt, seed 2 | int1 extracted | met |
+| Test-mode fo after trim against target | at most 3% | 1.00% | tt | int1 extracted | met |
+| Same, 10 mismatch seeds at typical | at most 3% | 2.05% | tt, seed 2 | int1 extracted | met |
 | SNDR, -6 dBFS, 25 kHz | at least 62 dB | | | model | model not built; the noise estimate alone limits SNR to about 58 dB |
 | Model against transistors, DC density | at most 0.01 | | | model | model not built |
 | Stretch: SNDR | at least 70 dB | | | model | model not built |
@@ -144,6 +144,6 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone; on a clean clone of this release, with an empty HOME, it took 17 min
-16 s of wall time on 8 cores, ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF
+clean clone; on a clean clone of this release, with an empty HOME, it took 16 min
+35 s of wall time on 8 cores, ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF
 OPEN for `signoff/tobera.toml`, with every open item in `signoff/pending`.
