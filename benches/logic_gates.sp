@@ -1,4 +1,4 @@
-Tobera-sigma logic in kit cells, retiming, decode and reset
+Tobera-sigma logic in kit cells, retiming, switch sequence, trim register and reset
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/logic/tobera_logic.spice
 
@@ -25,6 +25,27 @@ Vtest test_source 0 PWL(0 {supply} 600n {supply} 600.5n 0 1950n 0 1950.5n {suppl
 + 2950n {supply} 2950.5n 0 3500n 0 3500.5n {supply} 3640n {supply} 3640.5n 0)
 Rtest test_source test 100 ; tester pin driver
 
+* TRIM PINS
+* Code 21 (10101), then 10 (01010) while reset holds, then 21 again after release, so
+* every bit of the register sees its input move both ways while open and while closed.
+.param trim_a=21 trim_b=10
+.func trim_bit(code, bit) {supply*(floor(code/2**bit) - 2*floor(code/2**(bit+1)))}
+Vtrim0 trim_source0 0 PWL(0 {trim_bit(trim_a,0)} 300n {trim_bit(trim_a,0)} 300.5n {trim_bit(trim_b,0)}
++ 1000n {trim_bit(trim_b,0)} 1000.5n {trim_bit(trim_a,0)})
+Vtrim1 trim_source1 0 PWL(0 {trim_bit(trim_a,1)} 300n {trim_bit(trim_a,1)} 300.5n {trim_bit(trim_b,1)}
++ 1000n {trim_bit(trim_b,1)} 1000.5n {trim_bit(trim_a,1)})
+Vtrim2 trim_source2 0 PWL(0 {trim_bit(trim_a,2)} 300n {trim_bit(trim_a,2)} 300.5n {trim_bit(trim_b,2)}
++ 1000n {trim_bit(trim_b,2)} 1000.5n {trim_bit(trim_a,2)})
+Vtrim3 trim_source3 0 PWL(0 {trim_bit(trim_a,3)} 300n {trim_bit(trim_a,3)} 300.5n {trim_bit(trim_b,3)}
++ 1000n {trim_bit(trim_b,3)} 1000.5n {trim_bit(trim_a,3)})
+Vtrim4 trim_source4 0 PWL(0 {trim_bit(trim_a,4)} 300n {trim_bit(trim_a,4)} 300.5n {trim_bit(trim_b,4)}
++ 1000n {trim_bit(trim_b,4)} 1000.5n {trim_bit(trim_a,4)})
+Rtrim0 trim_source0 trim_in0 100 ; tester pin driver
+Rtrim1 trim_source1 trim_in1 100 ; tester pin driver
+Rtrim2 trim_source2 trim_in2 100 ; tester pin driver
+Rtrim3 trim_source3 trim_in3 100 ; tester pin driver
+Rtrim4 trim_source4 trim_in4 100 ; tester pin driver
+
 * COMPARATOR DECISIONS
 * Decisions settle 3 ns after the rising edge, except cycles 9 and 21, which settle
 * 60 ns late as from a slow comparator.
@@ -38,7 +59,8 @@ Vcmp cmp_source 0 PWL(0 {supply} 794.25n {supply} 794.55n 0 950.50n 0 950.80n {s
 Rcmp cmp_source cmp 1k ; SR latch output
 
 * LOGIC AND LOADS
-Xlogic vdd 0 clk rst_n test cmp bit sel_p sel_p_n sel_n sel_n_n test_gate test_gate_n tobera_logic
+Xlogic vdd 0 clk rst_n test cmp trim_in0 trim_in1 trim_in2 trim_in3 trim_in4
++ bit sel_p sel_p_n sel_n sel_n_n test_gate test_gate_n trim0 trim1 trim2 trim3 trim4 tobera_logic
 Cbit bit 0 20f ; macro pin and wire
 Csel_p sel_p 0 30f ; switch gates of two dac cells and wire
 Csel_p_n sel_p_n 0 30f ; switch gates of two dac cells and wire
@@ -46,10 +68,19 @@ Csel_n sel_n 0 30f ; switch gates of two dac cells and wire
 Csel_n_n sel_n_n 0 30f ; switch gates of two dac cells and wire
 Ctest_gate test_gate 0 30f ; switch gates of two dac cells and wire
 Ctest_gate_n test_gate_n 0 30f ; switch gates of two dac cells and wire
+Ctrim0 trim0 0 15f ; trim line to the bias cell
+Ctrim1 trim1 0 15f ; trim line to the bias cell
+Ctrim2 trim2 0 15f ; trim line to the bias cell
+Ctrim3 trim3 0 15f ; trim line to the bias cell
+Ctrim4 trim4 0 15f ; trim line to the bias cell
 
 .control
 set num_threads=1
 save v(clk) v(cmp) v(test) v(bit) v(sel_p) v(sel_p_n) v(sel_n) v(sel_n_n) v(test_gate) v(test_gate_n)
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+* At the default gmin of 1e-12 the transient of this netlist stopped at 2978.75 ns, on a
+* clock edge, with a timestep too small. It runs through at 1e-15.
+option gmin=1e-15
 tran 20p 4400n 0 100p
 
 let half = supply/2
@@ -59,14 +90,16 @@ let release = 680.5n
 let failures = 0
 
 * SYNCHRONISER EDGES
-* Test is sampled on rising edges. The long test pulse parks the switches at 2041.25 ns,
-* turns the test gates on at 2197.5 ns and off at 2978.75 ns, and releases the switches at
-* 3135 ns. The 140 ns pulse, shorter than a period, does the same at 3603.75, 3760, 3916.25
-* and 4072.5 ns, because t1 holds until t2 has followed it.
-compose parked_from values 2041.25n 3603.75n
-compose parked_to values 3135n 4072.5n
-compose testing_from values 2197.5n 3760n
-compose testing_to values 2978.75n 3916.25n
+* Falling edge k crosses VDD/2 at 88.375 ns + k period. Test is sampled on falling edges and
+* the switch lines follow the state a clock later. The long test pulse parks the switches
+* at edge 14 (2275.875 ns), turns the test gates on at edge 15 and off at edge 21, and
+* releases the switches at edge 22 (3525.875 ns). The 140 ns pulse, shorter than a period,
+* is caught by edge 22 and parks them again at edges 24 to 27, with the gates on from 25 to
+* 26, because t1 holds until t2 has followed it.
+compose parked_from values 2275.875n 3838.375n
+compose parked_to values 3525.875n 4307.125n
+compose testing_from values 2432.125n 3994.625n
+compose testing_to values 3369.625n 4150.875n
 
 * RETIMING AND DECODE
 * Every falling edge after reset is checked a quarter period later.
@@ -157,9 +190,48 @@ while i lt 2
   meas tran g find v(test_gate) at=$&instant
   meas tran gn find v(test_gate_n) at=$&instant
   let held = (c gt high) and (t gt high) and (b lt low) and (p lt low) and (pn gt high)
-  let held = held and (n gt high) and (nn lt low) and (g lt low) and (gn gt high)
+  let held = held and (n lt low) and (nn gt high) and (g lt low) and (gn gt high)
   if not held
     let reset_ok = 0
+  end
+  let i = i + 1
+end
+
+* TRIM REGISTER
+* Open while reset holds (codes 21 then 10), closed on code 10 after release.
+let trim_errors = 0
+compose trim_at values 250n 600n 1500n 4390n
+compose trim_want values 21 10 10 10
+let i = 0
+while i lt 4
+  let instant = trim_at[i]
+  let code = 0
+  let bit = 0
+  while bit lt 5
+    let level = -1
+    if bit eq 0
+      meas tran level find v(trim0) at=$&instant
+    end
+    if bit eq 1
+      meas tran level find v(trim1) at=$&instant
+    end
+    if bit eq 2
+      meas tran level find v(trim2) at=$&instant
+    end
+    if bit eq 3
+      meas tran level find v(trim3) at=$&instant
+    end
+    if bit eq 4
+      meas tran level find v(trim4) at=$&instant
+    end
+    if ((level gt low) and (level lt high)) or (level lt -0.5)
+      let code = -100
+    end
+    let code = code + (level gt half)*(2^bit)
+    let bit = bit + 1
+  end
+  if code ne trim_want[i]
+    let trim_errors = trim_errors + 1
   end
   let i = i + 1
 end
@@ -168,8 +240,8 @@ end
 * Each search below ends on a measurement that fails, so ngspice prints one out of interval
 * error for every loop.
 * The longest stretch in which two of sel_p, sel_n and test_gate are above VDD/2 together,
-* found on the lower of each pair. Pair 0 is sel_n alone, whose first stretch runs from the
-* start to the first decision (713 ns), and shows that the search works.
+* found on the lower of each pair. Pair 0 is sel_n alone, whose longest stretch runs from
+* edge 7 to edge 9 (two periods), and shows that the search works.
 let overlap = 0
 let probe = 0
 let pair = 0
@@ -216,16 +288,42 @@ while pair le 3
   end
   let pair = pair + 1
 end
-if (probe lt 700n) or (probe gt 730n)
-  echo error: first sel_n stretch $&probe s instead of about 713 ns
+if (probe lt 305n) or (probe gt 320n)
+  echo error: longest sel_n stretch $&probe s instead of about 312 ns
   let failures = failures + 1
+end
+
+* BREAK BEFORE MAKE
+* The shortest time with every switch line below VDD/2 at each mode change: from the
+* selects' fall to the test gates' rise on entry, and back on exit.
+let gap = 1
+let i = 0
+while i lt 2
+  let start = parked_from[i] - 20n
+  let off = -1
+  let on = -1
+  meas tran on when v(test_gate)=$&half rise=1 from=$&start
+  let last = (v(sel_p) + v(sel_n) + abs(v(sel_p) - v(sel_n)))/2
+  meas tran off when last=$&half fall=1 from=$&start
+  if (off lt 0) or (on lt 0) or (on - off lt gap)
+    let gap = on - off
+  end
+  let start = testing_to[i] - 20n
+  let off = -1
+  let on = -1
+  meas tran off when v(test_gate)=$&half fall=1 from=$&start
+  meas tran on when last=$&half rise=1 from=$&start
+  if (off lt 0) or (on lt 0) or (on - off lt gap)
+    let gap = on - off
+  end
+  let i = i + 1
 end
 
 * SKEW
 * Each output against its complement, crossing by crossing, with the crossing count of the
 * stimulus, so that a glitch through VDD/2 fails here.
 let skew = 0
-compose crossings values 13 13 4
+compose crossings values 11 10 4
 let group = 0
 while group le 2
   if group eq 0
@@ -303,8 +401,8 @@ while i lt 2
   let glitch = (glitch + worst + abs(glitch - worst))/2
   let i = i + 1
 end
-compose idle_from values 685n 2983.75n 3921.25n
-compose idle_to values 2192.5n 3755n 4400n
+compose idle_from values 5n 3374.625n 4155.875n
+compose idle_to values 2427.125n 3989.625n 4400n
 let i = 0
 while i lt 3
   let start = idle_from[i]
@@ -323,6 +421,7 @@ echo
 echo retime_errors = $&retime_errors
 echo decode_errors = $&decode_errors
 echo reset_ok = $&reset_ok
+echo trim_errors = $&trim_errors
 let glitch_mv = 1e3*glitch
 echo glitch_mv = $&glitch_mv
 if failures eq 0
@@ -330,6 +429,8 @@ if failures eq 0
   let skew_ps = 1e12*skew
   echo overlap_ns = $&overlap_ns
   echo skew_ps = $&skew_ps
+  let gap_ns = 1e9*gap
+  echo gap_ns = $&gap_ns
 end
 quit
 .endc

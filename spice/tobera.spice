@@ -1,8 +1,8 @@
 * Tobera-sigma modulator: int1, int2, comparator, two DACs, bias, retiming logic
 
 .subckt tobera VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK RST_N TEST TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIT
-xcore VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q SP SPB SN SNB TS TSB tobera_core
-xlogic VDD VSS CLK RST_N TEST Q BIT SP SPB SN SNB TS TSB tobera_logic
+xcore VDD VSS VINP VINN VREFP VREFN VCM IBIAS CLK TQ0 TQ1 TQ2 TQ3 TQ4 Q SP SPB SN SNB TS TSB tobera_core
+xlogic VDD VSS CLK RST_N TEST Q TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BIT SP SPB SN SNB TS TSB TQ0 TQ1 TQ2 TQ3 TQ4 tobera_logic
 
 * ESTIMATED WIRE LOADS
 * The DAC selects run to both DACs, about 300 um each.
@@ -13,6 +13,12 @@ cwsnb SNB VSS 30f
 cwts TS VSS 30f
 cwtsb TSB VSS 30f
 cwq Q VSS 5f
+* The trim register's outputs run to the bias cell, about 150 um each.
+cwtq0 TQ0 VSS 15f
+cwtq1 TQ1 VSS 15f
+cwtq2 TQ2 VSS 15f
+cwtq3 TQ3 VSS 15f
+cwtq4 TQ4 VSS 15f
 .ends tobera
 
 * The analog part alone, so that a bench can hold the DAC selects static (test-mode .ac)

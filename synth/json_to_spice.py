@@ -30,17 +30,28 @@ def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\"))
 
 
+# A bus port becomes one pin a bit, LSB first, named with its index (trim_in[4] is trim_in4).
+def port_pins(name, port):
+    bits = port["bits"]
+    if len(bits) == 1:
+        return [(name, bits[0])]
+    offset = port.get("offset", 0)
+    if port.get("upto", 0):
+        raise SystemExit(f"port {name} is declared upto, which this writer does not expand")
+    return [(f"{name}{offset + index}", bit) for index, bit in enumerate(bits)]
+
+
 class NetNames:
     def __init__(self, module):
         self.by_bit = {}
         self.used = {"vdd", "vss", "0"}
         for name, port in module["ports"].items():
-            for bit in port["bits"]:
+            for pin, bit in port_pins(name, port):
                 if not isinstance(bit, int):
-                    raise SystemExit(f"port {name} is tied to constant {bit}")
+                    raise SystemExit(f"port {pin} is tied to constant {bit}")
                 if bit in self.by_bit:
-                    raise SystemExit(f"ports {self.by_bit[bit]} and {name} share one net")
-                self.claim(bit, name)
+                    raise SystemExit(f"ports {self.by_bit[bit]} and {pin} share one net")
+                self.claim(bit, pin)
         public = sorted(
             (len(name), name, net["bits"])
             for name, net in module["netnames"].items()
@@ -108,20 +119,19 @@ def convert(design, kit_pins, top):
                 loads.setdefault(net, []).append(cell_name)
         instances.append(f"{instance} {' '.join(row)} {kind}")
 
-    inputs = {nets.get(port["bits"][0]) for port in module["ports"].values() if port["direction"] == "input"}
+    pins = [(name, port["direction"], bit) for port_name, port in module["ports"].items()
+            for name, bit in port_pins(port_name, port)]
+    inputs = {nets.get(bit) for _, direction, bit in pins if direction == "input"}
     for net in loads:
         if net not in drivers and net not in inputs:
             raise SystemExit(f"net {net} is read but never driven")
-    for name, port in module["ports"].items():
-        net = nets.get(port["bits"][0])
-        if port["direction"] == "output" and net not in drivers:
+    for name, direction, bit in pins:
+        if direction == "output" and nets.get(bit) not in drivers:
             raise SystemExit(f"output {name} is not driven by a cell")
+        if direction not in ("input", "output"):
+            raise SystemExit(f"port {name} is {direction}, which this writer does not handle")
 
-    ports = ["VDD", "VSS"]
-    for name, port in module["ports"].items():
-        if len(port["bits"]) != 1:
-            raise SystemExit(f"port {name} is a bus, which this writer does not expand")
-        ports.append(nets.get(port["bits"][0]))
+    ports = ["VDD", "VSS"] + [nets.get(bit) for _, _, bit in pins]
     return ports, instances
 
 
