@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from tobera import spectrum
+
 CLOCK = 6.4e6
 PERIOD = 1.0 / CLOCK
 CLOCK_TO_Q = 1e-9
@@ -257,10 +259,6 @@ def simulate(loop, clocks=RECORD, amplitude=0.0, frequency=0.0, dc=0.0, settle=S
 
 
 # SPECTRUM
-def hann(length):
-    return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(length) / length)
-
-
 def band_bins(length, band=BAND, clock=CLOCK):
     return int(length * band / clock)
 
@@ -272,19 +270,9 @@ def tone_bin(length, tone=TONE, clock=CLOCK):
 
 
 def sqnr(samples, tone_bin, band_bins):
-    """SQNR in dB of a coherent tone, Hann window, bins 2 to band_bins."""
-    if not 3 <= tone_bin <= band_bins - 1:
-        raise ValueError(f"tone bin {tone_bin} is not inside bins 3 to {band_bins - 1}")
-    samples = np.asarray(samples, dtype=float)
-    power = np.abs(np.fft.rfft(samples * hann(len(samples))))**2
-
-    # A coherent tone under a periodic Hann window fills exactly three bins,
-    # and DC fills bins 0 and 1.
-    tone = power[tone_bin - 1:tone_bin + 2].sum()
-    noise = power[2:band_bins + 1].sum() - tone
-    if noise <= 0:
-        raise ValueError("no noise in band")
-    return 10 * math.log10(tone / noise)
+    """SQNR in dB of a coherent tone through tobera.spectrum, bins 1 to band_bins."""
+    length = len(samples)
+    return spectrum.analyse(samples, CLOCK, band_bins * CLOCK / length, tone_bin * CLOCK / length).sndr_db
 
 
 @dataclass
