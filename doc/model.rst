@@ -1,0 +1,341 @@
+Real-number model
+=================
+
+The model is SystemVerilog with real numbers (``model/tobera.sv``), built once by
+Verilator (``make model``, into ``build/model/``) and run for each corner with its
+parameters as plusargs. Module ``tobera_model`` holds the real ``tobera_logic`` and a
+loop filter with its comparator, ``tobera_loop``. ``tobera/model.py`` builds the
+parameters, runs the binary and reads its record. Every parameter is taken from
+block runs at the corner, at the code that the tester's search finds at 27 C and
+1.8 V for the corner's process.
+
+Loop equations
+--------------
+
+Each integrator is a Gm-C state on the differential output voltage V:
+
+* C1 dV1/dt = i1(Vin + n, Vb) - Gout1 V1
+* C2 dV2/dt = i2(V1, Vb) - Gout2 V2
+
+C is the capacitance on each output and i is the differential current
+(i(OUTP) - i(OUTN)), so these hold for differential V and i alike. Each current
+first passes one pole for the nodes X of its integrator. Vb is pair B's drive:
++VREF or -VREF while the DAC selects are closed, 0 with both open, and V2 in test
+mode. The current is linear in Vb between two measured curves,
+
+* i(v, Vb) = (1 + Vb/VREF)/2 i+(v) + (1 - Vb/VREF)/2 i-(v),
+
+where i+ and i- are fifth-order polynomials in the pair A input with pair B at
++VREF and at -VREF. For int1 they are fitted over +/-0.45 V to the two-state
+transfer, so gain, compression and offset are in them. For int2 they are linear,
+from .ac.
+
+The states are stepped by classical RK4 with 64 sub-steps a clock. Every event (a
+sampling edge, a DAC edge, a sub-step tick) first brings the states up to its time,
+so the piecewise-constant loop is solved exactly between edges. A step is cut to a
+tenth of the fastest X pole's time constant.
+
+The comparator samples V2 on the rising edge against its offset, shifted by half
+its hysteresis against the last decision, and its output follows after its delay.
+``tobera_logic`` retimes it on the falling edge and sets the selects. The selects
+reach pair B 1 ns later (the clock-to-Q delay that tobera/loop.py assumes, not a block run),
+so the DAC is NRZ and retimed half a period after sampling.
+
+Noise enters at int1's input as a seeded sequence, held for a clock: white noise
+plus flicker noise from 16 first-order sections, three a decade from 10 Hz to
+1 MHz. Their levels are sized from the .noise run's thermal and flicker parts from
+the first bin (97.66 Hz) to 25 kHz. It is an estimate from .noise, since ngspice has
+no periodic noise analysis, and every SNDR figure below rests on it.
+
+Start and record
+----------------
+
+While RST_N is low and for three sampling edges after its release, the states
+stay at their start values and the comparator repeats the start decision, so the
+logic has closed the start select by the next edge, the first free one. The model
+stops with an error if the DAC drive there is not the start state. Without a start
+state the loop starts from zero and settles for 1024 clocks before the record.
+
+The testbench (``model/tobera_bench.sv``) writes a header of every parameter as the
+model read it, then a line a counted clock (the decision of a sampling edge as BIT
+shows it after retiming, V1 and V2 at that edge, and their largest magnitudes in
+the clock before it), then an end line. ``read_record`` fails on a missing end
+line, a count that differs from the one asked, a garbled line or a non-finite state.
+
+Block runs
+----------
+
+``tobera.model.block_runs`` runs four decks at the corner through $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST, each from scratch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Deck
+     - What it runs
+     - Model parameters
+   * - ``benches/transfer.sp``
+     - int1 output current over input, pair B at each DAC level, at the trimmed
+       code (read by ``tobera/transfer.py``)
+     - i+ and i- of int1 at mid-supply input common mode
+   * - ``benches/xpole.sp``
+     - .ac of int1 and int2 as they convert, outputs held for Gm(f) and free for the
+       gain, pair B driven through the references
+     - C1, C2 and Gout from Gm(f) over the gain (the output admittance), Gm2a and
+       Gm2b, one X pole each from Gm's lag at 1 MHz
+   * - ``benches/decision.sp``
+     - comparator on a ramp of +/-1 mV over 40 clocks each way, then 1 mV decisions,
+       with its retiming flip-flops as load
+     - threshold offset, hysteresis, delay
+   * - ``benches/noise.sp``
+     - .noise of the loop filter at the trimmed code (read by ``tobera/noise.py``)
+     - white and flicker levels
+
+The ramp resolves the threshold to 50 uV. At every corner the nominal comparator
+switched on the same edges of the ramp, so the offset (0.003 mV) and hysteresis
+(-0.006 mV) that the model takes are that grid's reading, not a measurement below
+it. Offset from mismatch is not in the model. Where Gm leads at 1 MHz, as int2's does
+at ss_cold from the load's peaking, the model takes no X pole.
+
+Results
+-------
+
+The model bench (``benches/model.py``) runs the search, the block runs, and then the
+model for 2^16 counted clocks after 1024 settling clocks, at -6 dBFS with the tone
+on bin 53 (5.176 kHz), mid-supply common mode. ``tobera.spectrum.analyse`` gives
+the figures (Hann window, band from the first bin to 25 kHz). The flicker noise in
+the first bins of a single record moves the SNDR by about 1 dB from seed to seed,
+so sndr_db is the noise and distortion power averaged over four fixed seeds.
+sqdr_db is the model with its noise source off, sqnr_db the ideal loop of the same
+k1 and k2. In every run int1 is the extracted layout and the other blocks are
+schematics.
+
+.. list-table:: Model bench, one run a corner (model, noise an estimate from .noise)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code
+     - 18
+     - 25
+     - 11
+   * - sndr_db, four seeds (row: at least 62)
+     - 59.90
+     - 60.69
+     - 59.25
+   * - sndr_db, worst seed
+     - 59.00
+     - 59.67
+     - 58.27
+   * - sqdr_db, noise off (proposed row: at least 68)
+     - 75.13
+     - 71.48
+     - 76.60
+   * - sqnr_db, ideal loop
+     - 77.29
+     - 76.97
+     - 76.90
+   * - HD3, noise off (dBc)
+     - -79.1
+     - -74.7
+     - -86.4
+   * - V1 peak, per side (V)
+     - 0.341
+     - 0.339
+     - 0.345
+   * - V2 peak, differential (V)
+     - 0.847
+     - 0.810
+     - 0.867
+   * - Noise from .noise, first bin to 25 kHz (uVrms)
+     - 211.6
+     - 185.5
+     - 232.5
+   * - k1, k2
+     - 0.154, 0.505
+     - 0.148, 0.495
+     - 0.154, 0.505
+   * - Gm1b T/C1
+     - 0.305
+     - 0.300
+     - 0.305
+   * - C1, C2 per side (pF)
+     - 8.34, 1.27
+     - 9.33, 1.43
+     - 7.40, 1.12
+   * - DC gain of int1, Gm1a/Gout1
+     - 236
+     - 217
+     - 267
+   * - X poles, int1 and int2 (MHz)
+     - 8.37, 24.2
+     - 10.4, none
+     - 6.71, 17.2
+   * - Comparator delay at 1 mV (ns)
+     - 0.68
+     - 1.78
+     - 0.44
+
+The two-state transfer's own HD3 at -6 dBFS is -84.2 dBc at tt, -76.1 at ss_cold and
+-93.7 at ff_hot, and the model's fifth-order curves follow the sweep within 0.0005%
+of its span. Each run took about 4 minutes on one thread (3 min 56 s at tt), about 3
+of them in the comparator's ramp, and the model itself takes about 3 s for
+2^16 clocks.
+
+The sndr row (62 dB) is missed at every corner, as the noise bench's estimate
+predicts: 20 log(212 mV / 211.6 uV) is 60.0 dB at tt. The trimmed codes carry less
+noise than code 0, which the noise row reports, so the figures lie near 60 dB and not
+near 58.
+
+We propose a row of the project's own on sqdr_db, at least 68 dB, the SNDR target in
+the architecture (section Budgets) with noise left out. The clean tree passes it at all
+three corners. HD3 and V2's swing are printed beside it.
+
+Limits of the model
+-------------------
+
+* The states have no clipping. int2's output swings 0.80 to 0.86 V differential
+  against the 0.5 V budget, and the model does not show what the transistors do
+  past the linear range.
+* int2's curves are linear and its offset is left out.
+* The comparator's delay is a constant (well inside T/2), and metastability is not
+  modelled.
+* The DAC edge delay is 1 ns, and the rising and falling edges are alike.
+* The .ac and .noise runs hold pair B at VCM, the mean DAC level.
+
+Runs outside CI
+---------------
+
+``make model-sweep`` runs the bench's search and block runs at tt and then the
+model from -80 to 0 dBFS in 5 dB steps, with and without noise, and writes
+``build/model/sndr_sweep.txt``. ``make model-spectrum`` runs a record of 2^18 clocks
+at -6 dBFS and writes the spectrum a bin to ``build/model/spectrum.txt``.
+
+.. list-table:: SNDR against input level at tt, code 18, one seed (model, noise an estimate from .noise)
+   :header-rows: 1
+
+   * - Input (dBFS)
+     - SNDR (dB)
+     - SQDR, noise off (dB)
+     - V2 peak (V)
+   * - -80
+     - -15.0
+     - 7.9
+     - 0.65
+   * - -75
+     - -9.3
+     - 11.0
+     - 0.65
+   * - -70
+     - -3.8
+     - 14.0
+     - 0.65
+   * - -65
+     - 1.7
+     - 20.4
+     - 0.65
+   * - -60
+     - 6.9
+     - 24.3
+     - 0.65
+   * - -55
+     - 12.1
+     - 28.2
+     - 0.65
+   * - -50
+     - 17.0
+     - 30.6
+     - 0.65
+   * - -45
+     - 22.1
+     - 39.0
+     - 0.65
+   * - -40
+     - 27.1
+     - 43.5
+     - 0.65
+   * - -35
+     - 32.3
+     - 51.0
+     - 0.65
+   * - -30
+     - 37.4
+     - 54.6
+     - 0.66
+   * - -25
+     - 42.3
+     - 60.2
+     - 0.67
+   * - -20
+     - 47.3
+     - 65.7
+     - 0.67
+   * - -15
+     - 52.2
+     - 71.7
+     - 0.70
+   * - -10
+     - 57.2
+     - 72.2
+     - 0.76
+   * - -5
+     - 61.9
+     - 73.4
+     - 0.91
+   * - 0
+     - 49.6
+     - 50.2
+     - 7.93
+
+SNDR peaks at 61.9 dB at -5 dBFS, and 0 dBFS overloads the loop (V2 reaches 7.9 V
+in the model, which has no clipping, and SNDR falls to 49.6 dB). The SNDR crosses
+0 dB near -66.5 dBFS, so the dynamic range is about 66 dB.
+
+The spectrum of 2^18 clocks at tt (code 18, one seed, tone on bin 213 at 5.200 kHz)
+gave 58.5 dB SNDR and -82.6 dBc HD3. Its band starts at the first bin, 24.4 Hz,
+four times lower than the 97.66 Hz that the .noise estimate and the sndr row use, so
+it holds more flicker noise and reads 1.4 dB below the bench's figure.
+
+Model fault
+-----------
+
+``tests/faults/mlp_finger_width.patch`` draws MLP1 and MLP2 of the fdda with 5 um
+fingers instead of 4.15 um, in the schematic and in the layout alike.
+
+In a copy of the tree with the patch applied (``make netlists layout``), the model
+bench at tt gave the following, beside the clean tree's run.
+
+.. list-table:: Model bench at tt, int1 extracted (model)
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - MLP at 5 um
+   * - Trim code
+     - 18
+     - 2
+   * - Two-state transfer HD3 at -6 dBFS (dBc)
+     - -84.2
+     - -57.8
+   * - sqdr_db (proposed row: at least 68)
+     - 75.13
+     - 57.01
+   * - sndr_db
+     - 59.90
+     - 55.02
+   * - Gout1 (nS)
+     - 69.0
+     - 35.2
+   * - X pole of int1 (MHz)
+     - 8.37
+     - 3.49
+
+The trim takes back the load's larger enhancement (code 2 in place of 18), so k1
+stays at 0.157, but not the bend of the transfer, which fails the proposed sqdr row
+by 11 dB. The fault was run at tt only. With 4.5 um fingers the transfer's HD3 was
+-72.3 dBc (a transfer deck at code 18, int1 extracted), too small a step for the row.
+The layout device must move up with its width, or the drawn int1 loses its
+connections and converts nothing.

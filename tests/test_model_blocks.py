@@ -1,0 +1,119 @@
+import math
+
+import numpy as np
+import pytest
+
+from tobera import model
+from tobera.transfer import Sweep
+
+FREQUENCY = np.logspace(2, 8, 61)
+
+
+def single_pole(gm, pole_hz):
+    return gm / (1 + 1j * FREQUENCY / pole_hz)
+
+
+# TRANSFER CURVES
+def test_fit_recovers_polynomial():
+    voltage = np.linspace(-0.6, 0.6, 121)
+    coefficients = (-9.8e-6, 16.3e-6, 2e-7, -3e-7, 1e-7, -1.3e-7)
+    current = np.polynomial.polynomial.polyval(voltage, coefficients)
+    sweep = Sweep(input=voltage, current=current, vrefp=1.2, vrefn=0.6)
+    assert model.fit_curve(sweep) == pytest.approx(coefficients, rel=1e-6, abs=1e-15)
+    assert model.fit_residual_pct(sweep, model.fit_curve(sweep)) < 1e-6
+
+
+def test_fit_of_flat_transfer_fails():
+    voltage = np.linspace(-0.6, 0.6, 121)
+    with pytest.raises(ValueError):
+        model.fit_curve(Sweep(input=voltage, current=np.zeros_like(voltage), vrefp=1.2, vrefn=0.6))
+
+
+def test_fit_residual_reads_a_kink():
+    voltage = np.linspace(-0.6, 0.6, 121)
+    current = 1e-5 * np.clip(voltage, -0.2, 0.2)
+    sweep = Sweep(input=voltage, current=current, vrefp=1.2, vrefn=0.6)
+    assert model.fit_residual_pct(sweep, model.fit_curve(sweep)) > 1
+
+
+# INTEGRATOR FROM .AC
+@pytest.mark.parametrize("capacitance, conductance", [(8.3e-12, 70e-9), (1.3e-12, 20e-9)])
+def test_integrator_recovers_its_elements(capacitance, conductance):
+    gm = single_pole(16e-6, 8e6)
+    gain = gm / (conductance + 2j * math.pi * FREQUENCY * capacitance)
+    found = model.integrator((FREQUENCY, gm), (FREQUENCY, gain))
+    assert found.gm_a == pytest.approx(16e-6, rel=1e-3)
+    assert found.capacitance == pytest.approx(capacitance, rel=1e-3)
+    assert found.conductance == pytest.approx(conductance, rel=1e-2)
+    assert found.x_pole_hz == pytest.approx(8e6, rel=1e-2)
+
+
+def test_integrator_without_lag_has_no_pole():
+    gm = np.full(FREQUENCY.shape, 16e-6, dtype=complex)
+    found = model.integrator((FREQUENCY, gm), (FREQUENCY, gm / (2j * math.pi * FREQUENCY * 8e-12)))
+    assert found.x_pole_hz == 0
+
+
+def test_integrator_with_inverted_gain_fails():
+    gm = single_pole(16e-6, 8e6)
+    with pytest.raises(ValueError):
+        model.integrator((FREQUENCY, gm), (FREQUENCY, -gm / (2j * math.pi * FREQUENCY * 8e-12)))
+
+
+def test_integrator_sweeps_must_match():
+    gm = single_pole(16e-6, 8e6)
+    with pytest.raises(ValueError):
+        model.integrator((FREQUENCY, gm), (FREQUENCY * 1.01, gm))
+
+
+def test_read_complex(tmp_path):
+    path = tmp_path / "gm.txt"
+    path.write_text(" 1e2 1.5e-5 -2e-9\n 1e3 1.4e-5 -3e-8\n")
+    frequency, values = model.read_complex(path)
+    assert list(frequency) == [100, 1000]
+    assert values[1] == pytest.approx(1.4e-5 - 3e-8j)
+    path.write_text(" 1e2 1.5e-5\n")
+    with pytest.raises(ValueError):
+        model.read_complex(path)
+
+
+# NOISE SIZING
+def test_noise_levels_give_the_parts_back():
+    white, flicker = model.noise_levels(133.0, 164.0)
+    low, high = 6.4e6 / 2**16, 25e3
+    assert 1e6 * math.sqrt(white * (high - low)) == pytest.approx(133.0, rel=1e-12)
+    assert 1e6 * math.sqrt(flicker * math.log(high / low)) == pytest.approx(164.0, rel=1e-12)
+    assert model.noise_levels(164.0, 133.0)[0] > white
+    with pytest.raises(ValueError):
+        model.noise_levels(math.nan, 1.0)
+
+
+# DECKS
+def test_transfer_deck_at_one_code(tmp_path):
+    deck = model.transfer_deck("header.spice", "cells.spice", 18, tmp_path)
+    lines = deck.splitlines()
+    assert lines[0].startswith("* transfer")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert "foreach code 18" in deck and "foreach code 0 31" not in deck
+    assert ".param vdd=1.8" not in deck
+    assert f"wrdata {tmp_path.resolve()}/transfer_code" in deck
+
+
+def test_noise_deck_at_one_code(tmp_path):
+    deck = model.noise_deck("header.spice", "cells.spice", 25, tmp_path)
+    assert ".param code=25" in deck and ".param code=0" not in deck
+    assert deck.count("noise v(V2P,V2N)") == 1
+    assert f"write {tmp_path.resolve()}/model_noise.raw" in deck
+
+
+def test_deck_edit_must_match_once():
+    with pytest.raises(ValueError):
+        model._edit("foreach code 0 31\nforeach code 0 31\n", "foreach code 0 31\n", "", "deck")
+    with pytest.raises(ValueError):
+        model._edit("foreach code 7\n", "foreach code 0 31\n", "", "deck")
+
+
+def test_own_deck_places(tmp_path):
+    deck = model.own_deck(model.XPOLE_DECK, "h.spice", "n.spice", tmp_path)
+    assert "$SIGNOFF" not in deck
+    assert f"{tmp_path.resolve()}/xpole_code.spice" in deck
