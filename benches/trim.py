@@ -123,11 +123,17 @@ def main():
                                       currents["step_positive"], currents["step_negative"],
                                       SMALL_SIGNAL, DAC_STEP)
 
+    # CONFIRMING TRANSIENT AT THE CORNER
+    confirmation = tester.confirm(run, header, netlist, code, vdd)
+    readout = confirmation.readout
+
     # FO ERROR
     # The search's rounding error can fall on either side of the target, so the
-    # compression term is added to its magnitude.
-    fo_error = (abs(fo_error_percent(corner.fo, tester.TARGET_HZ))
-                + abs(compression_fo_error_percent(compression, tester.TYPICAL_COMPRESSION_PCT)))
+    # compression term is added to its magnitude, for the fit and the readout alike.
+    compression_error = abs(compression_fo_error_percent(compression, tester.TYPICAL_COMPRESSION_PCT))
+    fitted_error = abs(fo_error_percent(corner.fo, tester.TARGET_HZ)) + compression_error
+    readout_error = abs(fo_error_percent(confirmation.fo, tester.TARGET_HZ)) + compression_error
+    fo_error = max(fitted_error, readout_error)
 
     print(f"code = {code}")
     print(f"applied_khz = {tester.APPLIED_HZ / 1e3:.3f}")
@@ -137,6 +143,17 @@ def main():
     print(f"extra_phase_spread_deg = {abs(extra_phase - tester.TYPICAL_EXTRA_PHASE_DEG):.4f}")
     print(f"fo_drift_pct = {abs(fo_error_percent(corner.fo, at_tester.fo)):.4f}")
     print(f"compression_pct = {compression:.4f}")
+    print(f"fit_phase_deg = {tester.fitted_phase(corner):.4f}")
+    print(f"ac_phase_deg = {confirmation.prediction.phase_deg:.4f}")
+    print(f"v2_offset_mv = {1e3 * confirmation.prediction.offset_v:.4f}")
+    print(f"readout_passes = {confirmation.passes}")
+    print(f"readout_phase_deg = {readout.phase_deg:.4f}")
+    print(f"readout_bound_deg = {readout.error_bound_deg:.4f}")
+    print(f"readout_offset_deg = {readout.offset_deg:.4f}")
+    print(f"transient_v2_phase_deg = {confirmation.v2_phase_deg:.4f}")
+    print(f"readout_fo_khz = {confirmation.fo / 1e3:.3f}")
+    print(f"fitted_error_pct = {fitted_error:.4f}")
+    print(f"readout_error_pct = {readout_error:.4f}")
     print(f"fo_error_pct = {fo_error:.4f}")
     return 0
 

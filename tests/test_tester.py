@@ -2,8 +2,13 @@ import math
 
 import pytest
 
-from tobera.tester import (STEP, applied_frequency, choose_code, faults, read_figures, read_phases,
-                           search_analysis, simulate)
+import numpy as np
+
+from tobera.biquad import BiquadFit, lowpass
+from tobera.readout import plan_edges
+from tobera.tester import (APPLIED_HZ, STEP, applied_frequency, check_test_gates, choose_code, confirm_stimulus,
+                           faults, fitted_phase, prediction_analysis, read_figures, read_phases, search_analysis,
+                           simulate, v2_sine)
 
 LOW = 300e3 * 1.03**10 * 1.025
 HIGH = LOW * (1 + STEP / 2)
@@ -130,3 +135,52 @@ def test_simulate_returns_the_log(cases, tmp_path):
 def test_simulate_fails_on_an_error(cases, tmp_path):
     with pytest.raises(RuntimeError, match="ngspice failed"):
         simulate(tmp_path, "failing", (cases / "dctrim_failing.sp").read_text())
+
+
+# CONFIRMING TRANSIENT
+def test_fitted_phase_includes_the_delay():
+    fit = BiquadFit(fo=370e3, q=0.88, gain=1.0, residual=0.0, iterations=1, delay=1e-9)
+    plain = math.degrees(np.angle(lowpass(APPLIED_HZ, 370e3, 0.88, 1.0)))
+    assert fitted_phase(fit) == pytest.approx(plain - 360 * APPLIED_HZ * 1e-9, abs=1e-9)
+    assert fitted_phase(fit, 370e3) == pytest.approx(-90 - 360 * 370e3 * 1e-9, abs=1e-9)
+
+
+def test_v2_sine_on_uneven_points():
+    time = np.sort(np.random.default_rng(7).uniform(0, 4 / APPLIED_HZ, 4000))
+    v2 = 0.27 * np.sin(2 * math.pi * APPLIED_HZ * time - math.radians(89.5)) + 0.012
+    phase, mean = v2_sine(time, v2, APPLIED_HZ, 1 / APPLIED_HZ, 4 / APPLIED_HZ)
+    assert phase == pytest.approx(-89.5, abs=1e-6)
+    assert mean == pytest.approx(0.012, abs=1e-9)
+    inverted, _ = v2_sine(time, -v2, APPLIED_HZ, 1 / APPLIED_HZ, 4 / APPLIED_HZ)
+    assert inverted == pytest.approx(90.5, abs=1e-6)
+    with pytest.raises(ValueError):
+        v2_sine(time, v2, APPLIED_HZ, 5 / APPLIED_HZ, 6 / APPLIED_HZ)
+
+
+def test_test_gates_must_hold_through_the_count():
+    time = np.linspace(0, 10e-6, 1001)
+    gate = np.where(time > 2e-6, 1.8, 0.0)
+    open_select = np.zeros_like(time)
+    check_test_gates(time, gate, (open_select, open_select), 1.8, 3e-6)
+    with pytest.raises(ValueError, match="test gates"):
+        check_test_gates(time, gate, (open_select, open_select), 1.8, 2e-6)
+    closed_select = np.where(time > 9e-6, 1.8, 0.0)
+    with pytest.raises(ValueError, match="select"):
+        check_test_gates(time, gate, (open_select, closed_select), 1.8, 3e-6)
+
+
+def test_prediction_reads_the_applied_frequency():
+    lines = prediction_analysis().splitlines()
+    assert lines[0] == "op"
+    sweep = next(line for line in lines if line.startswith("ac lin 3"))
+    assert float(sweep.split()[3]) == pytest.approx(APPLIED_HZ, rel=1e-9)
+    assert "let phaseapplied = phase[0]" in lines
+
+
+def test_stimulus_holds_code_and_clock():
+    plan = plan_edges(APPLIED_HZ, 18, 1, 2, 90.0, 270.0, 2.0)
+    text = confirm_stimulus(plan, 18, 1.8)
+    assert ".param code=18" in text.splitlines()
+    assert "vclk clksrc 0 pwl(" in text
+    tstop = float(next(line for line in text.splitlines() if line.startswith(".csparam tstop")).split("=")[1])
+    assert tstop > plan.times[-1]

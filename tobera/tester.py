@@ -1,12 +1,16 @@
 import math
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from tobera.biquad import lowpass, phase_crossing
+from tobera.readout import (WIDEST_BRACKET_DEG, EdgePlan, Readout, centred_pass, clock_source, expected_crossings,
+                            plan_edges, read_crossings, read_wrdata, readout_fo)
 from tobera.trimsearch import BITS, TOP_CODE, search_code
+from tobera.wrdata import read_transient
 
 # TESTER CONDITIONS
 TEMP = 27
@@ -217,3 +221,144 @@ def search(run, header, netlist):
     if result.code == 0 and not any(decision.lower for decision in result.decisions):
         print("note: fo at code 0 is already above the target")
     return result
+
+
+# TEST-MODE PREDICTION
+@dataclass(frozen=True)
+class Prediction:
+    offset_v: float                 # differential V2 at the operating point, input at VCM
+    phase_deg: float                # V2 against the input pins at APPLIED_HZ, from .ac
+    gain: float                     # |V2 / Vin| there
+
+
+def prediction_analysis():
+    # ac lin 2 gives a single point in ngspice 45, so three points are run and only
+    # the first one, at APPLIED_HZ, is used.
+    return "\n".join(["op",
+                      "let offset = v(xdut.v2p)-v(xdut.v2n)",
+                      'echo "v2_offset_v = $&offset"',
+                      f"ac lin 3 {APPLIED_HZ:.9e} {APPLIED_HZ * 1.01:.9e}",
+                      f"let phase = 180/pi*cph({RESPONSE})",
+                      f"let gain = mag({RESPONSE})",
+                      "let phaseapplied = phase[0]",
+                      "let gainapplied = gain[0]",
+                      'echo "phase_applied_deg = $&phaseapplied"',
+                      'echo "gain_applied = $&gainapplied"'])
+
+
+def test_mode_prediction(run, header, netlist, conditions, code):
+    """V2's offset and its response at APPLIED_HZ in the test mode, with the DAC selects held."""
+    deck = test_mode_deck(header, netlist, conditions, code, prediction_analysis())
+    figures = read_figures(simulate(run, "prediction", deck), ["v2_offset_v", "phase_applied_deg", "gain_applied"])
+    return Prediction(offset_v=figures["v2_offset_v"], phase_deg=figures["phase_applied_deg"],
+                      gain=figures["gain_applied"])
+
+
+# CONFIRMING TRANSIENT
+# The tester's clock runs at MULTIPLE times the applied sine, and each period places
+# one edge on either crossing that .ac and the operating point predict. The
+# comparator's own offset is not in that prediction, so a flip outside the slide
+# gets a second pass centred on the brackets of the first, with the slide widened
+# to cover them. A flip outside the second slide fails the readout.
+CONFIRM_DECK = Path(__file__).resolve().parent.parent / "benches" / "confirm.sp"
+MULTIPLE = 18
+SETTLE_PERIODS = 3
+COUNTED_PERIODS = 8
+SLIDE_DEG = 7.0
+SLIDE_MARGIN_DEG = 1.0              # added to the widest bracket of a first pass
+AMPLITUDE = 0.3                     # V peak differential at the source
+RESET_RELEASE = 101e-9              # s, from the deck
+
+
+@dataclass(frozen=True)
+class Confirmation:
+    readout: Readout
+    fo: float                       # Hz, from the readout's phase
+    prediction: Prediction
+    v2_phase_deg: float             # fitted to V2 over the counted periods, not seen by the tester
+    plan: EdgePlan
+    passes: int
+
+
+def fitted_phase(fit, frequency=None):
+    """Phase in degrees of a BiquadFit with its delay, at APPLIED_HZ unless given."""
+    frequency = APPLIED_HZ if frequency is None else frequency
+    response = lowpass(frequency, fit.fo, fit.q, fit.gain) * np.exp(-2j * math.pi * frequency * fit.delay)
+    return math.degrees(np.angle(response))
+
+
+def confirm_stimulus(plan, code, vdd):
+    tstop = plan.times[-1] + 1.0 / (MULTIPLE * APPLIED_HZ)
+    lines = [f".param code={code}",
+             f".param amplitude={AMPLITUDE}",
+             f".param frequency={APPLIED_HZ:.9e}",
+             f".csparam tstop={tstop:.9e}",
+             clock_source("vclk", "clksrc", plan, vdd)]
+    return "\n".join(lines)
+
+
+def v2_sine(time, v2, frequency, start, stop):
+    """Phase in degrees and mean of V2 from a least-squares sine over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 100:
+        raise ValueError("too few V2 points in the counted periods")
+    angle = 2 * math.pi * frequency * time[inside]
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    # Points are uneven in time, so each is weighted by its share of the interval.
+    weight = np.gradient(time[inside])
+    sine, cosine, mean = np.linalg.lstsq(basis * weight[:, None], v2[inside] * weight, rcond=None)[0]
+    return math.degrees(math.atan2(cosine, sine)), float(mean)
+
+
+def check_test_gates(time, gate, selects, vdd, counted_from):
+    """Test gates closed and both DAC selects open over the whole counted part of the run."""
+    after = time >= counted_from - 1.0 / (MULTIPLE * APPLIED_HZ)
+    if not np.any(after):
+        raise ValueError("the waveform ends before the counted periods")
+    if np.any(gate[after] < 0.9 * vdd):
+        raise ValueError("the test gates are not closed through the counted periods")
+    for select in selects:
+        if np.any(select[after] > 0.1 * vdd):
+            raise ValueError("a DAC select is closed during the counted periods")
+
+
+def confirm_pass(run, name, header, netlist, code, vdd, rising, falling, slide):
+    """One transient with the edges planned on the given crossings: the plan, V2 and the readings."""
+    plan = plan_edges(APPLIED_HZ, MULTIPLE, SETTLE_PERIODS, COUNTED_PERIODS, rising, falling, slide,
+                      earliest_s=RESET_RELEASE / 5)
+    stem = run / name
+    stem.with_name(f"{name}_stimulus.spice").write_text(confirm_stimulus(plan, code, vdd))
+
+    deck = CONFIRM_DECK.read_text().replace("$SIGNOFF_DIR/confirm", str(stem))
+    for placeholder, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist)):
+        deck = deck.replace(placeholder, value)
+    simulate(run, name, deck)
+
+    time, (gate, select_p, select_n, v2) = read_transient(stem.with_name(f"{name}_states.txt"), vectors=4)
+    check_test_gates(time, gate, (select_p, select_n), vdd, plan.counted_from)
+    phases, bits = read_wrdata(stem.with_name(f"{name}_bits.txt"), vdd, APPLIED_HZ, plan.counted_from,
+                               plan.counted_to)
+    v2_phase, _ = v2_sine(time, v2, APPLIED_HZ, plan.counted_from, plan.counted_to)
+    return plan, v2_phase, phases, bits
+
+
+def confirm(run, header, netlist, code, vdd):
+    """The confirming transient at the corner's temperature and supply, read through BIT at the pin."""
+    run = Path(run)
+    prediction = test_mode_prediction(run, header, netlist, "", code)
+    rising, falling = expected_crossings(prediction.phase_deg, prediction.offset_v, AMPLITUDE * prediction.gain)
+    plan, v2_phase, phases, bits = confirm_pass(run, "confirm", header, netlist, code, vdd, rising, falling,
+                                                SLIDE_DEG)
+    passes = 1
+    slide = SLIDE_DEG
+    coarse = read_crossings(phases, bits, widest_bracket_deg=math.inf)
+    widest = max(coarse.rising.width_deg, coarse.falling.width_deg)
+    if widest > WIDEST_BRACKET_DEG:
+        rising, falling, slide = centred_pass(coarse, SLIDE_DEG, COUNTED_PERIODS, SLIDE_MARGIN_DEG)
+        plan, v2_phase, phases, bits = confirm_pass(run, "confirm_second", header, netlist, code, vdd,
+                                                    rising, falling, slide)
+        passes = 2
+    readout = read_crossings(phases, bits, widest_bracket_deg=WIDEST_BRACKET_DEG * slide / SLIDE_DEG)
+    fo = readout_fo(readout.phase_deg, APPLIED_HZ, TYPICAL_Q, TYPICAL_EXTRA_PHASE_DEG, TARGET_HZ)
+    return Confirmation(readout=readout, fo=fo, prediction=prediction, v2_phase_deg=v2_phase, plan=plan,
+                        passes=passes)

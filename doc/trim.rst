@@ -1,0 +1,337 @@
+Trim procedure
+==============
+
+The part is trimmed once on the tester, at 27 C and 1.8 V, in the test mode that
+turns the two integrators into an OTA-C low-pass. The trim bench
+(``benches/trim.py``) runs the tester's procedure on transistors for the corner's
+process and then holds the code at the corner's own temperature and supply. It
+has four steps: the sign-only search, the biquad fits, pair B's compression and
+the confirming transient read through the comparator.
+
+Search
+------
+
+The tester applies one frequency to every part, ``APPLIED_HZ`` in
+``tobera/tester.py``, 356.56 kHz. It is the frequency at which a biquad at the
+target fo (368.30 kHz, the loop's 367.3 kHz raised for the typical compression of
+pair B) with the typical Q of 0.88 and the typical extra phase of -3.37 degree
+crosses -90 degrees. In simulation the search reads V2's phase from .ac at that
+frequency, one operating point a code, so each decision only asks whether the
+phase lags more than 90 degrees.
+
+Five decisions, MSB first, leave up to one full step of error. A sixth decision
+tests code c+1 at a frequency half a nominal step (3.8%) above the applied one and
+keeps c+1 when its fo lies below that frequency, that is within half a step of the
+target.
+
+Fit
+---
+
+The test-mode response from a quarter to four times the target is fitted with a
+biquad and a delay, on log magnitude and phase together, at the corner's own
+temperature and supply and, where those differ, at the tester's. The delay takes up
+the extra phase of the poles above fo, so the fitted fo stands for
+sqrt(Gm1b Gm2a / C1 C2). The fitted fo error against the target has pair B's
+compression error added to its magnitude (``compression_pct`` against the typical
+0.54%).
+
+Readout
+-------
+
+The tester cannot reach V2, so it reads V2's phase through the comparator. A
+single sign read at the sine's peak is biased by every offset referred to V2, so
+the tester finds where BIT flips on V2's rising and on its falling crossing. An
+offset moves the two flips apart by equal amounts, and their midpoint, less 90
+degrees, is V2's phase free of it.
+
+The confirming transient (``benches/confirm.sp``) runs the whole ``tobera``
+macro with TEST high, every block as transistors, int1 extracted and the logic
+netlist of ``build/logic``. Its conditions are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Input
+     - sine at ``APPLIED_HZ``, 0.3 V peak differential at mid-supply, through
+       1 kohm on each pin, zero phase at time zero
+   * - Clock
+     - 18 edges a sine period (6.418 MHz mean), from a PWL source through 50 ohm
+   * - Run
+     - RST_N low for 100 ns, then 3 periods to settle and 8 counted periods,
+       199 rising edges in all
+   * - Slide
+     - 7 degrees over the counted periods, 1 degree a period
+   * - Simulator
+     - reltol 1e-4, gear, 4 ns largest step
+   * - Readout
+     - BIT at the pin, read 1 ns before the next rising edge
+
+The tester places every clock edge. In each period one edge sits on the predicted
+rising crossing plus the slide and one on the predicted falling crossing plus the
+slide and half a step, and the 16 edges between are spread evenly. The clock period
+then varies by a few percent with the offset. The half step interleaves the two
+grids, so their midpoint moves in half-degree steps. The prediction comes from .ac
+at the applied frequency and V2's offset at the operating point, with the DAC
+selects held by the bench, and it stands for the tester's coarse pass. The
+comparator's own offset is not in it, so a flip can fall outside the slide, where
+its readings lie more than 2.5 degrees apart. The bench then runs a second
+transient with each crossing's anchor on the middle of the first run's bracket and
+the slide widened to the wider bracket plus 1 degree, still over 8 periods. A flip
+whose readings lie more than 2.5 steps apart in the run that is read fails the
+readout. The readout also fails when BIT does not change exactly once each way
+around the circle, when readings at one phase disagree, and when the test gates
+are not closed or a DAC select is closed during the counted periods.
+
+The readout's fo follows from V2's phase by inverting the biquad's phase at the
+applied frequency, with the typical extra phase scaled as a delay and taken out
+first, at the typical Q:
+
+::
+
+    tan(-phi) = x / (Q (1 - x^2)),  x = f / fo
+
+so one degree moves fo by about 1/(2Q) rad, 1.0% at Q = 0.88. The readout's error
+has the same compression term added as the fit's, and ``fo_error_pct`` (the trim
+rows' figure) is the worse of the two.
+
+In a scratch run of the deck at reltol 1e-3 (tt, code 18) the comparator's
+decisions near the crossings were wrong with up to 6 mV on V2, which is more than
+a degree at this amplitude, and the flips were not monotonic. The deck therefore runs at 1e-4, where BIT flipped once each way in
+every run below.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/tobera.toml trim --corner
+tt,ss_cold,ff_hot --samples 0 -j 2``, with int1 extracted (capacitance only) and
+every other block on its schematic. Phases are V2's against the input at the
+applied frequency, in degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - code
+     - 18
+     - 25
+     - 11
+   * - fitted fo (kHz)
+     - 371.95
+     - 366.35
+     - 367.89
+   * - Q
+     - 0.885
+     - 0.860
+     - 0.908
+   * - extra phase at fo
+     - -3.51
+     - -2.04
+     - -4.34
+   * - phase of the fit
+     - -89.09
+     - -89.32
+     - -90.95
+   * - phase from .ac
+     - -89.61
+     - -89.98
+     - -91.47
+   * - phase of V2 in the transient
+     - -89.91
+     - -90.26
+     - -91.80
+   * - readout phase
+     - -89.86
+     - -90.23
+     - -91.72
+   * - readout fo (kHz)
+     - 368.82
+     - 367.46
+     - 362.06
+   * - fitted error (%)
+     - 1.00
+     - 0.55
+     - 0.14
+   * - readout error (%)
+     - 0.15
+     - 0.25
+     - 1.72
+   * - ``fo_error_pct``
+     - 1.00
+     - 0.55
+     - 1.72
+
+The phase of V2 in the transient is a least-squares sine fitted to V2 over the
+counted periods, which the tester does not see. The readout lies within 0.08
+degree of it at every corner, against a bound of 0.5 degree from its brackets. At
+every corner BIT flipped once each way, V2's offset at the operating point was
+below 2 uV and the readout's offset reads 0.25 degree, which is the half step of
+the interleaved grids.
+
+The 10 mismatch seeds at tt come from ``signoff sim signoff/tobera.toml trim
+--corner tt --samples 10 -j 2`` (int1 extracted, every other block on its
+schematic), except seed 2. In that run seed 2's flips fell outside the first slide,
+because its comparator offset is not in the prediction, and the readout failed.
+The second pass was added after it, and seed 2 was rerun with it outside signoff,
+by ``python3 benches/trim.py`` with that sample's header and netlist and signoff's
+start-up file. Seeds 6 to 10 ran with the second pass in place and did not need it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 12 12 8 13 13 13 13
+
+   * - Seed
+     - Code
+     - V2 offset, op (mV)
+     - Readout offset (deg)
+     - Passes
+     - V2 phase (deg)
+     - Readout phase (deg)
+     - Fitted error (%)
+     - Readout error (%)
+   * - 1
+     - 16
+     - -48.9
+     - -11.3
+     - 1
+     - -90.29
+     - -90.29
+     - 1.20
+     - 0.30
+   * - 2
+     - 17
+     - -29.6
+     - -1.8
+     - 2
+     - -88.62
+     - -88.59
+     - 2.05
+     - 1.41
+   * - 3
+     - 17
+     - 53.0
+     - 9.4
+     - 1
+     - -90.71
+     - -90.66
+     - 0.01
+     - 0.66
+   * - 4
+     - 17
+     - 45.9
+     - 10.0
+     - 1
+     - -89.28
+     - -89.26
+     - 1.62
+     - 0.74
+   * - 5
+     - 18
+     - 77.9
+     - 17.5
+     - 1
+     - -89.02
+     - -88.98
+     - 2.04
+     - 1.04
+   * - 6
+     - 19
+     - 39.0
+     - 7.0
+     - 1
+     - -88.48
+     - -88.42
+     - 1.73
+     - 1.59
+   * - 7
+     - 17
+     - 30.2
+     - 3.6
+     - 1
+     - -90.65
+     - -90.62
+     - 0.15
+     - 0.63
+   * - 8
+     - 16
+     - 11.3
+     - 4.6
+     - 1
+     - -89.68
+     - -89.64
+     - 1.90
+     - 0.36
+   * - 9
+     - 19
+     - -46.3
+     - -7.4
+     - 1
+     - -90.12
+     - -90.24
+     - 0.02
+     - 0.24
+   * - 10
+     - 15
+     - 77.2
+     - 13.9
+     - 1
+     - -89.79
+     - -89.78
+     - 0.79
+     - 0.26
+
+The readout removes offsets of up to 17 degrees on each crossing (seed 5, 78 mV at
+the operating point) and stays within 0.12 degree of the transient's V2 in every
+seed, seed 2's second pass included, whose bracket bound is 0.95 degree. The worst
+``fo_error_pct`` over the seeds is 2.05% (seed 2, from the fit), and the worst
+readout error is 1.59% (seed 6).
+
+Readout against fit
+-------------------
+
+The readout and the fit disagree by 0.85% at tt, 0.30% at ss_cold and 1.58% at
+ff_hot. The readout itself is not the cause, since it reads the transient's V2
+within 0.08 degree. The difference is made of four parts, which add up to it
+within 0.2% at each corner (the rest is each corner's Q against the typical 0.88):
+
+* The biquad with a delay does not reproduce the phase at the applied frequency.
+  .ac lags the fitted model there by 0.52 degree at tt and ff_hot and 0.66 at
+  ss_cold, which the fit's residual (0.011 at tt) allows.
+* The 0.3 V sine lags more than small signal. The test-mode core alone in a
+  transient (DAC selects held, comparator not clocked, int1 extracted, scratch
+  run at tt, code 18) lagged 0.22 degree more at 0.3 V than at 0.03 V, and 0.03 V
+  matched .ac within 0.02 degree. In the macro the transient lags .ac by 0.30 at
+  tt, 0.28 at ss_cold and 0.33 at ff_hot.
+* The readout takes the typical extra phase (-3.37 degree) out, but each corner
+  has its own (``extra_phase_spread_deg``: 0.14, 1.33 and 0.97 degree). At ff_hot
+  that alone moves the readout 1% low, and at ss_cold 1.3% high.
+* The quantization of the brackets, at most 0.08 degree in these runs.
+
+The first part is also a bias in the search, which reads the .ac phase against
+-90 degrees while the applied frequency comes from the fitted model. At tt it lands
+the code about 0.5% high in fitted fo. Taking the typical extra phase from the .ac
+phase at fo instead of from the fit's delay term would remove it, but that changes
+the tester's constant, whose means come from the nominal run and its 10 seeds, and
+it has not been done.
+
+CPU time
+--------
+
+The trim bench at tt took 494 s of CPU (``/usr/bin/time`` around ``signoff sim
+signoff/tobera.toml trim --corner tt --samples 0``, one thread, int1 extracted),
+against 22 s without the confirming transient, so the transient costs about
+470 s, 2.4 s a clock over its 199 clocks. That is twice the dc bench's cost a
+clock. A scratch run of the same deck at reltol 1e-3 with a 1 ns largest step took
+7.0 min of wall time against 8.1 min at 1e-4 and 4 ns, so the tolerance adds about
+15% and is not what makes the test mode slower than the conversion, which has not
+been traced further. The three corners took 1428 s
+of CPU together. The run of the 10 seeds took 5774 s of CPU for 11 runs (the
+nominal one included), and seed 2's rerun with its second pass took 927 s, so a
+second pass adds about 7.5 min to a run. The 10 seeds add about 90 CPU-minutes
+to CI, which run in parallel.
