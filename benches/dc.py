@@ -1,12 +1,15 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tobera import tester
-from tobera.density import dc_density_error, density_from_wrdata
+from tobera.agreement import Window
+from tobera.density import clock_instants, dc_density_error, density_from_wrdata, sample
+from tobera.wrdata import read_transient
 
 DECK = Path(__file__).with_name("dc.sp")
 REPLICA = Path(__file__).with_name("mln_replica.sp")
@@ -49,18 +52,41 @@ def load_diode(netlist):
     return "xmln X X 0 0 " + rest.strip() + "\n"
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+@dataclass(frozen=True)
+class Conversion:
+    code: int
+    common_mode: float
+    figures: dict
+    positive: float                 # ones density with +VIN
+    negative: float
+    windows: dict                   # agreement.Window by sign, for the model_dc bench
+    v2_start: dict                  # differential V2 at each window's first edge
 
-    # TRIM AT THE TESTER'S TEMPERATURE AND SUPPLY
-    code = tester.search(run, header, netlist).code
 
-    # CONVERSION AT THE CORNER WITH THE CODE HELD
-    # The input common mode is mid-supply unless a run outside CI sets it (--at cm=0.3).
-    common_mode = float(os.environ.get("SIGNOFF_CM", vdd / 2))
+def state_windows(run, vdd):
+    """Both counted windows as DAC states and V1, from the first edge before each window.
+
+    BIT, read just before a sampling edge, is the decision of the edge before,
+    which the DAC holds for the next period, so the state at edge SETTLE - 1 starts
+    the window and the decisions counted by the dc row follow it.
+    """
+    time, (clock, bit) = read_transient(run / "dc_bits.txt", vectors=2)
+    instants = clock_instants(time, clock, vdd)
+    state_time, (_, v1, v2) = read_transient(run / "dc_states.txt", vectors=3)
+    windows, v2_start = {}, {}
+    for sign, start in (("positive", SETTLE), ("negative", 2 * SETTLE + COUNT)):
+        edges = instants[start - 1:start + COUNT]
+        if len(edges) != COUNT + 1:
+            raise ValueError(f"{len(instants)} clocks in the waveform, {start + COUNT} needed")
+        levels = sample(time, bit, edges) > vdd / 2
+        v1_edges = sample(state_time, v1, edges[[0, -1]])
+        windows[sign] = Window(bits=levels.astype(int), v1_start=float(v1_edges[0]), v1_end=float(v1_edges[1]))
+        v2_start[sign] = float(sample(state_time, v2, edges[:1])[0])
+    return windows, v2_start
+
+
+def convert(run, header, netlist, vdd, code, common_mode):
+    """The dc deck at the corner with the code held, and the least MLN current."""
     (run / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n")
     deck = DECK.read_text()
     places = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$SIGNOFF_DIR": str(run)}
@@ -80,14 +106,36 @@ def main():
     bits = run / "dc_bits.txt"
     positive = density_from_wrdata(bits, vdd, SETTLE, COUNT)
     negative = density_from_wrdata(bits, vdd, 2 * SETTLE + COUNT, COUNT)
-    error = dc_density_error(positive, negative, VIN, vdd / 2 + VREF / 2, vdd / 2 - VREF / 2)
+    windows, v2_start = state_windows(run, vdd)
+    for sign, density in (("positive", positive), ("negative", negative)):
+        if windows[sign].density != density:
+            raise ValueError(f"{sign} window reads density {windows[sign].density}, the dc count {density}")
+    return Conversion(code=code, common_mode=common_mode, figures=figures, positive=positive, negative=negative,
+                      windows=windows, v2_start=v2_start)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # TRIM AT THE TESTER'S TEMPERATURE AND SUPPLY
+    code = tester.search(run, header, netlist).code
+
+    # CONVERSION AT THE CORNER WITH THE CODE HELD
+    # The input common mode is mid-supply unless a run outside CI sets it (--at cm=0.3).
+    common_mode = float(os.environ.get("SIGNOFF_CM", vdd / 2))
+    conversion = convert(run, header, netlist, vdd, code, common_mode)
+    error = dc_density_error(conversion.positive, conversion.negative, VIN, vdd / 2 + VREF / 2,
+                             vdd / 2 - VREF / 2)
 
     print(f"code = {code}")
     print(f"common_mode_v = {common_mode:.4f}")
     for name in FIGURES + ("mln_min_ua",):
-        print(f"{name} = {figures[name]:.6g}")
-    print(f"density_pos = {positive:.6f}")
-    print(f"density_neg = {negative:.6f}")
+        print(f"{name} = {conversion.figures[name]:.6g}")
+    print(f"density_pos = {conversion.positive:.6f}")
+    print(f"density_neg = {conversion.negative:.6f}")
     print(f"density_error = {error.worst:.6f}")
     return 0
 

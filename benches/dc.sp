@@ -89,5 +89,8 @@ let x_min_v = x1min*(x1min le x2min) + x2min*(x2min lt x1min)
 echo "x_min_v = $&x_min_v"
 
 wrdata $SIGNOFF_DIR/dc_bits.txt v(CLK) v(BIT)
+let v1d = v(xdut.xcore.v1p)-v(xdut.xcore.v1n)
+let v2d = v(xdut.xcore.v2p)-v(xdut.xcore.v2n)
+wrdata $SIGNOFF_DIR/dc_states.txt v(CLK) v1d v2d
 .endc
 .end
