@@ -6,8 +6,8 @@ PYTHON ?= python3
 CELLS := fdda degen1 degen2 cmfb comparator bias dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout plots logic dc crossings test signoff clean
-all: netlists layout logic
+.PHONY: all netlists layout plots curves logic dc crossings test signoff clean
+all: netlists layout logic model
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -31,11 +31,16 @@ build/layout/int1_open.gds: $(LAYOUT_TCL)
 	  || { tail -20 $(@D)/magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no GDS written"; exit 1; }
 
-# Committed plot of the drawn first integrator, made outside CI
+# Committed plots, made outside CI: the drawn first integrator and the datasheet's
+# curves (matplotlib). The curves bench runs at the three corners of the limits.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-plots: build/layout/int1_open.gds
+plots: build/layout/int1_open.gds curves
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/int1_layout.png \
 	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+curves: all
+	signoff sim benches/datasheet.toml curves --corner tt,ss_cold,ff_hot -j 2 --out build/curves
+	$(PYTHON) doc/plots.py --curves build/curves/spec/curves
 
 -include mk/*.mk
 
