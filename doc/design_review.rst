@@ -48,22 +48,25 @@ Findings on the plan
      - k1 near 1 with T/2 of delay drives V2 to about 5 V differential.
      - k2/k1 near 3.4 and k1 near 0.14, from the loop equations in
        ``tobera/loop.py``.
-     - dc prints ``v1_peak_v`` and ``v2_peak_v``. The model bench is not built
-       yet (listed).
+     - dc and the model bench print ``v1_peak_v`` and ``v2_peak_v``; the model
+       bench's sqdr row (model with its noise off, at least 68 dB) holds the loop
+       with its circuit errors. Both peaks are above their budgets (listed).
    * - R5
      - major
      - A -90 dBFS quantization budget cannot be met by a 1-bit loop with T/2 of
        delay.
      - Quantization budgeted at -77 dBc.
-     - ``python3 -m tobera.loop`` prints the ideal SQNR against k2/k1. The model
-       bench is not built yet (listed).
+     - The model bench prints ``sqnr_db`` of the ideal loop with the corner's k1
+       and k2 beside ``sndr_db`` and ``sqdr_db``.
    * - R6
      - major
      - A sign read at the sine's peak is biased by offsets referred to V2.
      - The tester steps the comparator's sampling phase and takes the midpoint
        of the two crossings.
-     - Not yet covered: the confirming transient through the comparator is not
-       built (listed).
+     - The trim bench's confirming transient reads V2's phase through the
+       comparator at the pin BIT, at every corner and on the 10 seeds, and the
+       trim rows take the worse of its error and the fit's (note "Trim
+       procedure").
    * - R7
      - major
      - A 1.4 to 1 trim range does not cover the crossings of process, cap and
@@ -190,17 +193,22 @@ Findings on the revised plan
        at 0.3 V, mid-supply and VDD-0.3 V.
      - Transfer bench at every corner. The dc runs at both ends of the common-mode
        range at tt are recorded in the note "Runs outside CI" (density errors 0.059
-       and 0.043, listed).
+       and 0.043, listed). The curves bench (``make curves``) gives the model's SNDR at the
+       three common modes, stated in the datasheet.
    * - D4
      - major
      - A 1-bit loop's 256-clock window error differs between model and transistors
        once their bit streams diverge.
-     - Not built yet: belongs to the model_dc bench (listed).
-     - Not yet covered.
+     - The model starts from the transistors' V1, V2 and DAC state at the edge
+       before each counted window, and model_dc prints beside the raw difference
+       the difference corrected by each run's first-integrator change.
+     - model_dc at every corner (row model_agreement, raw difference), with
+       pytest cases of known answer for the correction (``tests/test_agreement.py``).
    * - D5
      - minor
      - The dc transient and the confirming transients outrun CI's time.
-     - The dc bench keeps its length. The confirming transient is not built yet and
-       is planned at about 200 clocks, about 4 minutes a run.
+     - The dc bench keeps its length and its 1 ns largest step (4 ns gave the same CPU time at tt). The confirming
+       transient is 199 clocks, with a second run only where a flip falls outside
+       the first run's slide.
      - CPU per bench with int1 extracted in the note "CPU time of the benches"; CI's
        wall time in the README.
