@@ -32,11 +32,13 @@ build/layout/int1_open.gds: $(LAYOUT_TCL)
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "no GDS written"; exit 1; }
 
 # Committed plots, made outside CI: the drawn first integrator and the datasheet's
-# curves (matplotlib). The curves bench runs at the three corners of the limits.
+# curves and the model's spectrum and SNDR against level (matplotlib). The curves
+# bench runs at the three corners of the limits.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-plots: build/layout/int1_open.gds curves
+plots: build/layout/int1_open.gds curves model-sweep model-spectrum
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/int1_layout.png \
 	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+	$(PYTHON) doc/plots.py --spectrum build/model/spectrum.txt --levels build/model/sndr_sweep.txt
 
 curves: all
 	signoff sim benches/datasheet.toml curves --corner tt,ss_cold,ff_hot -j 2 --out build/curves

@@ -18,8 +18,20 @@ named.
      - wall time of one run alone: the trim search (18 s) and 608 clocks of the whole
        modulator, about 1.16 s a clock
    * - trim
-     - 23.5 s a run, about 4 min with the 10 seeds
-     - search, two biquad fits and the compression op
+     - 494 s a run, 927 s where the readout needs its second transient
+     - search, two biquad fits, the compression op and the confirming transient of
+       199 clocks at reltol 1e-4, about 2.4 s a clock (note "Trim procedure"); the
+       10 seeds took 5774 s for 11 runs
+   * - model
+     - 3 min 56 s
+     - search, four block runs (about 3 min of it in the comparator's ramp) and the
+       model, about 3 s for 2^16 clocks (note "Real-number model")
+   * - model_dc
+     - about 16 min
+     - the dc bench's run (about 12 min alone) plus the block runs of the model bench
+       (about 4 min) and two model runs of 257 clocks; the one run at tt took 26.7 min
+       of wall time on a machine with a load of four to six (22.6 min of it in the dc
+       transient), read from its files' times
    * - offset
      - about 2.7 min a sample, 27 min for the 10 seeds
      - timed on the schematic before the resize; the comparator's slow ramp
@@ -49,8 +61,9 @@ named.
 The extraction adds about 10% to the transient benches against the schematic
 (startup 94 s against 86 s) and about half to the small-signal ones.
 
-The dc transient runs once a corner. When model_dc runs the same transient, each
-corner needs two, and the deck's step control (1 ns maximum, gear, reltol 1e-3) is
-the first place to save time. The confirming transient of the trim procedure is
-planned at about 200 clocks, about 4 minutes a run at 1.16 s a clock, so its 10
-seeds take about 40 CPU-minutes, which run in parallel in CI.
+The dc transient runs twice a corner, in dc and in model_dc. A 4 ns largest step in
+place of 1 ns gave the same CPU time at tt (12.3 min against about 12), so the
+step control is not what sets it, and the deck keeps 1 ns. The confirming transient
+costs about twice the dc bench a clock. Its reltol of 1e-4, which its comparator
+decisions near the crossings need, adds about 15% (note "Trim procedure"), and the
+rest of the difference has not been analysed.

@@ -15,7 +15,8 @@ Every figure below names its source. "Model" is the real-number SystemVerilog mo
 fed by block runs at the same corner, "extracted" is a run with the first integrator
 as extracted from its layout (capacitance only) and every other block as its
 schematic, and "schematic" is a run on schematics alone. Unless stated otherwise the
-figures come from CI_RUN.
+figures come from ``signoff run signoff/tobera.toml`` in ``.ci/run`` on a clean clone
+of this release, at the three corners below.
 
 Pins
 ----
@@ -89,7 +90,121 @@ capacitance).
 Electrical characteristics
 --------------------------
 
-ROWS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 18 14 14
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - DC density error, +/-0.3 V differential, 256 clocks
+     - at most 0.015
+     - 0.0078
+     - ss_cold
+     - extracted
+   * - Power at 1.8 V, 27 C, typical
+     - at most 250 uW
+     - 211.3 uW
+     - tt, code 18
+     - extracted
+   * - Start-up after a VDD ramp, common modes within 20 mV
+     - at most 10 us
+     - 1.44 us
+     - ss_cold
+     - extracted
+   * - SNDR in 25 kHz, -6 dBFS, mid-supply common mode, after trim
+     - at least 62 dB
+     - 59.5 dB (missed)
+     - ff_hot
+     - model, noise from .noise
+   * - Same, with the model's noise source off (project row)
+     - at least 68 dB
+     - 71.5 dB
+     - ss_cold
+     - model
+   * - SQNR of the ideal loop with the corner's k1 and k2
+     -
+     - 76.9 dB
+     - ff_hot
+     - model
+   * - Model against transistors, DC density difference
+     - at most 0.01
+     - 0.0039 (0.0006 corrected for the window)
+     - every corner
+     - model and extracted
+   * - Test-mode fo after trim against target
+     - at most 3%
+     - 1.72%
+     - ff_hot, readout
+     - extracted
+   * - Same, 10 mismatch seeds at tt
+     - at most 3%
+     - 2.05%
+     - seed 2, fit
+     - extracted
+   * - Held-code fo drift from 27 C and 1.8 V (project row)
+     - at most 1%
+     - 0.98%
+     - ff_hot
+     - extracted
+   * - First-integrator Gm over input common mode, largest over smallest
+     - at most 2.2
+     - 1.56
+     - ff_hot
+     - extracted
+   * - Common-mode loop phase margin, int1
+     - at least 55 deg
+     - 69.9 deg
+     - ff_hot
+     - extracted
+   * - Common-mode loop phase margin, int2
+     - at least 55 deg
+     - 61.3 deg
+     - ff_hot
+     - schematic
+   * - HD3 at -6 dBFS, mid-supply, two-state transfer (project row)
+     - at most -70 dBc
+     - -75.6 dBc
+     - ss_cold, code 31
+     - extracted
+   * - Input-referred noise, 97.66 Hz to 25 kHz (project row)
+     - at most 110 uVrms
+     - 267 uVrms (missed)
+     - ff_hot, code 0
+     - extracted, .noise
+   * - Input bulk current per pin, 0.3 V common mode, 85 C (stretch)
+     - at most 50 nA
+     - 0.78 nA
+     - ff_hot
+     - extracted
+   * - Logic bench around the model, failed checks
+     - 0
+     - 0
+     -
+     - model
+   * - Reset test in Icarus, unknown outputs
+     - 0
+     - 0
+     - RTL and gates
+     -
+   * - Logic through the OpenROAD flow, violations
+     - 0
+     - 0
+     -
+     - routed layout
+   * - Logic slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.77 ns and 0.25 ns
+     - hold
+     - routed layout
+
+The trimmed codes were 18 (tt), 25 (ss_cold) and 11 (ff_hot). At those codes the
+model's state peaks are 0.342 V per side on V1 and 0.852 V differential on V2 (ff_hot),
+and the dc bench's 0.339 V and 0.837 V (tt), both above the architecture's budgets of
+0.25 V and 0.5 V. The model bench gives the noise of the trimmed code, 185 to 233
+uVrms, which sets the SNDR; the noise row holds the worse of codes 0 and 31.
 
 Input common mode
 -----------------
@@ -99,16 +214,44 @@ full scale follow the input common mode. The table gives, at tt and the trimmed 
 18, the gain of the first integrator's two-state transfer against ideal (full scale
 is 0.6 V peak differential divided by that gain), the model's SNDR at -6 dBFS and the
 input level at which the model's SNDR peaks, from 1 dB steps up to 0 dBFS (``make
-curves``, curves bench at tt, model). The model has no clipping, so the level of
+curves``, curves bench at tt; gain from the extracted int1, SNDR from the model with
+one named noise seed). The model has no clipping, so the level of
 peak SNDR is an upper bound on the largest stable input.
 
-CM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode
+     - Gain against ideal
+     - Full scale, peak differential
+     - SNDR at -6 dBFS
+     - Peak SNDR
+   * - 0.3 V
+     - +25.1%
+     - 0.48 V
+     - 58.1 dB
+     - 58.2 dB at -7 dBFS
+   * - 0.9 V (mid-supply)
+     - -0.1%
+     - 0.60 V
+     - 60.3 dB
+     - 63.7 dB at -1 dBFS
+   * - 1.5 V (VDD-0.3 V)
+     - -17.7%
+     - 0.73 V
+     - 60.3 dB
+     - 63.8 dB at 0 dBFS
+
+HD3 at -6 dBFS through the two-state transfer is -60.7 dBc at 0.3 V common mode at
+tt and -54.3 dBc at ff_hot, against -76.1 dBc (ss_cold) to -93.7 dBc (ff_hot) at
+mid-supply (curves bench, extracted, trimmed code of each corner). At 0.3 V common mode a -6 dBFS tone on the nominal full scale is -4 dBFS
+of the actual one, so inputs there should stay 2 dB below the mid-supply levels.
 
 Offset
 ------
 
 The input-referred offset is reported untrimmed. Over 10 mismatch seeds at tt its
-magnitude runs from OFFSET_RANGE (offset bench, int1 extracted). A nominal part has no
+magnitude runs from 11.1 mV to 78.0 mV (offset bench, int1 extracted). A nominal part has no
 offset beyond the comparator's, which the integrators divide down. The offset enters
 the bitstream as a DC term and is removed by the system.
 
@@ -139,12 +282,14 @@ Curves
    :width: 500
 
 Spectrum of a -6 dBFS tone, 2^18 clocks, Hann window (model at tt, code 18, noise an
-estimate from .noise; ``make model-spectrum``).
+estimate from .noise; ``make model-spectrum``). Its SNDR is 58.9 dB from 24.4 Hz to
+25 kHz and HD3 is -79.9 dBc.
 
 .. image:: datasheet_sndr_level.png
    :width: 500
 
-SNDR in 25 kHz against input level (model at tt; ``make model-sweep``).
+SNDR in 25 kHz against input level (model at tt, code 18, one named seed; ``make
+model-sweep``). It peaks at 61.6 dB at -5 dBFS.
 
 .. image:: datasheet_common_mode.png
    :width: 500
@@ -167,4 +312,15 @@ The first integrator as drawn, 278.8 um x 167.0 um.
 Limitations
 -----------
 
-LIMITS
+* SNDR misses its 62 dB limit at every corner (59.5 to 61.1 dB, model). The noise of
+  the first integrator's load, 185 to 233 uVrms at the trimmed codes, sets it. The
+  note "Noise of the first integrator" gives the attempts.
+* The SNDR rests on a noise estimate from .noise, since ngspice has no periodic
+  noise analysis.
+* The model has no clipping, int2 is linear in it, and mismatch is not in it. At
+  0 dBFS the model's loop overloads (SNDR 49.9 dB at tt, ``make model-sweep``).
+* The state peaks exceed the architecture's swing budgets (above).
+* Gain and full scale follow the input common mode (section "Input common mode").
+* The untrimmed offset reaches 78 mV over the seeds.
+
+Every open item is listed in ``signoff/pending``.

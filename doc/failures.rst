@@ -163,3 +163,34 @@ We widened MLP's fingers, which raises alpha and its rise with temperature. At
 to 2.83 to 2.89 at tt (gm_cm). The margin at ff_hot is small. The row holds no seeds, and
 the 10 seeds at ff_hot read 0.80 to 1.25% (same bench with its seeds at every
 corner).
+
+Confirming readout lost its flips on one seed
+---------------------------------------------
+
+The first cut of the confirming transient placed its clock edges around V2's
+crossings as predicted from .ac and V2's offset at the operating point. On seed 2
+at tt the flips fell outside the 7 degree slide, because the comparator's own
+offset is not in that prediction, and the readout failed (``signoff sim
+signoff/tobera.toml trim --corner tt --samples 10 -j 2``). We added a second
+transient that centres each crossing on the first run's bracket and widens the
+slide. In CI every seed passed, seed 2 through its second pass. At reltol 1e-3 the
+same deck also decided wrongly with up to 6 mV on V2, so it runs at 1e-4 (note "Trim
+procedure").
+
+Logic netlist stopped with a timestep too small
+-----------------------------------------------
+
+After the trim register and the falling-edge selects went in, the kit-cell netlist
+of tobera_logic stopped at 2978.75 ns in ``benches/logic_gates.sp`` with "timestep
+too small" at the default gmin. Other edge rates, step limits, gear and minbreak did
+not run through reliably, and gmin = 1e-15 does, so that bench sets it. The modulator
+benches, which load the logic with the analog blocks, ran at their own settings.
+
+A wider MLP in the layout disconnects int1
+------------------------------------------
+
+Widening MLP's fingers in ``layout/fdda.tcl`` without moving the device (for the
+planted MLP fault) left the extracted int1 converting nothing, because the device
+is placed by its centre and its gate row left its track. LVS in
+``signoff/int1.toml`` catches it and no bench of ``signoff/tobera.toml`` does, so
+the fault patch moves the device up with its width.

@@ -111,7 +111,7 @@ sqdr_db is the model with its noise source off, sqnr_db the ideal loop of the sa
 k1 and k2. In every run int1 is the extracted layout and the other blocks are
 schematics.
 
-.. list-table:: Model bench, one run a corner (model, noise an estimate from .noise)
+.. list-table:: Model bench in CI, signoff run on a clean clone of this release (model, noise an estimate from .noise)
    :header-rows: 1
 
    * - Figure
@@ -123,13 +123,13 @@ schematics.
      - 25
      - 11
    * - sndr_db, four seeds (row: at least 62)
-     - 59.90
-     - 60.69
-     - 59.25
+     - 60.24
+     - 61.11
+     - 59.46
    * - sndr_db, worst seed
-     - 59.00
-     - 59.67
-     - 58.27
+     - 58.60
+     - 60.10
+     - 59.33
    * - sqdr_db, noise off (proposed row: at least 68)
      - 75.13
      - 71.48
@@ -144,12 +144,12 @@ schematics.
      - -86.4
    * - V1 peak, per side (V)
      - 0.341
-     - 0.339
-     - 0.345
+     - 0.338
+     - 0.342
    * - V2 peak, differential (V)
-     - 0.847
-     - 0.810
-     - 0.867
+     - 0.849
+     - 0.806
+     - 0.852
    * - Noise from .noise, first bin to 25 kHz (uVrms)
      - 211.6
      - 185.5
@@ -214,7 +214,7 @@ model from -80 to 0 dBFS in 5 dB steps, with and without noise, and writes
 ``build/model/sndr_sweep.txt``. ``make model-spectrum`` runs a record of 2^18 clocks
 at -6 dBFS and writes the spectrum a bin to ``build/model/spectrum.txt``.
 
-.. list-table:: SNDR against input level at tt, code 18, one seed (model, noise an estimate from .noise)
+.. list-table:: SNDR against input level at tt, code 18, noise seed "sweep" (model, noise an estimate from .noise)
    :header-rows: 1
 
    * - Input (dBFS)
@@ -222,27 +222,27 @@ at -6 dBFS and writes the spectrum a bin to ``build/model/spectrum.txt``.
      - SQDR, noise off (dB)
      - V2 peak (V)
    * - -80
-     - -15.0
+     - -11.1
      - 7.9
      - 0.65
    * - -75
-     - -9.3
+     - -7.3
      - 11.0
      - 0.65
    * - -70
-     - -3.8
+     - -2.9
      - 14.0
      - 0.65
    * - -65
-     - 1.7
+     - 2.0
      - 20.4
      - 0.65
    * - -60
-     - 6.9
+     - 7.0
      - 24.3
      - 0.65
    * - -55
-     - 12.1
+     - 12.0
      - 28.2
      - 0.65
    * - -50
@@ -250,52 +250,52 @@ at -6 dBFS and writes the spectrum a bin to ``build/model/spectrum.txt``.
      - 30.6
      - 0.65
    * - -45
-     - 22.1
+     - 22.0
      - 39.0
      - 0.65
    * - -40
-     - 27.1
+     - 26.9
      - 43.5
      - 0.65
    * - -35
-     - 32.3
+     - 31.9
      - 51.0
-     - 0.65
-   * - -30
-     - 37.4
-     - 54.6
      - 0.66
+   * - -30
+     - 37.0
+     - 54.6
+     - 0.65
    * - -25
-     - 42.3
+     - 42.0
      - 60.2
      - 0.67
    * - -20
-     - 47.3
+     - 47.1
      - 65.7
      - 0.67
    * - -15
-     - 52.2
+     - 52.0
      - 71.7
      - 0.70
    * - -10
-     - 57.2
+     - 56.9
      - 72.2
      - 0.76
    * - -5
-     - 61.9
+     - 61.6
      - 73.4
-     - 0.91
+     - 0.90
    * - 0
-     - 49.6
+     - 49.9
      - 50.2
-     - 7.93
+     - 6.91
 
-SNDR peaks at 61.9 dB at -5 dBFS, and 0 dBFS overloads the loop (V2 reaches 7.9 V
-in the model, which has no clipping, and SNDR falls to 49.6 dB). The SNDR crosses
-0 dB near -66.5 dBFS, so the dynamic range is about 66 dB.
+SNDR peaks at 61.6 dB at -5 dBFS, and 0 dBFS overloads the loop (V2 reaches 6.9 V
+in the model, which has no clipping, and SNDR falls to 49.9 dB). The SNDR crosses
+0 dB near -67 dBFS, so the dynamic range is about 67 dB.
 
-The spectrum of 2^18 clocks at tt (code 18, one seed, tone on bin 213 at 5.200 kHz)
-gave 58.5 dB SNDR and -82.6 dBc HD3. Its band starts at the first bin, 24.4 Hz,
+The spectrum of 2^18 clocks at tt (code 18, noise seed "sweep", tone on bin 213 at
+5.200 kHz) gave 58.9 dB SNDR and -79.9 dBc HD3. Its band starts at the first bin, 24.4 Hz,
 four times lower than the 97.66 Hz that the .noise estimate and the sndr row use, so
 it holds more flicker noise and reads 1.4 dB below the bench's figure.
 
@@ -323,7 +323,7 @@ bench at tt gave the following, beside the clean tree's run.
    * - sqdr_db (proposed row: at least 68)
      - 75.13
      - 57.01
-   * - sndr_db
+   * - sndr_db (integer noise seeds 1 to 4, before the seeds were named)
      - 59.90
      - 55.02
    * - Gout1 (nS)

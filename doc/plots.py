@@ -75,12 +75,15 @@ def test_mode(folders, out):
 
 # MODEL SPECTRUM AND SNDR OVER LEVEL
 def spectrum(path, out):
+    # The table is normalised to the window's noise bandwidth; shifting by the Hann
+    # window's 1.76 dB puts a coherent tone's bin at its own level in dBFS.
     data = table(path)
+    data = data[data[:, 0] > 0]
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.semilogx(data[:, 0] / 1e3, data[:, 1], linewidth=0.6)
+    axis.semilogx(data[:, 0] / 1e3, data[:, 1] + 10 * np.log10(1.5), linewidth=0.6)
     axis.axvline(25, color="grey", linewidth=0.8)
     axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("dBFS")
+    axis.set_ylabel("dBFS, Hann window")
     axis.grid(alpha=0.3, which="both")
     save(figure, out / "datasheet_spectrum.png")
 

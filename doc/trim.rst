@@ -181,6 +181,10 @@ because its comparator offset is not in the prediction, and the readout failed.
 The second pass was added after it, and seed 2 was rerun with it outside signoff,
 by ``python3 benches/trim.py`` with that sample's header and netlist and signoff's
 start-up file. Seeds 6 to 10 ran with the second pass in place and did not need it.
+The CI run of ``signoff run signoff/tobera.toml`` on a clean clone of this release
+ran all 10 seeds with the second pass in place. Every readout passed, and the worst
+figures were the same: ``fo_error_pct`` 2.05% (seed 2, from the fit) and a readout
+error of 1.59% (seed 6).
 
 .. list-table::
    :header-rows: 1

@@ -10,8 +10,10 @@ common mode from 0.3 V to VDD-0.3 V. A 5-bit code trims the loop time constant o
 on the tester, in a test mode that turns the two integrators into an OTA-C low-pass.
 
 Every block is a transistor-level schematic, the first integrator is drawn in Magic
-and simulated as extracted, and the modulator converts at every corner. The noise is
-still about 2.4 times its limit (see "Noise" below).
+and simulated as extracted, and the modulator converts at every corner. A
+real-number SystemVerilog model, fed by block runs at each corner, gives the SNDR,
+which misses its 62 dB limit because the first integrator's noise is about twice its
+budget (see "Noise" below). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -35,10 +37,13 @@ still about 2.4 times its limit (see "Noise" below).
 | int1, int2 | `spice/int1.spice`, `spice/int2.spice` | four fdda units (int1) or one (int2), two networks, one cmfb, MIM arrays |
 | int1 layout | `layout/int1.tcl` and one file a block | int1_open drawn in Magic with the kit's generators, 278.8 um x 167.0 um |
 | tobera | `spice/tobera.spice` | the modulator with estimated wire loads |
-| tobera_logic | `rtl/tobera_logic.sv` | falling-edge retiming, test-mode decode with break-before-make |
+| tobera_logic | `rtl/tobera_logic.sv` | falling-edge retiming, test-mode sequence with break-before-make on the falling edge, trim register loaded while RST_N is low |
+| model | `model/tobera.sv` | real-number model of the loop filter and comparator around tobera_logic, built by Verilator |
 
 The logic is synthesised by Yosys onto sky130_fd_sc_hd at build time and simulated
-in ngspice through the kit's cell netlists.
+in ngspice through the kit's cell netlists. The logic bench places it around the
+model, Icarus runs its reset test on the RTL and on the gate netlist, and the
+OpenROAD flow places and routes it (note "Modulator logic").
 
 ## Ports
 
@@ -52,7 +57,7 @@ in ngspice through the kit's cell netlists.
 | CLK | digital in | 6.4 MHz |
 | RST_N | digital in | asynchronous reset, low active |
 | TEST | digital in | test mode (OTA-C low-pass for trim) |
-| TRIM0 to TRIM4 | digital in | trim code, TRIM4 is the MSB |
+| TRIM0 to TRIM4 | digital in | trim code, TRIM4 is the MSB, captured while RST_N is low and held until RST_N has risen |
 | BIT | digital out | bitstream, 1 means V2 positive |
 
 ## Results
@@ -67,25 +72,29 @@ a figure wait for parts that are not built yet and stand in `signoff/pending`.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0 | tt | int1 extracted | met |
-| DC density error, every corner | at most 0.015 | 0.0078 | ff_hot | int1 extracted | met |
+| DC density error, every corner | at most 0.015 | 0.0078 | ss_cold | int1 extracted | met |
 | Power, 1.8 V, 27 C, typical | at most 250 uW | 211 uW | tt, code 18 | int1 extracted | met |
 | Start-up to common modes within 20 mV | at most 10 us | 1.44 us | ss_cold | int1 extracted | met |
 | int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.56 | ff_hot | extracted | met |
 | Common-mode loop phase margin, int1 | at least 55 deg | 69.9 deg | ff_hot | extracted | met |
 | Common-mode loop phase margin, int2 | at least 55 deg | 61.3 deg | ff_hot | schematic | met |
-| Test-mode fo after trim against target | at most 3% | 1.00% | tt | int1 extracted | met |
-| Same, 10 mismatch seeds at typical | at most 3% | 2.05% | tt, seed 2 | int1 extracted | met |
-| SNDR, -6 dBFS, 25 kHz | at least 62 dB | | | model | model not built; the noise estimate alone limits SNR to about 58 dB |
-| Model against transistors, DC density | at most 0.01 | | | model | model not built |
-| Stretch: SNDR | at least 70 dB | | | model | model not built |
+| Test-mode fo after trim against target | at most 3% | 1.72% | ff_hot, readout | int1 extracted | met |
+| Same, 10 mismatch seeds at typical | at most 3% | 2.05% | tt, seed 2, fit | int1 extracted | met |
+| SNDR, -6 dBFS, 25 kHz | at least 62 dB | 59.5 dB | ff_hot | model, noise from .noise | missed, listed |
+| Model against transistors, DC density | at most 0.01 | 0.0039 | every corner | model and int1 extracted | met |
+| Stretch: SNDR | at least 70 dB | 59.5 dB | ff_hot | model | missed, gates nothing |
 | Stretch: bulk current per pin, 85 C, 0.3 V common mode | at most 50 nA | 0.78 nA | ff_hot at 85 C | int1 extracted | met |
-| Logic bench, reset test, flow violations and slack | | | | | not built |
+| Logic bench around the model, failed checks | 0 | 0 | | model | met |
+| Reset test in Icarus, unknown outputs | 0 | 0 | RTL and gates | | met |
+| Logic flow, routing and DRC violations | 0 | 0 | | routed | met |
+| Logic slack, slow and fast, 5% derate | at least 0 ns | 0.77 and 0.25 ns | hold | routed | met |
 
 Rows of the project's own, at the architecture's budgets:
 
 | Row | Budget | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -75.6 dBc | ss_cold, code 31 | extracted | met; feeds the sndr row |
+| SNDR with the model's noise source off | at least 68 dB | 71.5 dB | ss_cold | model | met; the planted MLP fault fails it |
 | Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 0.98% | ff_hot | int1 extracted | met |
 | Input-referred noise, first FFT bin to 25 kHz | at most 110 uVrms | 267 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed; feeds the sndr row |
 | Offset, untrimmed, 10 seeds at tt | printed only | 78.0 mV | tt, worst seed | int1 extracted | stretch row, gates nothing; 11.1 mV at best |
@@ -99,8 +108,11 @@ extracted loads.
 
 The trim bench searches the code at 27 C and 1.8 V, as the tester does, and holds
 it at the corner's own temperature and supply; the dc bench runs the same search
-before it converts. The codes found were 18 (tt), 25 (ss_cold) and 11 (ff_hot). The
-dc bench also prints the state peaks (V1 0.337 V per side and V2 0.824 V
+before it converts. The codes found were 18 (tt), 25 (ss_cold) and 11 (ff_hot).
+The trim bench confirms the code with one transient of the whole macro in test mode,
+read through the comparator at BIT, and the trim rows take the worse of the fitted
+fo error and the readout's (note "Trim procedure"). The
+dc bench also prints the state peaks (V1 0.339 V per side and V2 0.837 V
 differential at worst, tt, above their budgets) and the least MLN current of int1
 while converting (1.02 uA at worst, ff_hot).
 
@@ -119,15 +131,18 @@ drift reaches 3.9% at ff, 85 C, 1.62 V; both are listed in `signoff/pending`.
 
 The noise bench gives, from 97.66 Hz to 25 kHz referred to the input, 254 uVrms at
 tt, 233 at ss_cold and 267 at ff_hot at code 0, and 197, 178 and 204 at code 31, with
-int1 extracted. MLN and MLP of int1 give most of it (schematic breakdown). Against
-0.212 Vrms at -6 dBFS that is an SNR near 58 dB, so the 62 dB sndr row cannot be met
-with this loop filter as it stands. The note "Noise of the first integrator" in
+int1 extracted. MLN and MLP of int1 give most of it (schematic breakdown). The model
+bench runs .noise at the trimmed code, 185 to 233 uVrms, and gives an SNDR of 59.5
+to 61.1 dB, against 71.5 to 76.6 dB with its noise source off, so the 62 dB sndr row
+cannot be met with this loop filter as it stands. The note "Noise of the first integrator" in
 `doc/` gives the attempts and why sizing alone does not reach 110 uVrms.
 
 ## Use
 
-Required tools: ngspice 45, xschem, Magic, Yosys, Python 3 with numpy and pytest, the
-sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+Required tools: ngspice 45, xschem, Magic, Yosys, Verilator 5, Icarus Verilog,
+OpenROAD with its flow scripts under `FLOW_HOME`, Python 3 with numpy and pytest
+(matplotlib for `make plots`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a
 run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the list in `signoff/pending`.
 
@@ -144,6 +159,21 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone; on a clean clone of this release, with an empty HOME, it took 16 min
-35 s of wall time on 8 cores, ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF
-OPEN for `signoff/tobera.toml`, with every open item in `signoff/pending`.
+clean clone; on a clean clone of this release, with an empty HOME, it took 59 min
+13 s of wall time on 8 cores (the spec check 50 min 27 s, the three faults 7 min
+48 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
+`signoff/tobera.toml`, with every open item in `signoff/pending`. That is about
+twice the 30 minutes aimed at. The trim bench's confirming transients (13 runs of 8
+to 15 CPU-minutes at reltol 1e-4) and the second dc transient of model_dc take most
+of it; a longer largest step in the dc deck did not save time (note "CPU time of the
+benches").
+
+Runs outside CI, each recorded in `doc/`:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench and the trim bench at four crossings of the specification's ranges |
+| `make curves` | the datasheet's curves at tt, ss_cold and ff_hot, then `doc/plots.py` |
+| `make model-sweep` | the model's SNDR against input level at tt |
+| `make model-spectrum` | a spectrum of 2^18 clocks at tt |
+| `make plots` | the layout plot and the curves |
