@@ -162,8 +162,10 @@ make test
 clean clone; on a clean clone of this release, with an empty HOME, it took 59 min
 13 s of wall time on 8 cores (the spec check 50 min 27 s, the three faults 7 min
 48 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
-`signoff/tobera.toml`, with every open item in `signoff/pending`. That is about
-twice the 30 minutes aimed at. The trim bench's confirming transients (13 runs of 8
+`signoff/tobera.toml`, with every open item in `signoff/pending`. `signoff run
+--release` on the same clone ended SIGNOFF PASS for int1 and SIGNOFF FAIL for tobera,
+whose open sndr and noise rows fail the release bars. The CI run is about twice the
+30 minutes aimed at. The trim bench's confirming transients (13 runs of 8
 to 15 CPU-minutes at reltol 1e-4) and the second dc transient of model_dc take most
 of it; a longer largest step in the dc deck did not save time (note "CPU time of the
 benches").
