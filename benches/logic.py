@@ -61,7 +61,7 @@ def run(command, log, cwd):
 
 def logic_bench(run_dir):
     sources = [ROOT / "benches" / "logic" / "logic_bench.sv", ROOT / "model" / "tobera.sv", RTL]
-    # Built with the compiler's plain -O2, never -march=native (see the tool notes).
+    # Built with the compiler's plain -O2 and no host-specific flags (see the tool notes).
     run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-fatal", "-Wno-WIDTHTRUNC",
          "-Wno-WIDTHEXPAND", "-Wno-ZERODLY", "--top-module", "logic_bench", "-Mdir", run_dir / "verilator",
          "-CFLAGS", "-O2", "-o", run_dir / "logic_bench", *sources], run_dir / "verilator.log", run_dir)

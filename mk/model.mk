@@ -6,7 +6,7 @@ MODEL_BINARY := build/model/Vtobera_bench
 model: $(MODEL_BINARY)
 
 # VERILATOR BUILD
-# Plain -O2 and never -march=native, under which gcc 12.2 miscompiles on some hosts.
+# Plain -O2 and no host-specific flags, under which gcc 12.2 miscompiles on some hosts.
 $(MODEL_BINARY): $(MODEL_SOURCES) mk/model.mk
 	@mkdir -p $(@D)
 	$(VERILATOR) --binary --timing --timescale 1ns/1ps -Wno-fatal -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND -Wno-ZERODLY \
