@@ -47,7 +47,8 @@ device put 17% of the power in the load's thermal noise, 13% in its flicker nois
 in the load's resistors, 6% in RBM, 14% in the tails, 7% in MBM and 6% in the pair
 degeneration (summed from the noise plot's leaves). At the trimmed codes the model
 bench gave 107, 99 and 132 uVrms and an SNDR of 65.0, 65.7 and 63.7 dB at tt, ss_cold
-and ff_hot (schematic, with 12 um fingers; 8 um fingers give about 5% more noise).
+and ff_hot with 12 um fingers, and with the 8 um fingers of the final design 118 and
+144 uVrms and 64.7 and 63.4 dB at tt and ff_hot (model bench, schematic).
 No single device dominates any more, so that noise falls only with int1's power, as in
 the analysis below.
 
