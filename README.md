@@ -13,7 +13,10 @@ Every block is a transistor-level schematic, the first integrator is drawn in Ma
 and simulated as extracted, and the modulator converts at every corner. A
 real-number SystemVerilog model, fed by block runs at each corner, gives the SNDR,
 which misses its 62 dB limit because the first integrator's noise is about twice its
-budget (see "Noise" below). The datasheet is `doc/datasheet.rst`.
+budget (see "Noise" below). A source-degenerated load for the first integrator meets
+the SNDR limit on the schematic but moves the trimmed fo with temperature by 4 to 6%,
+so it is not in this release (note "Design failures"). The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
