@@ -1,13 +1,21 @@
-PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+
+# KIT
+# Every path into the kit is made from PDK_ROOT and PDK. Only clean and test run without it.
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set: export it as the folder that holds the $(PDK) kit)
+endif
+endif
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := fdda degen1 degen2 cmfb comparator bias dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout plots curves logic dc crossings test signoff clean
-all: netlists layout logic model
+all: netlists layout logic model kit
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)

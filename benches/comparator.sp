@@ -1,9 +1,9 @@
 Comparator decision time, polarity and supply current
 .param supply=1.8
 .temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/models_tt.spice
 .include ../build/xschem/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/cells.spice
 
 .param vcm={supply/2} vdiff=1m
 .csparam vhalf={supply/2}

@@ -1,9 +1,9 @@
 DAC settling, edge timing and test-mode phase
 .param supply=1.8
 .temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/models_tt.spice
 .include ../build/xschem/dac.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/cells.spice
 
 .param vcm={supply/2} vhigh={supply}
 .csparam vhalf={supply/2}

@@ -1,7 +1,7 @@
 * decision: comparator threshold on a slow ramp up and down, and decision time at 1 mV
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/kit/cells.spice
 
 .param period=156.25n first=78.125n
 .param span=1m steps=40

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from flow.reports import ReportError, antenna_and_unrouted, route_drc_count, worst_slack  # noqa: E402
+from tobera.kit import KitError, kit_name, kit_root  # noqa: E402
 
 DESIGN = "tobera_logic"
 CORNERS = ("slow", "fast")
@@ -27,7 +28,7 @@ def main():
     work = run_dir / "orfs"
     # The stock flow writes only under WORK_HOME, never into FLOW_HOME.
     make = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-            f"WORK_HOME={work}", f"TOBERA_ROOT={ROOT}"]
+            f"WORK_HOME={work}", f"TOBERA_ROOT={ROOT}", f"PDK_ROOT={kit_root()}", f"PDK={kit_name()}"]
 
     # STOCK FLOW
     run(make + ["finish"], run_dir / "flow.log")
@@ -67,5 +68,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ReportError, OSError) as error:
+    except (ReportError, KitError, OSError) as error:
         sys.exit(f"flow: {error}")

@@ -6,7 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+sys.path.insert(0, str(ROOT))
+
+from tobera.kit import KitError, kit_path  # noqa: E402
+
 GATES_JSON = ROOT / "build" / "logic" / "tobera_logic.json"
 RTL = ROOT / "rtl" / "tobera_logic.sv"
 RESET_SAMPLES = 50
@@ -76,13 +79,14 @@ def reset_test(run_dir):
     if GATES_JSON.stat().st_mtime < RTL.stat().st_mtime:
         raise BenchError("the gate netlist is older than the RTL: run make logic")
     gates = run_dir / "tobera_logic_gates.v"
+    kit_verilog = kit_path("libs.ref", "sky130_fd_sc_hd", "verilog")
     run(["yosys", "-q", "-p", f"read_json {GATES_JSON}; write_verilog -noattr {gates}"], run_dir / "gates.log", run_dir)
 
     counts = {}
     run(["iverilog", "-g2012", "-o", run_dir / "reset_rtl.vvp", bench, RTL], run_dir / "iverilog_rtl.log", run_dir)
     counts["rtl"] = reset_unknowns(run(["vvp", "-n", run_dir / "reset_rtl.vvp"], run_dir / "reset_rtl.log", run_dir))
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", run_dir / "reset_gates.vvp", bench, gates,
-         KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"], run_dir / "iverilog_gates.log", run_dir)
+         kit_verilog / "primitives.v", kit_verilog / "sky130_fd_sc_hd.v"], run_dir / "iverilog_gates.log", run_dir)
     counts["gates"] = reset_unknowns(run(["vvp", "-n", run_dir / "reset_gates.vvp"], run_dir / "reset_gates.log",
                                          run_dir))
     return counts
@@ -105,5 +109,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError) as error:
+    except (BenchError, KitError, OSError) as error:
         sys.exit(f"logic: {error}")

@@ -1,5 +1,5 @@
 Tobera-sigma logic in kit cells, retiming, switch sequence, trim register and reset
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/models_tt.spice
 .include ../build/logic/tobera_logic.spice
 
 .param supply=1.8

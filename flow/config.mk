@@ -7,7 +7,7 @@ export SDC_FILE = $(TOBERA_ROOT)/flow/constraint.sdc
 
 # CORNERS
 # The stock flow repairs one corner unless both are named.
-KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+KIT_LIB = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
