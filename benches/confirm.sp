@@ -41,7 +41,9 @@ xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK RST_N TEST TRIM0 TRIM1 TRIM2 TRIM
 cbit BIT 0 20f
 
 .ic v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
-.options method=gear
+* KLU takes the same steps as the default Sparse 1.3 on this netlist and a third less
+* CPU time. It is kept out of .noise decks, where it fails.
+.options method=gear klu
 .save v(CLK) v(BIT) v(xdut.ts) v(xdut.sp) v(xdut.sn) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 
 .control

@@ -14,7 +14,7 @@ from tobera.wrdata import read_transient
 DECK = Path(__file__).with_name("dc.sp")
 REPLICA = Path(__file__).with_name("mln_replica.sp")
 FIGURES = ("power_uw", "v1_peak_v", "v2_peak_v", "x_min_v")
-SETTLE = 48
+SETTLE = 24                         # clocks before each counted window
 COUNT = 256
 VIN = 0.3
 VREF = 0.6
@@ -87,7 +87,8 @@ def state_windows(run, vdd):
 
 def convert(run, header, netlist, vdd, code, common_mode):
     """The dc deck at the corner with the code held, and the least MLN current."""
-    (run / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n")
+    (run / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n"
+                                       f".param settle={SETTLE} count={COUNT}\n")
     deck = DECK.read_text()
     places = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$SIGNOFF_DIR": str(run)}
     places.update(unit_nodes(Path(netlist).read_text()))

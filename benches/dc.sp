@@ -7,7 +7,6 @@
 .include build/logic/tobera_logic.spice
 
 .param period=156.25n
-.param settle=48 count=256
 .param vin=0.3
 .include $SIGNOFF_DIR/dc_code.spice
 .param tswitch={(settle+count)*period}
@@ -51,7 +50,8 @@ xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK RST_N TEST TRIM0 TRIM1 TRIM2 TRIM
 cbit BIT 0 20f
 
 .ic v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
-.options method=gear reltol=1e-3
+* KLU takes the same steps as the default Sparse 1.3 here and less CPU time.
+.options method=gear reltol=1e-3 klu
 .save v(CLK) v(BIT) v(VCM) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 .save v(vddsrc) v(refpsrc) v(refnsrc) v(cmsrc) i(vdd) i(vrefp) i(vrefn) i(vcm)
 .save v(xdut.xcore.xint1.xopen.$UNIT1_X1) v(xdut.xcore.xint1.xopen.$UNIT1_X2)

@@ -12,10 +12,15 @@ Search
 ------
 
 The tester applies one frequency to every part, ``APPLIED_HZ`` in
-``tobera/tester.py``, 356.56 kHz. It is the frequency at which a biquad at the
+``tobera/tester.py``, 354.78 kHz. It is the frequency at which a biquad at the
 target fo (368.30 kHz, the loop's 367.3 kHz raised for the typical compression of
-pair B) with the typical Q of 0.88 and the typical extra phase of -3.37 degree
-crosses -90 degrees. In simulation the search reads V2's phase from .ac at that
+pair B) with the typical Q of 0.88 and the typical extra phase of -3.91 degree
+crosses -90 degrees. The typical extra phase is the one the search itself sees: the
+.ac phase at the applied frequency less the phase of a biquad of the fitted fo and
+Q, as a delay at fo (``ac_extra_phase_deg``). Each typical figure is the mean of the
+trim bench's nominal run and its 10 mismatch seeds at tt with int1 extracted
+(``signoff sim signoff/tobera.toml trim --corner tt``, codes 15 to 19): Q 0.878,
+extra phase -3.911 degree (-3.35 to -4.58), compression 0.536%. In simulation the search reads V2's phase from .ac at that
 frequency, one operating point a code, so each decision only asks whether the
 phase lags more than 90 degrees.
 
@@ -58,14 +63,15 @@ netlist of ``build/logic``. Its conditions are:
      - sine at ``APPLIED_HZ``, 0.3 V peak differential at mid-supply, through
        1 kohm on each pin, zero phase at time zero
    * - Clock
-     - 18 edges a sine period (6.418 MHz mean), from a PWL source through 50 ohm
+     - 18 edges a sine period (6.418 MHz mean), from a PWL source through 50 ohm,
+       held low from the sixth edge after reset to one period before the count
    * - Run
      - RST_N low for 100 ns, then 3 periods to settle and 8 counted periods,
-       199 rising edges in all
+       169 rising edges in all at tt (199 without the pause)
    * - Slide
      - 7 degrees over the counted periods, 1 degree a period
    * - Simulator
-     - reltol 1e-4, gear, 4 ns largest step
+     - reltol 1e-4, gear, 4 ns largest step, KLU
    * - Readout
      - BIT at the pin, read 1 ns before the next rising edge
 
@@ -101,6 +107,14 @@ In a scratch run of the deck at reltol 1e-3 (tt, code 18) the comparator's
 decisions near the crossings were wrong with up to 6 mV on V2, which is more than
 a degree at this amplitude, and the flips were not monotonic. The deck therefore runs at 1e-4, where BIT flipped once each way in
 every run below.
+
+The clock pauses through most of the settling. Six edges after reset let the logic
+close the test gates (four falling edges are needed), and the clock then rests low
+until one sine period before the count, so the comparator's kickback on V2 is back in
+its steady state when the readings start. The bench fails a run whose test gates are
+not closed from the pause on. In the tt run the biquad's transient had died away 2.5
+periods after the start, leaving about 1 mV of V2 off a fitted sine, as in the counted
+periods.
 
 Results
 -------
@@ -312,30 +326,65 @@ within 0.2% at each corner (the rest is each corner's Q against the typical 0.88
   run at tt, code 18) lagged 0.22 degree more at 0.3 V than at 0.03 V, and 0.03 V
   matched .ac within 0.02 degree. In the macro the transient lags .ac by 0.30 at
   tt, 0.28 at ss_cold and 0.33 at ff_hot.
-* The readout takes the typical extra phase (-3.37 degree) out, but each corner
+* The readout takes the typical extra phase (-3.37 degree then) out, but each corner
   has its own (``extra_phase_spread_deg``: 0.14, 1.33 and 0.97 degree). At ff_hot
   that alone moves the readout 1% low, and at ss_cold 1.3% high.
 * The quantization of the brackets, at most 0.08 degree in these runs.
 
-The first part is also a bias in the search, which reads the .ac phase against
--90 degrees while the applied frequency comes from the fitted model. At tt it lands
-the code about 0.5% high in fitted fo. Taking the typical extra phase from the .ac
-phase at fo instead of from the fit's delay term would remove it, but that changes
-the tester's constant, whose means come from the nominal run and its 10 seeds, and
-it has not been done.
+The first part was also a bias in the search, which reads the .ac phase against
+-90 degrees while the applied frequency came from the fitted model's delay term
+(-3.37 degree then). At tt it landed the code about 0.5% high in fitted fo. The
+typical extra phase is now taken from the .ac phase at the applied frequency (see
+Search), which removes that bias by construction. The figures above come from the
+third release's CI run, before that change; the spreads against the new typical
+figure are in the CI run of this release.
 
 CPU time
 --------
 
-The trim bench at tt took 494 s of CPU (``/usr/bin/time`` around ``signoff sim
-signoff/tobera.toml trim --corner tt --samples 0``, one thread, int1 extracted),
-against 22 s without the confirming transient, so the transient costs about
-470 s, 2.4 s a clock over its 199 clocks. That is twice the dc bench's cost a
-clock. A scratch run of the same deck at reltol 1e-3 with a 1 ns largest step took
-7.0 min of wall time against 8.1 min at 1e-4 and 4 ns, so the tolerance adds about
-15% and is not what makes the test mode slower than the conversion, which has not
-been traced further. The three corners took 1428 s
-of CPU together. The run of the 10 seeds took 5774 s of CPU for 11 runs (the
-nominal one included), and seed 2's rerun with its second pass took 927 s, so a
-second pass adds about 7.5 min to a run. The 10 seeds add about 90 CPU-minutes
-to CI, which run in parallel.
+Before the changes below, the trim bench at tt took 497 s of CPU (``/usr/bin/time``
+around ``signoff sim signoff/tobera.toml trim --corner tt --samples 0 -j 1``, one
+thread, int1 extracted), about 470 s of it in the confirming transient over its 199
+clocks. The three corners took 1428 s of CPU together in an earlier run, and the run
+of the 10 seeds 5774 s for 11 runs (the nominal one included). Seed 2's rerun with its
+second pass took 927 s, so a second pass added about 7.5 min to a run.
+
+The confirming deck of that tt run was then run alone in ngspice with signoff's
+start-up settings, and its decisions were compared edge by edge:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 40
+
+   * - Deck
+     - CPU (s)
+     - Against the deck as it was
+   * - as it was: reltol 1e-4, 4 ns, Sparse 1.3
+     - 422
+     - the same run
+   * - KLU
+     - 281
+     - same steps, every decision, V2 within 1 uV
+   * - KLU, clock paused in the settling
+     - 226
+     - every counted decision, V2 within 4 uV at the counted edges
+   * - KLU, reltol 1e-3
+     - 160
+     - V2 within 7 uV, but 2 of 198 decisions wrong, at +6.0 and +1.1 mV on V2
+   * - KLU, reltol 1e-3, 1 ns largest step
+     - 247
+     - 3 decisions wrong, at +6.0, +1.1 and +0.8 mV
+   * - KLU, reltol 1e-3, trtol 1
+     - 240
+     - every decision, V2 within 5 uV
+
+At reltol 1e-3, V2 itself is right and the comparator's regeneration is not, so a
+smaller step does not help, while a tighter truncation tolerance does. The trtol 1
+deck decided rightly on this one case only, with 5 edges within 5 mV of a crossing,
+and saves 15% against 1e-4, so the deck stays at 1e-4.
+
+With KLU and the pause, the trim bench at tt took 299 s of CPU (same command) and
+printed the same figures as before (code 18, readout phase -89.858 degree, bound 0.5,
+fo_error_pct 0.9991). All 144 counted decisions equal the earlier run's, and V2 at
+the counted edges is within 9 uV. The other corners, the seeds and a second pass
+were not rerun.

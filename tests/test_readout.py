@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from tobera.readout import (ac_extra_phase, biquad_phase_deg, centred_pass, clock_source, expected_crossings, plan_edges,
-                            read_crossings, read_readings, read_wrdata, readout_fo, transient_readings)
+from tobera.readout import (ac_extra_phase, biquad_phase_deg, centred_pass, clock_source, expected_crossings,
+                            pause_settling, plan_edges, read_crossings, read_readings, read_wrdata, readout_fo,
+                            transient_readings)
 
 APPLIED = 356.56e3
 TARGET = 368.3e3
@@ -231,6 +232,63 @@ def test_clock_source_edges():
     time, voltage = values[:, 0], values[:, 1]
     crossings = time[:-1][(voltage[:-1] < 0.9) & (voltage[1:] > 0.9)] + 0.5e-9
     assert np.allclose(crossings, plan.times, rtol=0, atol=1e-15)
+
+
+def clock_waveform(text):
+    values = np.array([[float(token) for token in line.split()[1:]] for line in text.splitlines()[1:-1]])
+    return values[:, 0], values[:, 1]
+
+
+def test_pause_keeps_the_start_edges_and_the_last_settling_period():
+    plan = plan_edges(APPLIED, 18, 3, 8, 100.0, 280.0, 7.0)
+    paused = pause_settling(plan, APPLIED, 101e-9, 6, 1)
+    period = 1 / APPLIED
+    kept_start = plan.times[plan.times > 101e-9][:6]
+    resumed = plan.times[plan.times >= plan.counted_from - period]
+    assert np.array_equal(paused.times, np.concatenate([plan.times[plan.times <= kept_start[-1]], resumed]))
+    assert paused.pause == (kept_start[-1], resumed[0])
+    assert (paused.counted_from, paused.counted_to) == (plan.counted_from, plan.counted_to)
+    assert len(plan.times) - len(paused.times) == 30
+
+    # The counted edges are the same as without the pause.
+    counted = plan.times[plan.times >= plan.counted_from - 1e-15]
+    assert np.array_equal(paused.times[-len(counted):], counted)
+
+
+def test_pause_counts_start_edges_after_reset():
+    plan = plan_edges(APPLIED, 18, 3, 8, 5.0, 185.0, 7.0)
+    early = np.count_nonzero(plan.times <= 101e-9)
+    assert early >= 1
+    paused = pause_settling(plan, APPLIED, 101e-9, 6, 1)
+    assert np.count_nonzero(paused.times <= paused.pause[0]) == early + 6
+
+
+def test_no_room_for_a_pause_leaves_the_plan():
+    plan = plan_edges(APPLIED, 18, 1, 8, 100.0, 280.0, 7.0)
+    assert pause_settling(plan, APPLIED, 101e-9, 6, 1) is plan
+
+
+@pytest.mark.parametrize("start_edges, clocked_periods", [(1, 1), (6, -1), (400, 1)])
+def test_bad_pause_fails(start_edges, clocked_periods):
+    plan = plan_edges(APPLIED, 18, 3, 8, 100.0, 280.0, 7.0)
+    with pytest.raises(ValueError):
+        pause_settling(plan, APPLIED, 101e-9, start_edges, clocked_periods)
+
+
+def test_clock_rests_low_through_the_pause():
+    plan = pause_settling(plan_edges(APPLIED, 18, 3, 8, 100.0, 280.0, 7.0), APPLIED, 101e-9, 6, 1)
+    time, voltage = clock_waveform(clock_source("vclk", "clksrc", plan, 1.8))
+    crossings = time[:-1][(voltage[:-1] < 0.9) & (voltage[1:] > 0.9)] + 0.5e-9
+    assert np.allclose(crossings, plan.times, rtol=0, atol=1e-15)
+
+    start, end = plan.pause
+    before = start - plan.times[np.searchsorted(plan.times, start) - 1]
+    falling = time[1:][(voltage[:-1] > 0.9) & (voltage[1:] < 0.9)]
+    fall = falling[np.searchsorted(falling, start)]
+    assert fall == pytest.approx(start + before / 2 + 0.5e-9, abs=1e-15)
+    after_fall = np.searchsorted(time, fall)
+    assert time[after_fall + 1] == pytest.approx(end - 0.5e-9, abs=1e-15)
+    assert voltage[after_fall] == voltage[after_fall + 1] == 0.0
 
 
 # FILES

@@ -169,6 +169,16 @@ def test_test_gates_must_hold_through_the_count():
         check_test_gates(time, gate, (open_select, closed_select), 1.8, 3e-6)
 
 
+def test_test_gates_must_hold_through_a_paused_settling():
+    time = np.linspace(0, 10e-6, 1001)
+    gate = np.where((time > 1e-6) & ((time < 4e-6) | (time > 5e-6)), 1.8, 0.0)
+    open_select = np.zeros_like(time)
+    check_test_gates(time, gate, (open_select, open_select), 1.8, 8e-6)
+    check_test_gates(time, gate, (open_select, open_select), 1.8, 8e-6, closed_from=5.5e-6)
+    with pytest.raises(ValueError, match="test gates"):
+        check_test_gates(time, gate, (open_select, open_select), 1.8, 8e-6, closed_from=1.5e-6)
+
+
 def test_prediction_reads_the_applied_frequency():
     lines = prediction_analysis().splitlines()
     assert lines[0] == "op"

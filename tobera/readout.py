@@ -162,6 +162,7 @@ class EdgePlan:
     times: np.ndarray               # rising clock edges, s
     counted_from: float             # s, edges from here on are read
     counted_to: float               # s, the last counted edge; one more edge follows it
+    pause: tuple = None             # s, last edge before a stretch with the clock held low, first edge after it
 
 
 def plan_edges(frequency_hz, multiple, settle_periods, counted_periods, rising_deg, falling_deg, slide_deg,
@@ -206,6 +207,30 @@ def plan_edges(frequency_hz, multiple, settle_periods, counted_periods, rising_d
                     counted_to=float(last))
 
 
+def pause_settling(plan, frequency_hz, after_s, start_edges, clocked_periods):
+    """The plan with the clock held low through most of the settling.
+
+    The first start_edges edges after after_s are kept, and so is every edge from
+    clocked_periods sine periods before the counted ones on. The edges between them
+    are dropped.
+    """
+    if start_edges < 2 or clocked_periods < 0:
+        raise ValueError("a pause needs two start edges and no negative clocked periods")
+    times = plan.times
+    started = np.nonzero(times > after_s)[0]
+    if started.size < start_edges:
+        raise ValueError(f"{started.size} edges after {after_s} s, {start_edges} needed before a pause")
+    last_start = times[started[start_edges - 1]]
+    resume = plan.counted_from - clocked_periods / frequency_hz
+    dropped = (times > last_start) & (times < resume)
+    if not np.any(dropped):
+        return plan
+    kept = times[~dropped]
+    following = kept[np.searchsorted(kept, last_start, side="right")]
+    return EdgePlan(times=kept, counted_from=plan.counted_from, counted_to=plan.counted_to,
+                    pause=(float(last_start), float(following)))
+
+
 def centred_pass(coarse, slide_deg, counted_periods, margin_deg):
     """Anchors and slide of a plan whose grids are centred on the brackets of an earlier readout.
 
@@ -218,15 +243,23 @@ def centred_pass(coarse, slide_deg, counted_periods, margin_deg):
 
 
 def clock_source(name, node, plan, vdd, transition_s=1e-9):
-    """A PWL clock with rising edges centred on the plan and falling edges midway between them."""
+    """A PWL clock with rising edges centred on the plan and falling edges midway between them.
+
+    The edge before a pause and the last edge fall after half of the period before
+    them, so the clock rests low through the pause.
+    """
     times = plan.times
     if np.any(np.diff(times) <= 2 * transition_s):
         raise ValueError("clock edges closer than two transitions")
+    paused = None if plan.pause is None else plan.pause[0]
     half = transition_s / 2
     points = [(0.0, 0.0)]
     for index, edge in enumerate(times):
         points += [(edge - half, 0.0), (edge + half, vdd)]
-        following = times[index + 1] if index + 1 < len(times) else edge + (edge - times[index - 1])
+        if index + 1 < len(times) and edge != paused:
+            following = times[index + 1]
+        else:
+            following = edge + (edge - times[index - 1])
         middle = (edge + following) / 2
         points += [(middle - half, vdd), (middle + half, 0.0)]
     if points[1][0] <= 0.0:

@@ -8,7 +8,7 @@ import numpy as np
 
 from tobera.biquad import lowpass, phase_crossing
 from tobera.readout import (WIDEST_BRACKET_DEG, EdgePlan, Readout, centred_pass, clock_source, expected_crossings,
-                            plan_edges, read_crossings, read_wrdata, readout_fo)
+                            pause_settling, plan_edges, read_crossings, read_wrdata, readout_fo)
 from tobera.trimsearch import BITS, TOP_CODE, search_code
 from tobera.wrdata import read_transient
 
@@ -22,7 +22,7 @@ STEP = 0.038                        # nominal relative fo step at code 0
 # Means of the trim bench at tt over the nominal run and its 10 mismatch seeds, with
 # int1 extracted (signoff sim signoff/tobera.toml trim --corner tt, codes 15 to 19).
 TYPICAL_COMPRESSION_PCT = 0.54      # pair B of int1 at the full DAC step
-TYPICAL_EXTRA_PHASE_DEG = -3.37     # at fo, as a delay, from the .ac phase at APPLIED_HZ; negative is a lag
+TYPICAL_EXTRA_PHASE_DEG = -3.91     # at fo, as a delay, from the .ac phase at APPLIED_HZ; negative is a lag
 TYPICAL_Q = 0.88
 
 # TARGET
@@ -260,10 +260,16 @@ def test_mode_prediction(run, header, netlist, conditions, code):
 # comparator's own offset is not in that prediction, so a flip outside the slide
 # gets a second pass centred on the brackets of the first, with the slide widened
 # to cover them. A flip outside the second slide fails the readout.
+# The clock pauses through most of the settling, where the comparator's edges cost
+# most of the CPU time and nothing is read. The logic needs four falling edges after
+# reset to close the test gates, and the last period before the count is clocked again
+# so that the comparator's kickback on V2 is back in its steady state.
 CONFIRM_DECK = Path(__file__).resolve().parent.parent / "benches" / "confirm.sp"
 MULTIPLE = 18
 SETTLE_PERIODS = 3
 COUNTED_PERIODS = 8
+START_EDGES = 6
+CLOCKED_PERIODS = 1                 # of the settling, before the count
 SLIDE_DEG = 7.0
 SLIDE_MARGIN_DEG = 1.0              # added to the widest bracket of a first pass
 AMPLITUDE = 0.3                     # V peak differential at the source
@@ -310,13 +316,15 @@ def v2_sine(time, v2, frequency, start, stop):
     return math.degrees(math.atan2(cosine, sine)), float(mean)
 
 
-def check_test_gates(time, gate, selects, vdd, counted_from):
-    """Test gates closed and both DAC selects open over the whole counted part of the run."""
+def check_test_gates(time, gate, selects, vdd, counted_from, closed_from=None):
+    """Test gates closed from closed_from (one clock before the count unless given) and both
+    DAC selects open over the whole counted part of the run."""
     after = time >= counted_from - 1.0 / (MULTIPLE * APPLIED_HZ)
     if not np.any(after):
         raise ValueError("the waveform ends before the counted periods")
-    if np.any(gate[after] < 0.9 * vdd):
-        raise ValueError("the test gates are not closed through the counted periods")
+    closed = after if closed_from is None else time >= closed_from
+    if np.any(gate[closed] < 0.9 * vdd):
+        raise ValueError("the test gates are not closed through the settling and counted periods")
     for select in selects:
         if np.any(select[after] > 0.1 * vdd):
             raise ValueError("a DAC select is closed during the counted periods")
@@ -326,6 +334,7 @@ def confirm_pass(run, name, header, netlist, code, vdd, rising, falling, slide):
     """One transient with the edges planned on the given crossings: the plan, V2 and the readings."""
     plan = plan_edges(APPLIED_HZ, MULTIPLE, SETTLE_PERIODS, COUNTED_PERIODS, rising, falling, slide,
                       earliest_s=RESET_RELEASE / 5)
+    plan = pause_settling(plan, APPLIED_HZ, RESET_RELEASE, START_EDGES, CLOCKED_PERIODS)
     stem = run / name
     stem.with_name(f"{name}_stimulus.spice").write_text(confirm_stimulus(plan, code, vdd))
 
@@ -335,7 +344,8 @@ def confirm_pass(run, name, header, netlist, code, vdd, rising, falling, slide):
     simulate(run, name, deck)
 
     time, (gate, select_p, select_n, v2) = read_transient(stem.with_name(f"{name}_states.txt"), vectors=4)
-    check_test_gates(time, gate, (select_p, select_n), vdd, plan.counted_from)
+    check_test_gates(time, gate, (select_p, select_n), vdd, plan.counted_from,
+                     closed_from=None if plan.pause is None else plan.pause[0])
     phases, bits = read_wrdata(stem.with_name(f"{name}_bits.txt"), vdd, APPLIED_HZ, plan.counted_from,
                                plan.counted_to)
     v2_phase, _ = v2_sine(time, v2, APPLIED_HZ, plan.counted_from, plan.counted_to)
