@@ -114,6 +114,11 @@ def main(arguments=None):
     print(f"transfer_hd3_dbc = {blocks.hd3_dbc:.2f}")
     print(f"transfer_fit_residual_pct = {blocks.fit_residual_pct:.4f}")
     print(f"gm1a_ac_us = {1e6 * blocks.gm1a_ac:.4f}")
+    # Gm's lags (negative for a lead) and the X pole or zero fitted to them
+    print(f"x_fo_khz = {model.X_LAG_HZ[0] / 1e3:.3f}")
+    for name, element in (("int1", blocks.int1_x), ("int2", blocks.int2_x)):
+        for figure, value in element.figures(name).items():
+            print(f"{figure} = {value:.6g}")
     for name, value in parameters.figures().items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -12,14 +12,16 @@ block runs at the corner, at the code that the tester's search finds at 27 C and
 Loop equations
 --------------
 
-Each integrator is a Gm-C state on the differential output voltage V:
+Each integrator is a Gm-C state U, the differential voltage across C:
 
-* C1 dV1/dt = i1(Vin + n, Vb) - Gout1 V1
-* C2 dV2/dt = i2(V1, Vb) - Gout2 V2
+* C1 dU1/dt = x1 - Gout1 V1, with V1 = U1 + x1 / (2 pi fz1 C1)
+* C2 dU2/dt = x2 - Gout2 V2, with V2 = U2 + x2 / (2 pi fz2 C2)
 
 C is the capacitance on each output and i is the differential current
 (i(OUTP) - i(OUTN)), so these hold for differential V and i alike. Each current
-first passes one pole for the nodes X of its integrator. Vb is pair B's drive:
+i1(Vin + n, Vb) and i2(V1, Vb) passes its integrator's X element to give x: a pole
+(a lag), dx/dt = 2 pi fp (i - x), or a zero (a lead), the resistor 1 / (2 pi fz C)
+in series with C. With neither, x = i and V = U. Vb is pair B's drive:
 +VREF or -VREF while the DAC selects are closed, 0 with both open, and V2 in test
 mode. The current is linear in Vb between two measured curves,
 
@@ -83,7 +85,7 @@ and $SIGNOFF_NETLIST, each from scratch.
      - .ac of int1 and int2 as they convert, outputs held for Gm(f) and free for the
        gain, pair B driven through the references
      - C1, C2 and Gout from Gm(f) over the gain (the output admittance), Gm2a and
-       Gm2b, one X pole each from Gm's lag at 1 MHz
+       Gm2b, one X pole or zero each from Gm's lags at fo and 1 MHz
    * - ``benches/decision.sp``
      - comparator on a ramp of +/-1 mV over 40 clocks each way, then 1 mV decisions,
        with its retiming flip-flops as load
@@ -95,8 +97,45 @@ and $SIGNOFF_NETLIST, each from scratch.
 The ramp resolves the threshold to 50 uV. At every corner the nominal comparator
 switched on the same edges of the ramp, so the offset (0.003 mV) and hysteresis
 (-0.006 mV) that the model takes are that grid's reading, not a measurement below
-it. Offset from mismatch is not in the model. Where Gm leads at 1 MHz, as int2's does
-at ss_cold from the load's peaking, the model takes no X pole.
+it. Offset from mismatch is not in the model.
+
+The X element of each integrator is fitted to Gm's lag (negative for a lead) at fo
+and at 1 MHz, fo being the trim's target for the test-mode fo (368.3 kHz,
+``tobera.tester.TARGET_HZ``). It is one real pole or one real zero,
+tan(lag) = 2 pi f tau, with tau fitted by least squares to the two lags: positive
+tau is a pole at 1 / (2 pi tau), negative a zero at -1 / (2 pi tau). The block runs
+stop on a lag that is not finite or reaches 90 degrees either way, and on a fit that
+misses either lag by more than 0.4 degrees, which at fo moves the test-mode -90
+degree crossing by 0.4 % (lag / 2Q), a tenth of a trim step. An element lagging or
+leading less than a millidegree at 1 MHz is none. The model bench prints both lags
+of both integrators (``int1_lag_fo_deg``, ``int1_lag_1mhz_deg``, ``int2_...``), tau
+(``int1_x_tau_ns``) and the fit's largest error (``int1_x_residual_deg``), beside
+``xpole1_mhz`` and ``xzero1_mhz``.
+
+.. list-table:: X elements, model bench at ss_cold, code 25, int1 extracted (model)
+   :header-rows: 1
+
+   * - Integrator
+     - Lag at fo (deg)
+     - Lag at 1 MHz (deg)
+     - Fitted element
+     - Fit's largest error (deg)
+   * - int1
+     - 2.035
+     - 5.486
+     - pole at 10.41 MHz
+     - 0.008
+   * - int2
+     - -0.345
+     - -0.372
+     - zero at 130.3 MHz
+     - 0.183
+
+int2 leads from its load's peaking. Its lead is largest near 0.5 MHz and turns to a
+lag by 2 MHz, so it grows far less than in proportion to frequency between fo and
+1 MHz and the zero misses it by 0.18 degrees at fo, within the tolerance. In this run
+sndr_db read 61.12, sqdr_db 71.08 and hd3_dbc -74.17, against 61.11, 71.48 and
+-74.72 in a run of the same bench and corner that took no element for int2.
 
 Results
 -------
@@ -170,7 +209,7 @@ schematics.
      - 236
      - 217
      - 267
-   * - X poles, int1 and int2 (MHz)
+   * - X poles, int1 and int2 (MHz), from Gm's lag at 1 MHz alone (before the fit of Block runs)
      - 8.37, 24.2
      - 10.4, none
      - 6.71, 17.2

@@ -57,7 +57,9 @@ module tobera_loop (
   real int2_minus[ORDER];
   real c1_f, c2_f;                  // capacitance on each output
   real gout1_s, gout2_s;            // differential output conductance
-  real xpole1_hz, xpole2_hz;        // nodes X, 0 for none
+  real xpole1_hz, xpole2_hz;        // nodes X, a lag in Gm, 0 for none
+  real xzero1_hz, xzero2_hz;        // a lead in Gm, 0 for none
+  real rz1_ohm, rz2_ohm;            // series resistor of each zero, 1 / (2 pi fz C)
   real cmp_delay_ns;                // sampling edge to cmp
   real cmp_offset_v;                // threshold on V2
   real cmp_hysteresis_v;            // threshold shift against the last decision, full width
@@ -70,7 +72,7 @@ module tobera_loop (
   logic start_given;                // a start state was asked for, so its DAC state is checked
 
   // STATE
-  real v1_state, v2_state;
+  real u1_state, u2_state;          // across C1 and C2, so V1 and V2 less the zeros' drops
   real x1_state, x2_state;          // pair currents behind the X poles
   real drive;                       // pair B differential input set by the DAC
   logic test_drive;                 // pair B on V2
@@ -127,6 +129,8 @@ module tobera_loop (
     gout2_s = real_arg("gout2_s", 0.0);
     xpole1_hz = real_arg("xpole1_hz", 0.0);
     xpole2_hz = real_arg("xpole2_hz", 0.0);
+    xzero1_hz = real_arg("xzero1_hz", 0.0);
+    xzero2_hz = real_arg("xzero2_hz", 0.0);
     cmp_delay_ns = real_arg("cmp_delay_ns", 0.0);
     cmp_offset_v = real_arg("cmp_offset_v", 0.0);
     cmp_hysteresis_v = real_arg("cmp_hysteresis_v", 0.0);
@@ -144,9 +148,13 @@ module tobera_loop (
              substeps, period_ns, vref, c1_f, c2_f);
     if (dac_start != 1 && dac_start != -1)
       $fatal(1, "tobera_loop: dac_start %0d is neither +1 nor -1", dac_start);
-    if (dac_delay_ns < 0 || cmp_delay_ns < 0 || xpole1_hz < 0 || xpole2_hz < 0
-        || noise_white_v2hz < 0 || noise_flicker_v2 < 0 || hold_clocks < 1)
-      $fatal(1, "tobera_loop: a delay, pole, noise level or hold count is negative");
+    if (dac_delay_ns < 0 || cmp_delay_ns < 0 || noise_white_v2hz < 0 || noise_flicker_v2 < 0 || hold_clocks < 1)
+      $fatal(1, "tobera_loop: a delay, noise level or hold count is negative");
+    if (!(xpole1_hz >= 0 && xpole2_hz >= 0 && xzero1_hz >= 0 && xzero2_hz >= 0))
+      $fatal(1, "tobera_loop: X poles %g and %g Hz, zeros %g and %g Hz, not positive or 0 for none",
+             xpole1_hz, xpole2_hz, xzero1_hz, xzero2_hz);
+    rz1_ohm = xzero1_hz > 0 ? 1.0 / (2.0 * PI * xzero1_hz * c1_f) : 0.0;
+    rz2_ohm = xzero2_hz > 0 ? 1.0 / (2.0 * PI * xzero2_hz * c2_f) : 0.0;
   endtask
 
   // NOISE SEQUENCE
@@ -212,28 +220,50 @@ module tobera_loop (
     return 0.5 * (1.0 + b_drive / vref) * plus + 0.5 * (1.0 - b_drive / vref) * minus;
   endfunction
 
-  // d/dt of (V1, X1, V2, X2) for the pair A input held over the step
+  // Pair currents i, X currents x and outputs V of the state (U1, X1, U2, X2) for the pair A
+  // input held over the step. Each current passes its X element: a pole, x the state with
+  // dx/dt = 2 pi fp (i - x), else x = i; and a zero, the resistor Rz = 1 / (2 pi fz C) in
+  // series with C, so V = U + Rz x. In test mode pair B takes V2, which depends on its own
+  // current through a zero with no pole, so V2 is then found by repeated substitution.
+  task automatic nodes(input real input_v, input real state[4], output real i[2], output real x[2],
+                       output real v[2]);
+    real b_drive, last;
+    v[1] = state[2];
+    for (int pass = 0; pass < 50; pass++) begin
+      b_drive = test_drive ? v[1] : drive;
+      i[0] = pair_current(int1_plus, int1_minus, input_v, b_drive);
+      x[0] = xpole1_hz > 0 ? state[1] : i[0];
+      v[0] = state[0] + rz1_ohm * x[0];
+      i[1] = pair_current(int2_plus, int2_minus, v[0], b_drive);
+      x[1] = xpole2_hz > 0 ? state[3] : i[1];
+      last = v[1];
+      v[1] = state[2] + rz2_ohm * x[1];
+      if (!test_drive || (v[1] - last < 0 ? last - v[1] : v[1] - last) <= 1e-12) return;
+    end
+    $fatal(1, "tobera_loop: V2 behind the zero does not settle in test mode");
+  endtask
+
+  // d/dt of (U1, X1, U2, X2) for the pair A input held over the step
   task automatic derivative(input real input_v, input real state[4], output real slope[4]);
-    real b_drive, current1, current2;
-    b_drive = test_drive ? state[2] : drive;
-    current1 = pair_current(int1_plus, int1_minus, input_v, b_drive);
-    current2 = pair_current(int2_plus, int2_minus, state[0], b_drive);
+    real i[2], x[2], v[2];
+    nodes(input_v, state, i, x, v);
 
-    // C1 dV1/dt = i1 - Gout1 V1, with i1 behind the X pole when there is one
-    if (xpole1_hz > 0) begin
-      slope[1] = 2.0 * PI * xpole1_hz * (current1 - state[1]);
-      current1 = state[1];
-    end else
-      slope[1] = 0.0;
-    slope[0] = (current1 - gout1_s * state[0]) / c1_f;
+    // C1 dU1/dt = x1 - Gout1 V1, with dX1/dt = 2 pi fp1 (i1 - X1) when there is a pole
+    slope[0] = (x[0] - gout1_s * v[0]) / c1_f;
+    slope[1] = xpole1_hz > 0 ? 2.0 * PI * xpole1_hz * (i[0] - x[0]) : 0.0;
 
-    // C2 dV2/dt = i2 - Gout2 V2
-    if (xpole2_hz > 0) begin
-      slope[3] = 2.0 * PI * xpole2_hz * (current2 - state[3]);
-      current2 = state[3];
-    end else
-      slope[3] = 0.0;
-    slope[2] = (current2 - gout2_s * state[2]) / c2_f;
+    // C2 dU2/dt = x2 - Gout2 V2
+    slope[2] = (x[1] - gout2_s * v[1]) / c2_f;
+    slope[3] = xpole2_hz > 0 ? 2.0 * PI * xpole2_hz * (i[1] - x[1]) : 0.0;
+  endtask
+
+  // V1 and V2 now, from the states and the present input
+  task automatic outputs(output real v1_now, output real v2_now);
+    real state[4], i[2], x[2], v[2];
+    state = '{u1_state, x1_state, u2_state, x2_state};
+    nodes(vinp - vinn + noise_v, state, i, x, v);
+    v1_now = v[0];
+    v2_now = v[1];
   endtask
 
   // Classical RK4 with the DAC and the input held, which is exact for the linear loop
@@ -248,7 +278,7 @@ module tobera_loop (
     if (fastest > 0) pieces = int'($ceil(duration * 2.0 * PI * fastest / 0.1));
     if (pieces < 1) pieces = 1;
     piece = duration / pieces;
-    state = '{v1_state, x1_state, v2_state, x2_state};
+    state = '{u1_state, x1_state, u2_state, x2_state};
     repeat (pieces) begin
       derivative(input_v, state, k1);
       for (int i = 0; i < 4; i++) probe[i] = state[i] + 0.5 * piece * k1[i];
@@ -259,29 +289,35 @@ module tobera_loop (
       derivative(input_v, probe, k4);
       for (int i = 0; i < 4; i++) state[i] += piece / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
     end
-    v1_state = state[0];
+    u1_state = state[0];
     x1_state = state[1];
-    v2_state = state[2];
+    u2_state = state[2];
     x2_state = state[3];
   endtask
 
   // Brings the states up to the present, with everything as it was since the last event
+  // V1 and V2 are the outputs, so they hold the start values while the states are held.
   task automatic advance();
     real duration;
     duration = ($realtime - last_time) * 1e-9;
     last_time = $realtime;
     if (held || duration <= 0) return;
     step(duration);
-    if ((v1_state < 0 ? -v1_state : v1_state) > v1_peak) v1_peak = v1_state < 0 ? -v1_state : v1_state;
-    if ((v2_state < 0 ? -v2_state : v2_state) > v2_peak) v2_peak = v2_state < 0 ? -v2_state : v2_state;
-    v1 = v1_state;
-    v2 = v2_state;
+    outputs(v1, v2);
+    if ((v1 < 0 ? -v1 : v1) > v1_peak) v1_peak = v1 < 0 ? -v1 : v1;
+    if ((v2 < 0 ? -v2 : v2) > v2_peak) v2_peak = v2 < 0 ? -v2 : v2;
   endtask
 
-  // Steady X currents for the start state, so a held start carries no X transient
+  // Steady X currents for the start state, so a held start carries no X transient, and the
+  // voltages across C1 and C2 that put V1 and V2 at the start values behind the zeros
   task automatic settle_x();
     x1_state = pair_current(int1_plus, int1_minus, 0.0, drive);
-    x2_state = pair_current(int2_plus, int2_minus, v1_state, drive);
+    x2_state = pair_current(int2_plus, int2_minus, v1_start, drive);
+    u1_state = v1_start - rz1_ohm
+               * (xpole1_hz > 0 ? x1_state : pair_current(int1_plus, int1_minus, vinp - vinn + noise_v, drive));
+    u2_state = v2_start - rz2_ohm * (xpole2_hz > 0 ? x2_state : pair_current(int2_plus, int2_minus, v1_start, drive));
+    v1 = v1_start;
+    v2 = v2_start;
   endtask
 
   // START
@@ -289,13 +325,9 @@ module tobera_loop (
     read_parameters();
     setup_noise();
     next_noise();
-    v1_state = v1_start;
-    v2_state = v2_start;
     drive = 0.0;
     test_drive = 1'b0;
     settle_x();
-    v1 = v1_state;
-    v2 = v2_state;
     v1_peak = 0.0;
     v2_peak = 0.0;
     held = 1'b1;
@@ -346,10 +378,7 @@ module tobera_loop (
     advance();
     held = 1'b1;
     edges_after_reset = 0;
-    v1_state = v1_start;
-    v2_state = v2_start;
-    v1 = v1_state;
-    v2 = v2_state;
+    settle_x();
   end
 
   // COMPARATOR
@@ -372,14 +401,14 @@ module tobera_loop (
       decision = dac_start > 0;
     else begin
       threshold = cmp_offset_v + (decision ? -0.5 : 0.5) * cmp_hysteresis_v;
-      decision = v2_state > threshold;
+      decision = v2 > threshold;
     end
-    v1_sampled = v1_state;
-    v2_sampled = v2_state;
+    v1_sampled = v1;
+    v2_sampled = v2;
     v1_peak_sampled = v1_peak;
     v2_peak_sampled = v2_peak;
-    v1_peak = v1_state < 0 ? -v1_state : v1_state;
-    v2_peak = v2_state < 0 ? -v2_state : v2_state;
+    v1_peak = v1 < 0 ? -v1 : v1;
+    v2_peak = v2 < 0 ? -v2 : v2;
     if (cmp_delay_ns > 0)
       fork
         begin

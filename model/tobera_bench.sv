@@ -114,6 +114,8 @@ module tobera_bench;
     $fdisplay(file, "parameter gout2_s %.17g", dut.loop.gout2_s);
     $fdisplay(file, "parameter xpole1_hz %.17g", dut.loop.xpole1_hz);
     $fdisplay(file, "parameter xpole2_hz %.17g", dut.loop.xpole2_hz);
+    $fdisplay(file, "parameter xzero1_hz %.17g", dut.loop.xzero1_hz);
+    $fdisplay(file, "parameter xzero2_hz %.17g", dut.loop.xzero2_hz);
     $fdisplay(file, "parameter cmp_delay_ns %.17g", dut.loop.cmp_delay_ns);
     $fdisplay(file, "parameter cmp_offset_v %.17g", dut.loop.cmp_offset_v);
     $fdisplay(file, "parameter cmp_hysteresis_v %.17g", dut.loop.cmp_hysteresis_v);

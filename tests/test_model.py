@@ -1,4 +1,5 @@
 import math
+import subprocess
 from dataclasses import replace
 
 import numpy as np
@@ -28,6 +29,7 @@ def distinct_parameters():
         int1_plus=(-1.1e-5, 3.1e-5, 2e-7, -4e-6, 5e-8, 6e-7), int1_minus=(1.2e-5, 3.3e-5, -1e-7, -3e-6, 7e-8, 8e-7),
         int2_plus=(-2.2e-6, 5.5e-6, 0, 0, 0, 1e-9), int2_minus=(2.3e-6, 5.7e-6, 0, 0, 0, -1e-9),
         c1_f=7.7e-12, c2_f=1.23e-12, gout1_s=3e-9, gout2_s=4e-9, xpole1_hz=12.5e6, xpole2_hz=31e6,
+        xzero1_hz=95e6, xzero2_hz=140e6,
         cmp_delay_ns=2.5, cmp_offset_v=1.5e-3, cmp_hysteresis_v=2e-4, noise_white_v2hz=1e-15,
         noise_flicker_v2=2e-10, dac_delay_ns=1.25, substeps=48, code=18)
 
@@ -67,6 +69,46 @@ def test_bad_parameters_fail():
         replace(model.ideal_parameters(), int1_plus=(0.0,) * 5)
     with pytest.raises(ValueError):
         replace(model.ideal_parameters(), xpole1_hz=math.nan)
+    with pytest.raises(ValueError):
+        replace(model.ideal_parameters(), xzero2_hz=-1e6)
+
+
+@pytest.mark.parametrize("argument", ["+xzero1_hz=-1e6", "+xzero2_hz=-1e6", "+xpole2_hz=-1e6", "+xpole1_hz=nan"])
+def test_model_rejects_a_bad_x_element(built, tmp_path, argument):
+    result = subprocess.run([str(built), f"+record={tmp_path / 'bad.txt'}", "+clocks=4", argument],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "X poles" in result.stdout + result.stderr
+
+
+# X ELEMENTS
+# A zero at its pole's frequency cancels it, so the loop runs as with neither.
+def test_x_pole_and_zero_cancel(built, tmp_path):
+    plain = replace(distinct_parameters(), xpole1_hz=0.0, xpole2_hz=0.0, xzero1_hz=0.0, xzero2_hz=0.0)
+    both = replace(plain, xpole1_hz=12.5e6, xzero1_hz=12.5e6, xpole2_hz=31e6, xzero2_hz=31e6)
+    start = (0.1, -0.2, 1)
+    reference = model.simulate(tmp_path, "plain", plain, 300, start=start)
+    record = model.simulate(tmp_path, "both", both, 300, start=start)
+    assert np.array_equal(record.bits, reference.bits)
+    assert record.v1 == pytest.approx(reference.v1, abs=1e-8)
+    assert record.v2 == pytest.approx(reference.v2, abs=1e-8)
+
+
+# A zero alone is the limit of a zero with a pole far above it, here 200 times, and it
+# moves the states, which it starts at the start values.
+def test_x_zero_alone(built, tmp_path):
+    plain = replace(distinct_parameters(), xpole1_hz=0.0, xpole2_hz=0.0, xzero1_hz=0.0, xzero2_hz=0.0)
+    zeros = replace(plain, xzero1_hz=5e6, xzero2_hz=10e6)
+    far = replace(zeros, xpole1_hz=1e9, xpole2_hz=2e9)
+    start = (0.1, -0.2, 1)
+    reference = model.simulate(tmp_path, "plain", plain, 64, start=start)
+    record = model.simulate(tmp_path, "zeros", zeros, 64, start=start)
+    limit = model.simulate(tmp_path, "far", far, 64, start=start)
+    assert (record.v1[0], record.v2[0]) == pytest.approx((0.1, -0.2), abs=1e-12)
+    for name in ("v1", "v2"):
+        moved = np.max(np.abs(getattr(record, name) - getattr(reference, name)))
+        assert moved > 0.1
+        assert np.max(np.abs(getattr(record, name) - getattr(limit, name))) < 0.02 * moved
 
 
 def test_ideal_coefficients():

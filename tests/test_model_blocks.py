@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tobera import model
+from tobera import model, tester
 from tobera.transfer import Sweep
 
 FREQUENCY = np.logspace(2, 8, 61)
@@ -46,12 +46,107 @@ def test_integrator_recovers_its_elements(capacitance, conductance):
     assert found.capacitance == pytest.approx(capacitance, rel=1e-3)
     assert found.conductance == pytest.approx(conductance, rel=1e-2)
     assert found.x_pole_hz == pytest.approx(8e6, rel=1e-2)
+    assert found.x_zero_hz == 0
 
 
 def test_integrator_without_lag_has_no_pole():
     gm = np.full(FREQUENCY.shape, 16e-6, dtype=complex)
     found = model.integrator((FREQUENCY, gm), (FREQUENCY, gm / (2j * math.pi * FREQUENCY * 8e-12)))
+    assert found.x_pole_hz == 0 and found.x_zero_hz == 0
+    assert found.x.lags_deg == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+# X ELEMENT FROM GM'S LAGS AT FO AND 1 MHZ
+def integrator_of(gm, name="int2"):
+    return model.integrator((FREQUENCY, gm), (FREQUENCY, gm / (2j * math.pi * FREQUENCY * 1.4e-12)), name)
+
+
+def test_x_lags_are_read_at_fo_and_1mhz():
+    assert model.X_LAG_HZ == (tester.TARGET_HZ, 1e6)
+    assert 0.3e6 < model.X_LAG_HZ[0] < 0.45e6
+
+
+@pytest.mark.parametrize("pole", [4e6, 8e6, 24e6])
+def test_x_pole_comes_back(pole):
+    found = integrator_of(single_pole(16e-6, pole))
+    assert found.x_pole_hz == pytest.approx(pole, rel=1e-2)
+    assert found.x_zero_hz == 0
+    lags = [math.degrees(math.atan(point / pole)) for point in model.X_LAG_HZ]
+    assert found.x.lags_deg == pytest.approx(lags, rel=1e-2)       # interpolated between sweep points
+    assert found.x.residual_deg < 0.1 * model.X_TOLERANCE_DEG
+
+
+@pytest.mark.parametrize("zero", [60e6, 130e6])
+def test_x_lead_is_a_zero(zero):
+    found = integrator_of(4.5e-6 * (1 + 1j * FREQUENCY / zero))
     assert found.x_pole_hz == 0
+    assert found.x_zero_hz == pytest.approx(zero, rel=1e-2)
+    assert found.x.tau_s < 0
+    figures = found.x.figures("int2")
+    for label, point in zip(("fo", "1mhz"), model.X_LAG_HZ):
+        assert figures[f"int2_lag_{label}_deg"] == pytest.approx(-math.degrees(math.atan(point / zero)), rel=1e-2)
+        assert figures[f"int2_lag_{label}_deg"] < 0
+    assert figures["int2_x_tau_ns"] == pytest.approx(-1e9 / (2 * math.pi * zero), rel=1e-2)
+
+
+def test_x_fit_of_exact_slope():
+    tau = 3e-9
+    lags = [math.degrees(math.atan(2 * math.pi * point * tau)) for point in model.X_LAG_HZ]
+    element = model.fit_x_element(model.X_LAG_HZ, lags)
+    assert element.tau_s == pytest.approx(tau, rel=1e-9)
+    assert element.pole_hz == pytest.approx(1 / (2 * math.pi * tau), rel=1e-9)
+    assert element.residual_deg < 1e-9
+
+
+@pytest.mark.parametrize("lags", [(2.03, 5.49), (-0.35, -0.37), (0.0, 0.0), (-1.0, -2.5)])
+def test_x_fit_ignores_the_order(lags):
+    forward = model.fit_x_element(model.X_LAG_HZ, lags)
+    backward = model.fit_x_element(model.X_LAG_HZ[::-1], lags[::-1])
+    assert forward == backward
+    assert forward.frequencies == model.X_LAG_HZ
+
+
+def test_x_fit_tolerance():
+    pole = 8e6
+    lags = [math.degrees(math.atan(point / pole)) for point in model.X_LAG_HZ]
+    within = 0.9 * model.X_TOLERANCE_DEG
+    assert model.fit_x_element(model.X_LAG_HZ, (lags[0] + within, lags[1])).pole_hz > 0
+    beyond = 1.5 * model.X_TOLERANCE_DEG
+    with pytest.raises(ValueError, match="not one pole or zero"):
+        model.fit_x_element(model.X_LAG_HZ, (lags[0] + beyond, lags[1] - beyond))
+
+
+@pytest.mark.parametrize("frequencies, lags", [
+    (model.X_LAG_HZ, (math.nan, 5.0)),                      # NaN
+    (model.X_LAG_HZ, (2.0, math.inf)),
+    (model.X_LAG_HZ, (2.0, -2.0)),                          # a lag at fo, a lead at 1 MHz
+    (model.X_LAG_HZ, (20.0, 5.0)),                          # lag falling with frequency
+    (model.X_LAG_HZ, (30.0, 95.0)),                         # more than one pole can give
+    (model.X_LAG_HZ, (-91.0, -95.0)),
+    ((1e6, 1e6), (5.0, 5.0)),                               # one frequency twice
+    ((-3e5, 1e6), (2.0, 5.0)),
+    ((math.nan, 1e6), (2.0, 5.0)),
+    ((3e5,), (2.0,)),                                       # a single lag
+    (model.X_LAG_HZ, (2.0,)),                               # unpaired
+])
+def test_x_fit_of_garbled_lags_fails(frequencies, lags):
+    with pytest.raises(ValueError):
+        model.fit_x_element(frequencies, lags)
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+def test_integrator_with_nan_gm_fails():
+    gm = single_pole(16e-6, 8e6)
+    gm[(FREQUENCY > 6e5) & (FREQUENCY < 2e6)] = math.nan
+    with pytest.raises(ValueError, match="int2 Gm"):
+        integrator_of(gm)
+
+
+def test_integrator_with_inconsistent_lags_fails():
+    # A lag of 3 degrees at fo that turns into a lead of 3 degrees by 1 MHz
+    lag = np.interp(np.log(FREQUENCY), np.log([1e2, model.X_LAG_HZ[0], 1e6, 1e8]), [0.0, 3.0, -3.0, -3.0])
+    with pytest.raises(ValueError, match="int2 Gm"):
+        integrator_of(16e-6 * np.exp(-1j * np.radians(lag)))
 
 
 def test_integrator_with_inverted_gain_fails():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobera import loop
+from tobera import loop, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vtobera_bench"
@@ -26,8 +26,10 @@ class Parameters:
     c2_f: float
     gout1_s: float = 0.0            # differential output conductance
     gout2_s: float = 0.0
-    xpole1_hz: float = 0.0          # nodes X, 0 for none
+    xpole1_hz: float = 0.0          # X element of each Gm: a pole (lag), 0 for none
     xpole2_hz: float = 0.0
+    xzero1_hz: float = 0.0          # a zero (lead), 0 for none
+    xzero2_hz: float = 0.0
     cmp_delay_ns: float = 0.0
     cmp_offset_v: float = 0.0       # on V2
     cmp_hysteresis_v: float = 0.0
@@ -51,6 +53,8 @@ class Parameters:
                 raise ValueError(f"{item.name} = {value} is not finite")
         if not (self.c1_f > 0 and self.c2_f > 0 and self.vref > 0 and self.period_ns > 0):
             raise ValueError("C1, C2, VREF and the period must be positive")
+        if min(self.xpole1_hz, self.xpole2_hz, self.xzero1_hz, self.xzero2_hz) < 0:
+            raise ValueError("an X pole or zero is negative, 0 is none")
         if not 0 <= self.code <= 31:
             raise ValueError(f"code {self.code} is outside 0 to 31")
 
@@ -112,6 +116,7 @@ class Parameters:
                   "c1_pf": 1e12 * self.c1_f, "c2_pf": 1e12 * self.c2_f,
                   "gout1_ns": 1e9 * self.gout1_s, "gout2_ns": 1e9 * self.gout2_s,
                   "xpole1_mhz": 1e-6 * self.xpole1_hz, "xpole2_mhz": 1e-6 * self.xpole2_hz,
+                  "xzero1_mhz": 1e-6 * self.xzero1_hz, "xzero2_mhz": 1e-6 * self.xzero2_hz,
                   "cmp_delay_ns": self.cmp_delay_ns, "cmp_offset_mv": 1e3 * self.cmp_offset_v,
                   "cmp_hysteresis_mv": 1e3 * self.cmp_hysteresis_v,
                   "noise_white_nv_rthz": 1e9 * math.sqrt(self.noise_white_v2hz),
@@ -271,7 +276,14 @@ DECISION_DECK = ROOT / "benches" / "decision.sp"
 FIT_SPAN = 0.45                     # V, pair A input range of the polynomial fit
 LOW_HZ = 100.0                      # output conductance and Gm read here
 CAPACITANCE_HZ = 300e3              # C read here, where it dominates the output admittance
-X_PHASE_HZ = 1e6                    # X pole from the transconductance's phase lag here
+
+# X ELEMENT
+# One real pole (lag) or zero (lead) per Gm: tan(lag) = 2 pi f tau, tau signed, least squares on the lags at fo and 1 MHz
+X_LAG_HZ = (tester.TARGET_HZ, 1e6)  # fo is the trim's target for the test-mode fo
+X_LAG_NAMES = ("fo", "1mhz")
+X_TOLERANCE_DEG = 0.4               # largest lag error of the fit: at fo it moves the test-mode
+                                    # -90 degree crossing by 0.4 % (lag / 2Q, Q near 0.9), a tenth of a trim step
+X_NEGLIGIBLE_DEG = 1e-3             # an element lagging or leading less at the top frequency is none
 
 
 def _edit(text, old, new, path):
@@ -363,33 +375,97 @@ def noise_levels(thermal_uv, flicker_uv, low=loop.CLOCK / loop.RECORD, high=loop
 
 
 @dataclass(frozen=True)
+class XElement:
+    frequencies: tuple              # Hz, rising
+    lags_deg: tuple                 # Gm's lag at each, negative for a lead
+    tau_s: float                    # tan(lag) = 2 pi f tau: positive a pole, negative a zero, 0 none
+    residual_deg: float             # largest lag error of the fit
+
+    @property
+    def pole_hz(self):
+        return 1 / (2 * math.pi * self.tau_s) if self.tau_s > 0 else 0.0
+
+    @property
+    def zero_hz(self):
+        return -1 / (2 * math.pi * self.tau_s) if self.tau_s < 0 else 0.0
+
+    def figures(self, name):
+        """The lags and the fit as name = value pairs, the lags named after X_LAG_HZ."""
+        if self.frequencies != tuple(sorted(X_LAG_HZ)):
+            raise ValueError(f"lags read at {self.frequencies} Hz, not at X_LAG_HZ")
+        values = {f"{name}_lag_{label}_deg": lag for label, lag in zip(X_LAG_NAMES, self.lags_deg)}
+        values.update({f"{name}_x_tau_ns": 1e9 * self.tau_s, f"{name}_x_residual_deg": self.residual_deg})
+        return values
+
+
+def fit_x_element(frequencies, lags_deg, name="Gm"):
+    """The X element of X_LAG_HZ's model from Gm's lags (degrees, negative for a lead) at the frequencies.
+
+    A lag or lead of 90 degrees or more, or lags the element misses by more than
+    X_TOLERANCE_DEG, fail. An element within X_NEGLIGIBLE_DEG at the top frequency is none.
+    """
+    points = sorted(zip((float(value) for value in frequencies), (float(value) for value in lags_deg)))
+    if len(points) < 2 or len(points) != len(frequencies) or len(points) != len(lags_deg):
+        raise ValueError(f"{name}: {len(frequencies)} frequencies and {len(lags_deg)} lags, need two or more each")
+    frequency = np.array([point[0] for point in points])
+    lag = np.array([point[1] for point in points])
+    listed = ", ".join(f"{value:.4g} deg at {point / 1e3:.1f} kHz" for point, value in zip(frequency, lag))
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+        raise ValueError(f"{name}: frequencies {frequencies} are not distinct, finite and positive")
+    if not (np.all(np.isfinite(lag)) and np.all(np.abs(lag) < 90)):
+        raise ValueError(f"{name}: lags {listed}: one pole or zero lags or leads less than 90 degrees")
+    slope = np.tan(np.radians(lag))
+    tau = float(np.sum(frequency * slope) / (2 * math.pi * np.sum(frequency**2)))
+    fitted = np.degrees(np.arctan(2 * math.pi * frequency * tau))
+    residual = float(np.max(np.abs(fitted - lag)))
+    if not (math.isfinite(tau) and math.isfinite(residual)):
+        raise ValueError(f"{name}: lags {listed} give no finite fit")
+    if residual > X_TOLERANCE_DEG:
+        best = f"a pole at {1e-6 / (2 * math.pi * tau):.4g} MHz" if tau > 0 else \
+            f"a zero at {-1e-6 / (2 * math.pi * tau):.4g} MHz" if tau < 0 else "no element"
+        raise ValueError(f"{name}: lags {listed} are not one pole or zero: the best, {best}, "
+                         f"misses by {residual:.3f} degrees, more than {X_TOLERANCE_DEG}")
+    if abs(math.degrees(math.atan(2 * math.pi * frequency[-1] * tau))) < X_NEGLIGIBLE_DEG:
+        tau = 0.0
+    return XElement(frequencies=tuple(frequency.tolist()), lags_deg=tuple(lag.tolist()), tau_s=tau,
+                    residual_deg=residual)
+
+
+@dataclass(frozen=True)
 class Integrator:
     gm_a: float                     # A/V at LOW_HZ
     capacitance: float              # F on each output
     conductance: float              # S, differential output
-    x_pole_hz: float                # 0 where the lag is below a millidegree
+    x: XElement                     # X pole or zero, from Gm's lags at X_LAG_HZ
+
+    @property
+    def x_pole_hz(self):
+        return self.x.pole_hz
+
+    @property
+    def x_zero_hz(self):
+        return self.x.zero_hz
 
 
-def integrator(held, free):
-    """Gm, C, Gout and X pole from gm(f) with the output held and the gain h(f) with it free.
+def integrator(held, free, name="integrator"):
+    """Gm, C, Gout and X element from gm(f) with the output held and the gain h(f) with it free.
 
     gm(f) / h(f) is the output admittance Gout + j w C, since the X nodes do not see
-    the output. The X pole is read as the single pole that gives gm's lag at X_PHASE_HZ.
+    the output. The X element is the pole or zero that fits gm's lags at X_LAG_HZ.
     """
     frequency, gm = held
     frequency_free, gain = free
     if not np.array_equal(frequency, frequency_free):
-        raise ValueError("held and free sweeps differ in frequency")
+        raise ValueError(f"{name}: held and free sweeps differ in frequency")
     admittance_low = _at(frequency, gm / gain, LOW_HZ)
     admittance = _at(frequency, gm / gain, CAPACITANCE_HZ)
     capacitance = admittance.imag / (2 * math.pi * CAPACITANCE_HZ)
     gm_low = _at(frequency, gm, LOW_HZ)
-    lag = -math.atan2(_at(frequency, gm, X_PHASE_HZ).imag, _at(frequency, gm, X_PHASE_HZ).real)
     if not (gm_low.real > 0 and capacitance > 0):
-        raise ValueError(f"Gm {gm_low.real} A/V or C {capacitance} F is not positive")
-    x_pole = X_PHASE_HZ / math.tan(lag) if lag > math.radians(1e-3) else 0.0
-    return Integrator(gm_a=gm_low.real, capacitance=capacitance, conductance=max(admittance_low.real, 0.0),
-                      x_pole_hz=x_pole)
+        raise ValueError(f"{name}: Gm {gm_low.real} A/V or C {capacitance} F is not positive")
+    lags = [-math.degrees(math.atan2(value.imag, value.real)) for value in (_at(frequency, gm, f) for f in X_LAG_HZ)]
+    element = fit_x_element(X_LAG_HZ, lags, f"{name} Gm")
+    return Integrator(gm_a=gm_low.real, capacitance=capacitance, conductance=max(admittance_low.real, 0.0), x=element)
 
 
 @dataclass(frozen=True)
@@ -402,6 +478,8 @@ class Blocks:
     noise_uv: float                 # .noise estimate, first bin to 25 kHz
     flicker_uv: float
     thermal_uv: float
+    int1_x: XElement                # Gm's lags and the X element fitted to them
+    int2_x: XElement
 
 
 def block_parameters(run, header, netlist, code, vdd, common_mode="mid"):
@@ -435,8 +513,8 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
     (run / "xpole_code.spice").write_text(f".param code={code}\n")
     tester.simulate(run, "model_xpole", own_deck(XPOLE_DECK, header, netlist, run))
     sweeps = {name: read_complex(run / f"xpole_{name}.txt") for name in ("gm1a", "h1", "gm2a", "h2", "gm1b", "gm2b")}
-    int1 = integrator(sweeps["gm1a"], sweeps["h1"])
-    int2 = integrator(sweeps["gm2a"], sweeps["h2"])
+    int1 = integrator(sweeps["gm1a"], sweeps["h1"], "int1")
+    int2 = integrator(sweeps["gm2a"], sweeps["h2"], "int2")
     gm2b = _at(*sweeps["gm2b"], LOW_HZ).real
     if not gm2b > 0:
         raise ValueError(f"int2 pair B Gm {gm2b} A/V is not positive")
@@ -462,8 +540,10 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
     parameters = Parameters(
         int1_plus=int1_plus, int1_minus=int1_minus, int2_plus=int2_plus, int2_minus=int2_minus,
         c1_f=int1.capacitance, c2_f=int2.capacitance, gout1_s=int1.conductance, gout2_s=int2.conductance,
-        xpole1_hz=int1.x_pole_hz, xpole2_hz=int2.x_pole_hz, cmp_delay_ns=figures["delay_ns"],
+        xpole1_hz=int1.x_pole_hz, xpole2_hz=int2.x_pole_hz, xzero1_hz=int1.x_zero_hz, xzero2_hz=int2.x_zero_hz,
+        cmp_delay_ns=figures["delay_ns"],
         cmp_offset_v=1e-3 * figures["offset_mv"], cmp_hysteresis_v=1e-3 * figures["hysteresis_mv"],
         noise_white_v2hz=white, noise_flicker_v2=flicker, vref=vref, code=code)
     return Blocks(parameters=parameters, gm1a_ac=int1.gm_a, gain_pct=shape.gain_pct, hd3_dbc=shape.hd3_dbc,
-                  fit_residual_pct=residual, noise_uv=spread.total_uv, flicker_uv=spread.flicker_uv, thermal_uv=spread.thermal_uv)
+                  fit_residual_pct=residual, noise_uv=spread.total_uv, flicker_uv=spread.flicker_uv, thermal_uv=spread.thermal_uv,
+                  int1_x=int1.x, int2_x=int2.x)
