@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=lMNVd lab=VTAIL}
 C {devices/lab_pin.sym} 580 300 0 0 {name=lMNVg lab=ITR}
 C {devices/lab_pin.sym} 620 330 0 0 {name=lMNVs lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 0 {name=lMNVb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MTD L=4 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MTD L=8 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=lMTDs lab=VDD}
 C {devices/lab_pin.sym} 880 300 0 0 {name=lMTDg lab=VTAIL}
 C {devices/lab_pin.sym} 920 330 0 0 {name=lMTDd lab=VTAIL}
@@ -128,25 +128,25 @@ C {devices/lab_pin.sym} -20 620 0 0 {name=lMNFg lab=NF}
 C {devices/lab_pin.sym} 20 650 0 0 {name=lMNFs lab=VSS}
 C {devices/lab_pin.sym} 20 620 0 0 {name=lMNFb lab=VSS}
 
-T {VBG sink, 1.56 uA; W = 8 keeps it saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBG sink, 3.1 uA; W = 16 keeps it saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 730 0 0 {name=lMRSd lab=VBG}
 C {devices/lab_pin.sym} 880 760 0 0 {name=lMRSg lab=NF}
 C {devices/lab_pin.sym} 920 790 0 0 {name=lMRSs lab=VSS}
 C {devices/lab_pin.sym} 920 760 0 0 {name=lMRSb lab=VSS}
 
 T {CASCODE GATES} 1200 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MFC L=4 W=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MFC L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=lMFCs lab=VDD}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=lMFCg lab=IBIAS}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=lMFCg lab=VTAIL}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=lMFCd lab=VCN}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=lMFCb lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 620 0 0 {name=MCND L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 590 0 0 {name=lMCNDd lab=VCN}
 C {devices/lab_pin.sym} 1180 620 0 0 {name=lMCNDg lab=VCN}
-C {devices/lab_pin.sym} 1220 650 0 0 {name=lMCNDs lab=VSS}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=lMCNDs lab=SCN}
 C {devices/lab_pin.sym} 1220 620 0 0 {name=lMCNDb lab=VSS}
-T {narrow and long: VGS of the cascode plus about 0.25 V for MD} 1240 600 0 0 0.15 0.15 {}
+T {narrow and long: VGS of the cascode plus about 0.25 V for MD, above the replica resistor} 1240 600 0 0 0.15 0.15 {}
 T {long lvt diode: VCP near VDD - 1.2 V leaves MU about 0.5 V} 1540 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MCPD L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=lMCPDs lab=VDD}
@@ -261,14 +261,14 @@ C {devices/lab_pin.sym} 1300 1000 0 0 {name=lMJN4g lab=TB4}
 C {devices/lab_pin.sym} 1340 1030 0 0 {name=lMJN4s lab=VSS}
 C {devices/lab_pin.sym} 1340 1000 0 0 {name=lMJN4b lab=VSS}
 T {VBG FROM VCM} 300 440 0 0 0.3 0.3 {}
-T {VBG sits a VGS multiplier below VCM, so the pair sources follow VCM; int1's Gm then moved by 1.2% at most between 1.62 V and 1.98 V at tt. VCM sources about 1.5 uA} 300 470 0 0 0.15 0.15 {}
+T {VBG sits a VGS multiplier below VCM, so the pair sources follow VCM; int1's Gm then moved by 1.2% at most between 1.62 V and 1.98 V at tt. VCM sources 2.2 uA at code 0 and 1.0 uA at code 31 (tt)} 300 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 620 0 0 {name=MYN L=1 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 590 0 0 {name=lMYNd lab=VCM}
 C {devices/lab_pin.sym} 280 620 0 0 {name=lMYNg lab=GY}
 C {devices/lab_pin.sym} 320 650 0 0 {name=lMYNs lab=VBG}
 C {devices/lab_pin.sym} 320 620 0 0 {name=lMYNb lab=VSS}
 T {deep weak inversion: VBG rises from 0.20 V at -40 C to 0.36 V at 85 C (tt), which the pair needs against the drift} 340 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=375.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=320 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 590 0 0 {name=lRY1p lab=VCM}
 C {devices/lab_pin.sym} 600 650 0 0 {name=lRY1m lab=GY}
 C {devices/lab_pin.sym} 580 620 0 0 {name=lRY1b lab=VSS}
@@ -276,4 +276,24 @@ C {sky130_fd_pr/res_high_po.sym} 600 760 0 0 {name=RY2 W=0.35 L=537.47 model=res
 C {devices/lab_pin.sym} 600 730 0 0 {name=lRY2p lab=GY}
 C {devices/lab_pin.sym} 600 790 0 0 {name=lRY2m lab=VBG}
 C {devices/lab_pin.sym} 580 760 0 0 {name=lRY2b lab=VSS}
-T {350 and 500 kohm: 1.7 times VGS, so VBG near 0.28 V at tt} 620 610 0 0 0.15 0.15 {}
+T {300 and 500 kohm: 1.6 times VGS, so VBG 0.29 V at code 0 and 0.35 V at code 31 (tt, schematic)} 620 610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=24.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=lRCNp lab=SCN}
+C {devices/lab_pin.sym} 1200 790 0 0 {name=lRCNm lab=TCN}
+C {devices/lab_pin.sym} 1180 760 0 0 {name=lRCNb lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 880 0 0 {name=RSCN L=15.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=lRSCNp lab=TCN}
+C {devices/lab_pin.sym} 1200 910 0 0 {name=lRSCNm lab=VSS}
+C {devices/lab_pin.sym} 1180 880 0 0 {name=lRSCNb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 880 0 0 {name=MSCN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 850 0 0 {name=lMSCNd lab=TCN}
+C {devices/lab_pin.sym} 1330 880 0 0 {name=lMSCNg lab=T4}
+C {devices/lab_pin.sym} 1370 910 0 0 {name=lMSCNs lab=VSS}
+C {devices/lab_pin.sym} 1370 880 0 0 {name=lMSCNb lab=VSS}
+T {replica of a load finger's source resistor at a tail unit's current, scaled by the finger's share, so DN follows the load's sources over the codes} 1240 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=MVB L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 610 0 0 {name=lMVBs lab=VDD}
+C {devices/lab_pin.sym} 880 640 0 0 {name=lMVBg lab=VTAIL}
+C {devices/lab_pin.sym} 920 670 0 0 {name=lMVBd lab=VBG}
+C {devices/lab_pin.sym} 920 640 0 0 {name=lMVBb lab=VDD}
+T {a tail unit into VBG takes current from the multiplier as the code rises, so VBG and the pair sources rise with the load's I R} 940 700 0 0 0.15 0.15 {}
