@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 280 620 0 0 {name=lMYNg lab=GY}
 C {devices/lab_pin.sym} 320 650 0 0 {name=lMYNs lab=VBG}
 C {devices/lab_pin.sym} 320 620 0 0 {name=lMYNb lab=VSS}
 T {deep weak inversion: VBG rises from 0.20 V at -40 C to 0.36 V at 85 C (tt), which the pair needs against the drift} 340 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=320 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 590 0 0 {name=lRY1p lab=VCM}
 C {devices/lab_pin.sym} 600 650 0 0 {name=lRY1m lab=GY}
 C {devices/lab_pin.sym} 580 620 0 0 {name=lRY1b lab=VSS}
@@ -277,11 +277,11 @@ C {devices/lab_pin.sym} 600 730 0 0 {name=lRY2p lab=GY}
 C {devices/lab_pin.sym} 600 790 0 0 {name=lRY2m lab=VBG}
 C {devices/lab_pin.sym} 580 760 0 0 {name=lRY2b lab=VSS}
 T {300 and 500 kohm: 1.6 times VGS, so VBG 0.29 V at code 0 and 0.35 V at code 31 (tt, schematic)} 620 610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=24.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=19.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=lRCNp lab=SCN}
 C {devices/lab_pin.sym} 1200 790 0 0 {name=lRCNm lab=TCN}
 C {devices/lab_pin.sym} 1180 760 0 0 {name=lRCNb lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 880 0 0 {name=RSCN L=15.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 880 0 0 {name=RSCN L=28.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 850 0 0 {name=lRSCNp lab=TCN}
 C {devices/lab_pin.sym} 1200 910 0 0 {name=lRSCNm lab=VSS}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=lRSCNb lab=VSS}
@@ -291,9 +291,19 @@ C {devices/lab_pin.sym} 1330 880 0 0 {name=lMSCNg lab=T4}
 C {devices/lab_pin.sym} 1370 910 0 0 {name=lMSCNs lab=VSS}
 C {devices/lab_pin.sym} 1370 880 0 0 {name=lMSCNb lab=VSS}
 T {replica of a load finger's source resistor at a tail unit's current, scaled by the finger's share, so DN follows the load's sources over the codes} 1240 950 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=MVB L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=MVB L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 610 0 0 {name=lMVBs lab=VDD}
 C {devices/lab_pin.sym} 880 640 0 0 {name=lMVBg lab=VTAIL}
 C {devices/lab_pin.sym} 920 670 0 0 {name=lMVBd lab=VBG}
 C {devices/lab_pin.sym} 920 640 0 0 {name=lMVBb lab=VDD}
 T {a tail unit into VBG takes current from the multiplier as the code rises, so VBG and the pair sources rise with the load's I R} 940 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 640 0 0 {name=MVBS L=8 W=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 610 0 0 {name=lMVBSs lab=VDD}
+C {devices/lab_pin.sym} 1030 640 0 0 {name=lMVBSg lab=VTAIL}
+C {devices/lab_pin.sym} 1070 670 0 0 {name=lMVBSd lab=VBS}
+C {devices/lab_pin.sym} 1070 640 0 0 {name=lMVBSb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 760 0 0 {name=MVBW L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 730 0 0 {name=lMVBWs lab=VBS}
+C {devices/lab_pin.sym} 1030 760 0 0 {name=lMVBWg lab=T4}
+C {devices/lab_pin.sym} 1070 790 0 0 {name=lMVBWd lab=VBG}
+C {devices/lab_pin.sym} 1070 760 0 0 {name=lMVBWb lab=VDD}
