@@ -519,12 +519,18 @@ namespace eval fdda_layout {
             # Tails
             set x_sa [expr {$sign * ($x_tail_a - $tail_column)}]
             set x_sb [expr {$sign * ($x_tail_b - $tail_column)}]
-            pin $sa $x_sa $y_sa
             reach $sa $x_sa [expr {$y_sa + 0.3}]
             reach $sa [expr {$sign * $x_pair_a}] $y_pair_source
-            pin $sb $x_sb $y_sb
             reach $sb $x_sb [expr {$y_sb + 0.3}]
             reach $sb [expr {$sign * $x_pair_b}] $y_pair_source
+
+            # Pins of the pair sources clear of the networks' risers below the unit
+            set x [expr {$sign * ($x_pair_a - 0.75)}]
+            pin $sa $x $y_sa
+            join_lane $sa $x
+            set x [expr {$sign * ($x_pair_b + 2.6)}]
+            pin $sb $x $y_sb
+            join_lane $sb $x
             reach VTAIL [expr {$sign * ($x_tail_a + 1.91)}] $y_gate_row
             reach VTAIL [expr {$sign * $x_tail_b}] $y_gate_row
 
@@ -533,7 +539,7 @@ namespace eval fdda_layout {
             reach VBG [expr {$sign * ($x_pair_b - 0.65)}] $y_pair_gate
             reach $own [expr {$sign * ($pitch - 0.28)}] $y_pair_drain
             reach $own [expr {$sign * (3 * $pitch - 0.28)}] $y_pair_drain
-            foreach x [list $x_pair_a $x_pair_b] net [list $in_a $in_b] offset {1.45 1.7} {
+            foreach x [list $x_pair_a $x_pair_b] net [list $in_a $in_b] offset {1.45 1.85} {
                 set x [expr {$sign * ($x + $offset)}]
                 mcon $x $y_pair_ring
                 via1 $net $x $y_pair_ring
@@ -569,16 +575,17 @@ namespace eval fdda_layout {
             via1 VSS $x [expr {$y_finger}]
             via1 VSS $x [expr {$y_ring_high + 0.145}]
             via1 VSS $x [expr {$y_bars + 0.18}]
-            set x [expr {$sign * $x_t4}]
-            pin T4 $x $y_t4
-            join_lane T4 $x
         }
+        pin T4 -$x_t4 $y_t4
+        join_lane T4 -$x_t4
 
         # Common gate pins
         pin VTAIL [expr {-($x_tail_a + 1.91)}] $y_vtail
         pin VBG -1.3 $y_vbg
         join_lane VBG -1.3
-        pin VCP -$x_pcascode $y_gate_row
+        set x [expr {-($x_pcascode + $x_upper - $upper_column + $pcascode_column) / 2.0}]
+        pin VCP $x $y_vcp
+        join_lane VCP $x
         pin VCMC [expr {1.13 - $x_upper}] $y_gate_row
         pin VCN 5.675 $y_vcn
         join_lane VCN 5.675

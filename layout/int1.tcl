@@ -23,8 +23,8 @@ proc rect {layer x1 y1 x2 y2} {
 # Bottom to top: nets of the lower row only, nets of both rows, nets of the upper row
 # only, so that a stub from one row rarely has to pass a track of the other.
 set tracks {
-    TB4 TB3 TB2 TB1 TB0 T4 T3 T2 T1 T0
-    VSS SB2 SB1 SA2 SA1 OUTN OUTP VDD
+    TB4 TB3 TB2 TB1 TB0 T3 T2 T1 T0
+    T4 VSS SB2 SB1 SA2 SA1 OUTN OUTP VDD
     VCM VCMCO VCMCI VCP VCN VTAIL VBG FBN FBP INN INP
 }
 set y 1.0
@@ -46,7 +46,7 @@ set lower {
     {xdega degen1 0} {xc1 c1 0} {xdegb degen1 1}
 }
 set nets(xunit1) {VDD VDD VSS VSS INAP INP INAN INN INBP FBP INBN FBN OUTP OUTP OUTN OUTN
-    VBG VBG VTAIL VTAIL VCN VCN VCP VCP VCMC VCMCI SA1 SA1 SA2 SA2 SB1 SB1 SB2 SB2}
+    VBG VBG VTAIL VTAIL VCN VCN VCP VCP VCMC VCMCI T4 T4 SA1 SA1 SA2 SA2 SB1 SB1 SB2 SB2}
 foreach unit {xunit2 xunit3 xunit4} { set nets($unit) $nets(xunit1) }
 set nets(xcm) {VDD VDD VSS VSS OUTP OUTP OUTN OUTN VCM VCM VBG VBG VTAIL VTAIL VCMC VCMCO}
 set nets(xdega) {VDD VDD VSS VSS S1 SA1 S2 SA2 T0 T0 T1 T1 T2 T2 T3 T3 T4 T4
@@ -83,9 +83,9 @@ proc place_row {row y_edge side x} {
     return [expr {$x - $gap}]
 }
 
-# The upper row is centred over the lower one, moved by 0.2 um so that no stub of one
-# row meets a stub of the other at a track between their ends.
-set upper_x 31.95
+# The two rows are about equally wide. The upper one starts 0.9 um to the right, where
+# no stub of one row meets a stub of the other at a track between their ends.
+set upper_x 0.9
 place_row $upper $channel above $upper_x
 place_row $lower 0.0 below 0.0
 

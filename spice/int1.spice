@@ -12,10 +12,10 @@ xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0
 * degeneration and MIM unit), so Gm2a/C2 tracks Gm1b/C1 over corners. The units
 * share their pair sources, so one network a pair degenerates all four at a
 * sixteenth of the poly length that four networks of the int2 kind would take.
-xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI SA1 SA2 SB1 SB2 fdda
-xunit2 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI SA1 SA2 SB1 SB2 fdda
-xunit3 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI SA1 SA2 SB1 SB2 fdda
-xunit4 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI SA1 SA2 SB1 SB2 fdda
+xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T4 SA1 SA2 SB1 SB2 fdda
+xunit2 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T4 SA1 SA2 SB1 SB2 fdda
+xunit3 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T4 SA1 SA2 SB1 SB2 fdda
+xunit4 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T4 SA1 SA2 SB1 SB2 fdda
 
 * DEGENERATION
 xdega VDD VSS SA1 SA2 T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 degen1

@@ -7,7 +7,7 @@ xopen VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0
 * Common-mode loop open at VCMC: VCMCO is the cmfb output, VCMCI the fdda gates
 .subckt int2_open VDD VSS INP INN FBP FBN OUTP OUTN VCM VBG VTAIL VCN VCP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VCMCI VCMCO
 
-xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI SA1 SA2 SB1 SB2 fdda
+xunit1 VDD VSS INP INN FBP FBN OUTP OUTN VBG VTAIL VCN VCP VCMCI T4 SA1 SA2 SB1 SB2 fdda
 xdega VDD VSS SA1 SA2 T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 degen2
 xdegb VDD VSS SB1 SB2 T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 degen2
 xcm VDD VSS OUTP OUTN VCM VBG VTAIL VCMCO cmfb
