@@ -7,6 +7,7 @@ namespace eval fdda_layout {
     variable mirror {w 13 l 4 nf 2}
     variable mirror_resistor 60.0
     variable finger {w 8 l 2 nf 1}
+    variable cross_finger $finger
     variable finger_resistor 41.5
     variable switched_resistor 17.0
     variable switch {w 1 l 0.15 nf 1}
@@ -185,7 +186,7 @@ namespace eval fdda_layout {
         variable probes
         variable pitch
         variable fingers
-        foreach name {tail pair mirror mirror_resistor finger finger_resistor
+        foreach name {tail pair mirror mirror_resistor finger cross_finger finger_resistor
                 switched_resistor switch upper pcascode ncascode} {
             variable $name
         }
@@ -215,11 +216,17 @@ namespace eval fdda_layout {
         set upper_column [expr {[dict get $upper l] / 2.0 + 0.145}]
         set row_edge [expr {$x_upper + [span $upper] / 2.0 + 0.18}]
 
-        # The pairs in their own wells and the load mirror beside them
+        # The pairs in their own wells and the load mirror beside them. The
+        # mirror's drain and its source strap rise where the load row has a
+        # source column, the only places clear of the load's gate risers.
         set x_pair_a 2.85
         set x_pair_b 8.5
         set mirror_span [span $mirror]
-        set x_mirror [expr {$x_pair_b + 2.125 + 1.4 + 0.18 + $mirror_span / 2.0}]
+        set drain_offset [expr {$mirror_span / 2.0 - 0.145 - [dict get $mirror l] - 0.29}]
+        set least [expr {$x_pair_b + 2.125 + 1.4 + 0.18 + $mirror_span / 2.0 + $drain_offset}]
+        set x_mirror_drain [expr {$pitch * ceil(($least + 0.28) / $pitch - 1e-6) - 0.28}]
+        set x_mirror [expr {$x_mirror_drain - $drain_offset}]
+        set x_mirror_source [expr {$x_mirror_drain + $pitch}]
         set mirror_columns {}
         for {set i 0} {$i <= [dict get $mirror nf]} {incr i} {
             lappend mirror_columns [expr {$x_mirror + $mirror_span / 2.0 - 0.145 \
@@ -283,10 +290,12 @@ namespace eval fdda_layout {
         set y_x1 [expr {$y_lanes + 2.8}]
         set y_x2 [expr {$y_lanes + 3.5}]
         set y_ring_low [expr {$lower_top + 0.65}]
-        set y_finger [expr {$y_lanes + 5.05}]
-        set y_finger_gate [expr {$y_finger - 4.12}]
-        set y_finger_top [expr {$y_finger + 4.155}]
-        set y_ring_high [expr {$y_finger + 4.5}]
+        # Every load finger has its diffusion's lower edge at y_diff
+        set y_diff [expr {$y_lanes + 1.205}]
+        set y_finger_gate [expr {$y_diff - 0.275}]
+        set finger_w [dict get $finger w]
+        set widest [expr {max($finger_w, [dict get $cross_finger w])}]
+        set y_ring_high [expr {$y_diff + $widest + 0.345}]
         set y_switch [expr {$y_ring_high + 0.29 + 0.3 + 0.655}]
         set y_t4 [expr {$y_switch + 1.05}]
         set y_bars [expr {$y_switch + 1.3}]
@@ -371,8 +380,25 @@ namespace eval fdda_layout {
         foreach x $source_columns {
             mirrored metal1 [expr {$x - 0.115}] [expr {$mirror_top - 0.1}] [expr {$x + 0.115}] [expr {$strap_y + 0.15}]
         }
-        mirrored metal1 [expr {[tcl::mathfunc::min {*}$source_columns] - 0.115}] [expr {$strap_y - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$source_columns] + 0.115}] [expr {$strap_y + 0.15}]
+        set strapped [concat $source_columns $x_mirror_source]
+        mirrored metal1 [expr {[tcl::mathfunc::min {*}$strapped] - 0.115}] [expr {$strap_y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$strapped] + 0.115}] [expr {$strap_y + 0.15}]
+
+        # N-tap beside the mirror, tied to the VDD riser
+        set x_well_tap [expr {$x_mirror + $mirror_span / 2.0 + 0.655}]
+        set y_well_tap [expr {($mirror_bottom + $mirror_top) / 2.0}]
+        mirrored nwell [expr {$x_mirror + $mirror_span / 2.0}] [expr {$y_row + 2.0}] \
+            [expr {$x_well_tap + 0.385}] [expr {$mirror_top + 0.31}]
+        mirrored nsubdiff [expr {$x_well_tap - 0.205}] $mirror_bottom [expr {$x_well_tap + 0.205}] $mirror_top
+        mirrored nsubdiffcont [expr {$x_well_tap - 0.085}] [expr {$mirror_bottom + 0.12}] \
+            [expr {$x_well_tap + 0.085}] [expr {$mirror_top - 0.12}]
+        mirrored locali [expr {$x_well_tap - 0.165}] [expr {$mirror_bottom + 0.04}] \
+            [expr {$x_well_tap + 0.165}] [expr {$mirror_top - 0.04}]
+        mirrored mcon [expr {$x_well_tap - 0.085}] [expr {$mirror_bottom + 0.2}] \
+            [expr {$x_well_tap + 0.085}] [expr {$mirror_top - 0.2}]
+        mirrored metal1 [expr {$x_well_tap - 0.16}] [expr {$mirror_bottom + 0.1}] \
+            [expr {$x_well_tap + 0.16}] [expr {$mirror_top - 0.1}]
+        mirrored metal1 $x_well_tap [expr {$y_well_tap - 0.15}] [expr {$x_upper + $upper_column}] [expr {$y_well_tap + 0.15}]
 
         # LOAD ROW
         set finger_parameters [fet $finger {*}$gated_below]
@@ -392,7 +418,9 @@ namespace eval fdda_layout {
                 set x_tap [expr {$sign * ($edge - 1.11)}]
                 set x_switched [expr {$sign * ($edge - 2.12)}]
                 set x_switch [expr {$sign * ($edge - 1.2)}]
-                device $name nfet_01v8_lvt $finger_parameters $x_gate $y_finger
+                set unit [expr {$kind eq "LP" ? $cross_finger : $finger}]
+                set w [dict get $unit w]
+                device $name nfet_01v8_lvt [fet $unit {*}$gated_below] $x_gate [expr {$y_diff + $w / 2.0 - 0.155}]
                 device R$tag res_high_po_0p35 [list l $leg_finger nx 2 snake 1 guard 0] \
                     [expr {$sign * ($edge - 0.695)}] [expr {$y_bars + $leg_finger / 2.0}]
                 device RS$tag res_high_po_0p35 [list l $switched_resistor nx 1 guard 0] \
@@ -402,8 +430,8 @@ namespace eval fdda_layout {
                 # Gate and drain
                 switch $kind {
                     LN {
-                        rect metal1 [expr {$x_drain - $sign * 0.115}] [expr {$y_finger - 4.235}] \
-                            [expr {$x_drain + $sign * 0.47}] [expr {$y_finger - 3.7}]
+                        rect metal1 [expr {$x_drain - $sign * 0.115}] [expr {$y_diff - 0.39}] \
+                            [expr {$x_drain + $sign * 0.47}] [expr {$y_diff + 0.145}]
                         reach $own $x_drain [set y_x$side]
                     }
                     LP {
@@ -421,7 +449,7 @@ namespace eval fdda_layout {
                     rect mcon [expr {$x - 0.095}] [expr {$y_bars + 0.09}] [expr {$x + 0.095}] [expr {$y_bars + 2.075}]
                     rect metal1 [expr {$x - 0.125}] [expr {$y_bars + 0.03}] [expr {$x + 0.125}] [expr {$y_bars + 2.135}]
                 }
-                jumper S$tag $x_source [expr {$y_finger + 3.9}] $y_heads
+                jumper S$tag $x_source [expr {$y_diff + $w - 0.255}] $y_heads
 
                 # Tap node: both segments and the switch drain
                 rect metal1 $x_tap [expr {$y_bars + 0.03}] $x_switched [expr {$y_bars + 0.33}]
@@ -447,12 +475,12 @@ namespace eval fdda_layout {
         # end of the resistor row, every terminal on VSS.
         foreach side {1 2} sign {-1 1} {
             set x [expr {$sign * $x_dummy}]
-            device MDUM$side nfet_01v8_lvt $finger_parameters $x $y_finger
+            device MDUM$side nfet_01v8_lvt $finger_parameters $x [expr {$y_diff + $finger_w / 2.0 - 0.155}]
             foreach column_x [list [expr {$x - 1.145}] [expr {$x + 1.145}]] {
-                rect metal1 [expr {$column_x - 0.115}] [expr {$y_finger - 3.8}] \
+                rect metal1 [expr {$column_x - 0.115}] [expr {$y_diff + 0.045}] \
                     [expr {$column_x + 0.115}] [expr {$y_ring_high + 0.2}]
             }
-            rect metal1 [expr {$x - 1.26}] [expr {$y_finger - 4.235}] [expr {$x + 1.26}] [expr {$y_finger - 3.7}]
+            rect metal1 [expr {$x - 1.26}] [expr {$y_diff - 0.39}] [expr {$x + 1.26}] [expr {$y_diff + 0.145}]
             set x_bar [expr {$sign * $x_dummy_bar}]
             device RDUM$side res_high_po_0p35 [list l $switched_resistor nx 1 guard 0] \
                 $x_bar [expr {$y_bars + $height_switched / 2.0}]
@@ -478,11 +506,11 @@ namespace eval fdda_layout {
         # NFET CASCODES
         foreach side {1 2} sign {-1 1} out {OUTP OUTN} {
             set x [expr {$sign * $x_ncascode}]
-            device MCN$side nfet_01v8_lvt [fet $ncascode {*}$gated_below] $x [expr {$y_finger - 3.0}]
-            rect metal1 $x [expr {$y_finger - 4.235}] [expr {$sign * $x_ncascode_gate}] [expr {$y_finger - 4.005}]
+            device MCN$side nfet_01v8_lvt [fet $ncascode {*}$gated_below] $x [expr {$y_diff + 0.845}]
+            rect metal1 $x [expr {$y_diff - 0.39}] [expr {$sign * $x_ncascode_gate}] [expr {$y_diff - 0.16}]
             reach VCN [expr {$sign * $x_ncascode_gate}] $y_finger_gate
             reach DN$side [expr {$x - $sign * 0.395}] $y_dn
-            reach $out [expr {$x + $sign * 0.395}] [expr {$y_finger - 3.6}]
+            reach $out [expr {$x + $sign * 0.395}] [expr {$y_diff + 0.245}]
         }
 
         # GUARD RINGS ON VSS
@@ -547,11 +575,11 @@ namespace eval fdda_layout {
             }
 
             # Load mirror
-            reach VTAIL [expr {$sign * ($x_mirror - 2.0)}] [expr {$gate_bottom + 0.115}]
+            reach VTAIL [expr {$sign * ($x_mirror - 1.0)}] [expr {$gate_bottom + 0.115}]
             foreach x $drain_columns {
                 reach $own [expr {$sign * $x}] [expr {$mirror_top - 0.3}]
             }
-            reach SBM$side [expr {$sign * ([tcl::mathfunc::max {*}$source_columns] - 0.55)}] $strap_y
+            reach SBM$side [expr {$sign * $x_mirror_source}] $strap_y
             reach SBM$side [expr {$sign * $x_mirror_bar}] $y_heads
 
             # Output branch
@@ -567,12 +595,13 @@ namespace eval fdda_layout {
             pin VDD $x [expr {$y_bars + 0.18}]
             via1 VDD $x $y_vdd
             via1 VDD $x [expr {$y_row - 1.0}]
+            via1 VDD $x $y_well_tap
             via1 VDD $x [expr {$y_bars + 0.18}]
             set x [expr {$sign * $x_vss}]
             pin VSS $x [expr {$y_bars + 0.18}]
             mcon $x [expr {$y_ring_low + 0.145}]
             via1 VSS $x [expr {$y_ring_low + 0.145}]
-            via1 VSS $x [expr {$y_finger}]
+            via1 VSS $x [expr {$y_diff + 0.5 * $finger_w}]
             via1 VSS $x [expr {$y_ring_high + 0.145}]
             via1 VSS $x [expr {$y_bars + 0.18}]
         }
