@@ -1,12 +1,13 @@
 namespace eval fdda_layout {
     # SIZES
-    # W is a device's total width, as in the schematic; the layout splits it
-    # into the fingers given here.
+    # W is a device's total width, as in the schematic, and nf the number of
+    # fingers it is drawn in.
     variable tail {w 4 l 8 nf 1}
     variable pair {w 10 l 1 nf 2}
     variable mirror {w 13 l 4 nf 2}
     variable mirror_resistor 60.0
     variable finger {w 8 l 2 nf 1}
+    # MLP fingers
     variable cross_finger $finger
     variable finger_resistor 41.5
     variable switched_resistor 17.0
@@ -204,8 +205,8 @@ namespace eval fdda_layout {
         erase labels
 
         # HORIZONTAL PLAN
-        # The upper pfet row: pair A tails at the centre, pair B tails, the
-        # output cascode and its current source.
+        # The tail row, next to the pins: pair A tails at the centre, pair B
+        # tails, the output cascode and its current source.
         set tail_span [span $tail]
         set x_tail_a [expr {0.3 + $tail_span / 2.0}]
         set x_tail_b [expr {$x_tail_a + $tail_span + 0.6}]
@@ -241,8 +242,8 @@ namespace eval fdda_layout {
         set x_ncascode_gate [expr {$x_ncascode + 1.175}]
         set x_ring [expr {$x_ncascode + 0.54 + 0.35 + 0.29}]
 
-        # Resistors: the dummy in the place of a switched segment, then the
-        # mirror's resistor, an even number of legs at the kit's pitch.
+        # The resistor row ends in a dummy in the place of a lower segment and
+        # the mirror's resistor, an even number of legs at the kit's pitch.
         set leg_finger [leg $finger_resistor 2]
         set height_switched [expr {$switched_resistor + 4.16}]
         set x_dummy_bar [expr {$pitch * $dummy_column - 2.12}]
@@ -254,11 +255,11 @@ namespace eval fdda_layout {
         set x_mirror_bar [expr {$x_dummy_bar + 1.11}]
         set x_mirror_end [expr {$x_mirror_bar + 0.83 * ($mirror_legs - 1)}]
         set x_supply [expr {$x_upper + $upper_column}]
+        set x_vss [expr {$pitch * $dummy_column - 2.57}]
+        set x_t4 [expr {$x_vss + 1.02}]
 
         set half [expr {max($x_mirror_end + 0.175 + 0.46, $x_ncascode_gate + 0.16, $x_ring + 0.29) + 0.05}]
         set centre $half
-        set x_vss [expr {$pitch * $dummy_column - 2.57}]
-        set x_t4 [expr {$x_vss + 1.02}]
 
         # VERTICAL PLAN
         set y_vdd 1.2
@@ -290,6 +291,7 @@ namespace eval fdda_layout {
         set y_x1 [expr {$y_lanes + 2.8}]
         set y_x2 [expr {$y_lanes + 3.5}]
         set y_ring_low [expr {$lower_top + 0.65}]
+
         # Every load finger has its diffusion's lower edge at y_diff
         set y_diff [expr {$y_lanes + 1.205}]
         set y_finger_gate [expr {$y_diff - 0.275}]
@@ -310,7 +312,7 @@ namespace eval fdda_layout {
             lane $net $y
         }
 
-        # UPPER PFET ROW
+        # TAIL ROW
         set gated_above {guard 0 topc 1 botc 0}
         set gated_below {guard 0 topc 0 botc 1}
         device MTA1 pfet_01v8 [fet $tail {*}$gated_above] -$x_tail_a $y_row
@@ -337,7 +339,7 @@ namespace eval fdda_layout {
             mirrored metal1 [expr {$x - 0.115}] $y_vdd [expr {$x + 0.115}] [expr {$column_bottom + 0.1}]
         }
 
-        # Output branch: MU drain to MCP source
+        # MU drain to MCP source
         set x_dp [expr {$x_pcascode + $pcascode_column}]
         mirrored metal1 [expr {$x_dp - 0.115}] [expr {$y_row - 0.2}] \
             [expr {$x_upper - $upper_column + 0.115}] [expr {$y_row + 0.2}]
@@ -551,6 +553,8 @@ namespace eval fdda_layout {
             reach $sa [expr {$sign * $x_pair_a}] $y_pair_source
             reach $sb $x_sb [expr {$y_sb + 0.3}]
             reach $sb [expr {$sign * $x_pair_b}] $y_pair_source
+            reach VTAIL [expr {$sign * ($x_tail_a + 1.91)}] $y_gate_row
+            reach VTAIL [expr {$sign * $x_tail_b}] $y_gate_row
 
             # Pins of the pair sources clear of the networks' risers below the unit
             set x [expr {$sign * ($x_pair_a - 0.75)}]
@@ -559,8 +563,6 @@ namespace eval fdda_layout {
             set x [expr {$sign * ($x_pair_b + 2.6)}]
             pin $sb $x $y_sb
             join_lane $sb $x
-            reach VTAIL [expr {$sign * ($x_tail_a + 1.91)}] $y_gate_row
-            reach VTAIL [expr {$sign * $x_tail_b}] $y_gate_row
 
             # Pairs
             reach VBG [expr {$sign * ($x_pair_a + 0.65)}] $y_pair_gate
