@@ -9,8 +9,8 @@ namespace eval fdda_layout {
     variable finger {w 8 l 2 nf 1}
     # MLP fingers
     variable cross_finger $finger
-    variable finger_resistor 41.5
-    variable switched_resistor 17.0
+    variable finger_resistor 35.0
+    variable switched_resistor 22.0
     variable switch {w 1 l 0.15 nf 1}
     variable upper {w 4 l 4 nf 1}
     variable pcascode {w 4 l 1 nf 1}
@@ -246,9 +246,10 @@ namespace eval fdda_layout {
         # the mirror's resistor, an even number of legs at the kit's pitch.
         set leg_finger [leg $finger_resistor 2]
         set height_switched [expr {$switched_resistor + 4.16}]
+        set height_bars [expr {max($leg_finger, $height_switched)}]
         set x_dummy_bar [expr {$pitch * $dummy_column - 2.12}]
         set mirror_legs 2
-        while {[leg $mirror_resistor $mirror_legs] > $leg_finger} {
+        while {[leg $mirror_resistor $mirror_legs] > $height_bars} {
             incr mirror_legs 2
         }
         set leg_mirror [leg $mirror_resistor $mirror_legs]
@@ -302,7 +303,7 @@ namespace eval fdda_layout {
         set y_t4 [expr {$y_switch + 1.05}]
         set y_bars [expr {$y_switch + 1.3}]
         set y_heads [expr {$y_bars + 1.0}]
-        set y_top_rail [expr {$y_bars + $leg_finger + 0.55}]
+        set y_top_rail [expr {$y_bars + $height_bars + 0.55}]
         set height [expr {$y_top_rail + 0.4}]
         set size [list [format %.3f [expr {2 * $half}]] [format %.3f $height]]
 
