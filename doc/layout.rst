@@ -20,20 +20,38 @@ The upper row holds the four fdda units and the cmfb, with their pins on their b
 edge. The lower row holds the two pair networks (degen1) on either side of the
 capacitor array, with their pins on their top edge. Between the rows a channel of 29
 met3 tracks, one a net, joins the pins through vertical met2 stubs and one via2 each.
-The ports are labelled on met3 at the left end of their tracks. The upper row is
-centred over the lower one and moved by 0.2 um, so that no stub from one row meets a
-stub from the other between their tracks; the script checks this and stops if it
-happens.
+The ports are labelled on met3 at the left end of their tracks. The two rows are about
+equally wide, and the upper one starts 0.9 um to the right of the lower one, where no
+stub from one row meets a stub from the other between their tracks; the script checks
+this and stops if it happens.
 
-* The fdda unit (41.6 um x 24.3 um) is mirror-symmetric, with the side-1 devices on
-  the left. Units 2 and 3 are placed mirrored, so along x the four units read ABBA and
-  each device's twin has the same centroid. Each input device sits in its own n-well
-  with an n-tap ring on its input net. The cross-coupled MLP1 and MLP2 are one
-  four-finger device whose fingers are gated MLP1, MLP2, MLP2, MLP1. MLN and MD keep
-  their 6 um fingers and MLP its 4.15 um fingers, because the held-code fo drift rests
-  on the kit model's width bins (note "Design failures").
-* The cmfb (36.7 um x 20.0 um) places its four detector pfets in own wells in the
-  order MC1 MC2 MC4 MC3, mirrored about the centre.
+The fdda unit (55.7 um x 54.4 um) is mirror-symmetric, with the side-1 devices on the
+left. Units 2 and 3 are placed mirrored, so along x the four units read ABBA and each
+device's twin has the same centroid. From the pins upward the unit holds:
+
+* the tail row, with the four tails at the centre and the output branch (MCP, MU) at
+  each end, on one n-well with a VDD tap strip along its bottom;
+* the pairs, each input device in its own n-well with an n-tap ring on its input net,
+  and the load mirror MBM beside them with an n-tap strip on VDD;
+* a band of met3 lanes, one a net, which the devices reach through met2 risers;
+* the load row of 16 unit fingers inside a p-tap ring, eight a side in the order MLN,
+  MD, MLP, MD, MLN, MLP, MLN, MD from the centre line outward, so that the centroids of
+  MLN, MLP and MD lie 10.9, 11.4 and 11.9 um from it. A dummy finger with every
+  terminal on VSS closes each end, and the nfet cascode MCN sits beyond it;
+* the 16 switches, one above each finger, on the ring's top strip;
+* the resistor row, with each finger's upper segment (a two-leg snake) and lower
+  segment straight above the finger, a dummy segment at each end, and the mirror's
+  resistor RBM beyond it, under a VSS tap rail.
+
+Every size sits in one block at the top of ``fdda.tcl``. RBM takes as many legs as fit
+the resistor row, and the rows move with the mirror's and the fingers' widths. The
+script records every piece of met2 with its net and stops where two nets come closer
+than 0.14 um.
+
+* The cmfb (43.0 um x 20.0 um) places its four detector pfets in own wells in the
+  order MC1 MC2 MC4 MC3, mirrored about the centre. MUC, a copy of MU, is drawn as two
+  fingers of 2 um with its drain between them, so that it keeps the tails' height and
+  their ring tops still form the VDD bus.
 * Each degen1 (53.9 um x 64.8 um) holds its six resistors as kit snakes side by side
   at the generator's pitch inside one guard ring, with the switches in a row above.
   Extracted lengths agree with the schematic within 0.03 um a leg.
@@ -53,11 +71,11 @@ Checks and figures
 ------------------
 
 ``signoff run signoff/int1.toml`` gives zero DRC errors in Magic's full rules and the
-kit's KLayout deck, an LVS match of 142 devices and 25 ports, and SIGNOFF PASS with
+kit's KLayout deck, an LVS match of 374 devices and 25 ports, and SIGNOFF PASS with
 the balance row and the planted layout fault (a mirrored unit with its pair B inputs
-crossed) caught. The figures below are from that run in CI on a clean clone of this
-release, read from the capacitance-only netlist it extracts, which every simulation
-of int1 uses.
+crossed) caught. The figures below are from that run on the layout-load branch, with
+the fdda schematic of the unit-finger load, read from the capacitance-only netlist it
+extracts, which every simulation of int1 uses.
 
 .. list-table::
    :header-rows: 1
@@ -67,40 +85,46 @@ of int1 uses.
      - Value
      - Source
    * - int1_open area
-     - 46,558 um2
+     - 54,914 um2
      - signoff, GDS outline (budget 60,000)
    * - outline
-     - 278.8 um x 167.0 um
+     - 278.8 um x 197.0 um
      - layout/plot.py
+   * - pair A against pair B Gm, worse of codes 0 and 31
+     - 0.0003 %
+     - extracted, ss_cold (limit 2 %)
    * - wiring capacitance, all nets
-     - 2.50 pF
+     - 3.14 pF
      - extracted
    * - OUTP, OUTN to everything besides the MIM devices
-     - 565 fF, 566 fF
+     - 575 fF, 576 fF
      - extracted
    * - pair sources SA1, SA2, SB1, SB2
-     - 58, 77, 60, 85 fF
+     - 68, 85, 71, 96 fF
      - extracted
    * - unit 1 load nodes X1, X2
-     - 24.9 fF, 23.8 fF
+     - 43.0 fF, 40.6 fF
      - extracted
    * - inputs INP, INN, FBP, FBN
-     - 59, 67, 67, 65 fF
+     - 61, 70, 72, 69 fF
      - extracted, n-wells included
+   * - T4, which also gates the 64 switches of the load fingers
+     - 138 fF
+     - extracted
 
-By a hand estimate, about 0.3 pF of each output's 0.57 pF is met4 over met3 under
-the top plates, which the capm plate should shield, so the extracted C1 may read up
-to 4% high. We have not corrected for it. The pair sources
-on the S2 side carry about 20 fF more than on the S1 side, mostly the switch
-drains of the two largest legs.
+With the fault planted, the balance row reads 100 % at every corner. By a hand
+estimate, about 0.3 pF of each output's 0.58 pF is met4 over met3 under the top
+plates, which the capm plate should shield, so the extracted C1 may read up to 4% high.
+We have not corrected for it. The pair sources on the S2 side carry about 20 fF more
+than on the S1 side, mostly the switch drains of the two largest legs. The load nodes
+carry about 17 fF more than in the unit before the unit-finger load, since each X lane
+crosses the unit to reach the other side's MLP gates.
 
 What is not done
 ----------------
 
-* The resistors keep the generator's 0.48 um spacing, where both DRC decks would allow
-  0.21 um, which would make each network about a third narrower.
+* The resistors of degen1 keep the generator's 0.48 um spacing, where both DRC decks
+  would allow 0.21 um, which would make each network about a third narrower.
 * The networks are shorter than the capacitor array, so about 0.007 mm2 under them is
   empty.
-* RBM1 and RBM2 are each drawn as two 17.435 um segments in series, which adds one
-  resistor head, about 1.5% of their 34.8 kohm. This is in the extracted netlist.
 * Antenna rules and density are not run (signoff notes both).
