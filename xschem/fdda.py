@@ -6,7 +6,7 @@ from pathlib import Path
 # SIZES
 TAIL = dict(W=4, L=8)
 PAIR = dict(W=10, L=1, nf=2)
-MIRROR = dict(W=13, L=4)
+MIRROR = dict(W=13, L=4, nf=2)
 MIRROR_RESISTOR = 60.0
 FINGER = dict(W=12, L=2)
 FINGER_RESISTOR = 28.0

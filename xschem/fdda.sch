@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 880 200 0 0 {name=lMIB2g lab=VBG}
 C {devices/lab_pin.sym} 920 230 0 0 {name=lMIB2e lab=X1}
 C {devices/lab_pin.sym} 920 200 0 0 {name=lMIB2b lab=INBN}
 T {LOAD CURRENT MIRROR} 0 340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBM1 L=4 W=13 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBM1 L=4 W=13 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=lMBM1t lab=SBM1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=lMBM1g lab=VTAIL}
 C {devices/lab_pin.sym} 20 430 0 0 {name=lMBM1e lab=X1}
@@ -80,7 +80,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 400 0 0 {name=RBM1 L=60.0 model=res_hi
 C {devices/lab_pin.sym} 300 370 0 0 {name=lRBM1p lab=VDD}
 C {devices/lab_pin.sym} 300 430 0 0 {name=lRBM1m lab=SBM1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lRBM1b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MBM2 L=4 W=13 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MBM2 L=4 W=13 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=lMBM2t lab=SBM2}
 C {devices/lab_pin.sym} 580 400 0 0 {name=lMBM2g lab=VTAIL}
 C {devices/lab_pin.sym} 620 430 0 0 {name=lMBM2e lab=X2}
