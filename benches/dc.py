@@ -37,19 +37,30 @@ def unit_nodes(netlist):
     return names
 
 
-def load_diode(netlist):
-    """MLN1 of the fdda schematic as a diode from node X to ground, for the replica."""
+FINGER_CHAIN = ("XMLN1A", "XRLN1A", "XRSLN1A", "XMSLN1A")   # finger, its two resistor segments, the switch
+
+
+def load_finger(netlist):
+    """MLN1's first finger of the fdda schematic with its source resistors and switch, diode from X to ground.
+
+    The lines are copied as the schematic sizes them, with X1 as X, VSS as ground and
+    T4 left as a node for the replica to drive.
+    """
     cell = re.search(r"^\.subckt\s+fdda\b.*?^\.ends", netlist, re.M | re.S | re.I)
     if cell is None:
         raise ValueError("the netlist has no fdda")
-    device = re.search(r"^XMLN1\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)(?=^[^+])", cell.group(0),
-                       re.M | re.S | re.I)
-    if device is None:
-        raise ValueError("the fdda has no XMLN1")
-    drain, gate, source, bulk, rest = device.groups()
-    if not (drain == gate and source == bulk == "VSS"):
-        raise ValueError(f"XMLN1 is not a diode to VSS: {drain} {gate} {source} {bulk}")
-    return "xmln X X 0 0 " + rest.strip() + "\n"
+    lines = []
+    for name in FINGER_CHAIN:
+        device = re.search(rf"^{name}\s+(.*?)(?=^[^+])", cell.group(0), re.M | re.S | re.I)
+        if device is None:
+            raise ValueError(f"the fdda has no {name}")
+        lines.append(f"{name.lower()} {device.group(1).strip()}")
+    finger = lines[0].split()
+    if not (finger[1] == finger[2] == "X1" and finger[4] == "VSS"):
+        raise ValueError(f"{FINGER_CHAIN[0]} is not a diode on X1: {' '.join(finger[:5])}")
+    text = "\n".join(lines) + "\n"
+    text = re.sub(r"\bX1\b", "X", text)
+    return re.sub(r"\bVSS\b", "0", text)
 
 
 @dataclass(frozen=True)
@@ -96,8 +107,8 @@ def convert(run, header, netlist, vdd, code, common_mode):
     figures = tester.read_figures(tester.simulate(run, "dc", deck), FIGURES)
 
     # LEAST MLN CURRENT
-    (run / "mln_replica.spice").write_text(f".param vx={figures['x_min_v']}\n")
-    (run / "mln_device.spice").write_text(load_diode(Path(netlist).read_text()))
+    (run / "mln_replica.spice").write_text(f".param vx={figures['x_min_v']}\n.param code={code}\n")
+    (run / "mln_device.spice").write_text(load_finger(Path(netlist).read_text()))
     replica = REPLICA.read_text().replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_DIR", str(run))
     figures.update(tester.read_figures(tester.simulate(run, "mln_replica", replica), ("mln_min_ua",)))
 

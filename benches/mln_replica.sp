@@ -2,14 +2,17 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_DIR/mln_replica.spice
 
-* MLN1 as the fdda schematic sizes it, written out by dc.py, as a diode to ground
+* One MLN finger with its source resistors and switch as the fdda schematic sizes
+* them, written out by dc.py. MLN is three such fingers. TRIM4 of the held code
+* sets the switch.
 vx X 0 {vx}
+vt4 T4 0 {vdd*floor(code/16)}
 .include $SIGNOFF_DIR/mln_device.spice
 
 .control
 set num_threads=1
 op
-let mln_min_ua = -1e6*i(vx)
+let mln_min_ua = -3e6*i(vx)
 echo "mln_min_ua = $&mln_min_ua"
 .endc
 .end

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from dc import load_diode, unit_nodes
+from dc import load_finger, unit_nodes
 
 CASES = Path(__file__).parent / "cases" / "int1_nodes"
 
@@ -30,29 +30,37 @@ def test_netlist_without_int1_fails():
         unit_nodes(".subckt int2_open A B\n.ends int2_open\n")
 
 
-# LOAD DIODE FOR THE MLN REPLICA
-DIODES = Path(__file__).parent / "cases" / "load_diode"
+# LOAD FINGER FOR THE MLN REPLICA
+FINGERS = Path(__file__).parent / "cases" / "load_finger"
 
 
-def test_load_diode_is_taken_from_the_fdda_not_the_cmfb():
-    line = load_diode((DIODES / "joined.spice").read_text())
-    assert line.startswith("xmln X X 0 0 sky130_fd_pr__nfet_01v8_lvt l=2 w=12 nf=2")
-    assert "w=6" not in line and "8.3" not in line
+def test_load_finger_is_taken_from_the_fdda_not_the_cmfb():
+    text = load_finger((FINGERS / "joined.spice").read_text())
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines] == ["xmln1a", "xrln1a", "xrsln1a", "xmsln1a"]
+    assert lines[0].startswith("xmln1a X X SLN1A 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=12")
+    assert "L=28.0" in lines[1] and "L=40.0" in lines[2] and "L=99.0" not in text
+    assert lines[3].startswith("xmsln1a TLN1A T4 0 0") and "w=6" not in text
 
 
-def test_load_diode_keeps_continuation_lines():
-    line = load_diode((DIODES / "continued.spice").read_text())
-    assert "W=12 nf=2" in line and "+ sa=0 sb=0 sd=0 mult=1 m=1" in line
+def test_load_finger_keeps_continuation_lines():
+    text = load_finger((FINGERS / "continued.spice").read_text())
+    assert "+ sa=0 sb=0 sd=0 mult=1 m=1" in text and "L=28.0\n+ mult=1 m=1" in text
 
 
-def test_load_that_is_no_diode_fails():
+def test_load_finger_that_is_no_diode_fails():
     with pytest.raises(ValueError, match="not a diode"):
-        load_diode((DIODES / "not_diode.spice").read_text())
+        load_finger((FINGERS / "not_diode.spice").read_text())
+
+
+def test_load_finger_without_its_switch_fails():
+    with pytest.raises(ValueError, match="no XMSLN1A"):
+        load_finger((FINGERS / "no_switch.spice").read_text())
 
 
 def test_netlist_without_fdda_fails():
     with pytest.raises(ValueError, match="no fdda"):
-        load_diode(".subckt cmfb A B\n.ends\n")
+        load_finger(".subckt cmfb A B\n.ends\n")
 
 
 # COUNTED WINDOWS
