@@ -6,11 +6,11 @@ namespace eval fdda_layout {
     variable pair {w 10 l 1 nf 2}
     variable mirror {w 13 l 4 nf 2}
     variable mirror_resistor 60.0
-    variable finger {w 8 l 2 nf 1}
+    variable finger {w 12 l 2 nf 1}
     # MLP fingers
     variable cross_finger $finger
-    variable finger_resistor 35.0
-    variable switched_resistor 22.0
+    variable finger_resistor 28.0
+    variable switched_resistor 40.0
     variable switch {w 1 l 0.15 nf 1}
     variable upper {w 4 l 4 nf 1}
     variable pcascode {w 4 l 1 nf 1}
@@ -242,11 +242,13 @@ namespace eval fdda_layout {
         set x_ncascode_gate [expr {$x_ncascode + 1.175}]
         set x_ring [expr {$x_ncascode + 0.54 + 0.35 + 0.29}]
 
-        # The resistor row ends in a dummy in the place of a lower segment and
-        # the mirror's resistor, an even number of legs at the kit's pitch.
-        set leg_finger [leg $finger_resistor 2]
-        set height_switched [expr {$switched_resistor + 4.16}]
-        set height_bars [expr {max($leg_finger, $height_switched)}]
+        # Each finger's upper segment is a straight bar over its source column
+        # and its lower segment a two-leg snake beside it. The row ends in a
+        # dummy bar and the mirror's resistor, an even number of legs at the
+        # kit's pitch.
+        set height_finger [expr {$finger_resistor + 4.16}]
+        set leg_switched [leg $switched_resistor 2]
+        set height_bars [expr {max($height_finger, $leg_switched)}]
         set x_dummy_bar [expr {$pitch * $dummy_column - 2.12}]
         set mirror_legs 2
         while {[leg $mirror_resistor $mirror_legs] > $height_bars} {
@@ -418,16 +420,16 @@ namespace eval fdda_layout {
                 set x_gate [expr {$sign * ($edge - 1.425)}]
                 set x_source [expr {$sign * ($edge - 0.28)}]
                 set x_drain [expr {$sign * ($edge - 2.57)}]
-                set x_tap [expr {$sign * ($edge - 1.11)}]
-                set x_switched [expr {$sign * ($edge - 2.12)}]
+                set x_tap [expr {$sign * ($edge - 1.29)}]
+                set x_ground [expr {$sign * ($edge - 2.12)}]
                 set x_switch [expr {$sign * ($edge - 1.2)}]
                 set unit [expr {$kind eq "LP" ? $cross_finger : $finger}]
                 set w [dict get $unit w]
                 device $name nfet_01v8_lvt [fet $unit {*}$gated_below] $x_gate [expr {$y_diff + $w / 2.0 - 0.155}]
-                device R$tag res_high_po_0p35 [list l $leg_finger nx 2 snake 1 guard 0] \
-                    [expr {$sign * ($edge - 0.695)}] [expr {$y_bars + $leg_finger / 2.0}]
-                device RS$tag res_high_po_0p35 [list l $switched_resistor nx 1 guard 0] \
-                    $x_switched [expr {$y_bars + $height_switched / 2.0}]
+                device R$tag res_high_po_0p35 [list l $finger_resistor nx 1 guard 0] \
+                    $x_source [expr {$y_bars + $height_finger / 2.0}]
+                device RS$tag res_high_po_0p35 [list l $leg_switched nx 2 snake 1 guard 0] \
+                    [expr {($x_tap + $x_ground) / 2.0}] [expr {$y_bars + $leg_switched / 2.0}]
                 device MS$tag nfet_01v8 $switch_parameters $x_switch $y_switch
 
                 # Gate and drain
@@ -447,29 +449,29 @@ namespace eval fdda_layout {
                     }
                 }
 
-                # Source to its resistor
-                foreach x [list $x_source $x_tap] {
+                # Source to the top of its upper segment
+                jumper S$tag $x_source [expr {$y_diff + $w - 0.255}] [expr {$y_bars + $height_finger - 1.0}]
+
+                # Tap node: the foot of the upper segment, one head of the lower
+                # segment and the switch drain
+                foreach x [list $x_tap $x_ground] {
                     rect mcon [expr {$x - 0.095}] [expr {$y_bars + 0.09}] [expr {$x + 0.095}] [expr {$y_bars + 2.075}]
                     rect metal1 [expr {$x - 0.125}] [expr {$y_bars + 0.03}] [expr {$x + 0.125}] [expr {$y_bars + 2.135}]
                 }
-                jumper S$tag $x_source [expr {$y_diff + $w - 0.255}] $y_heads
-
-                # Tap node: both segments and the switch drain
-                rect metal1 $x_tap [expr {$y_bars + 0.03}] $x_switched [expr {$y_bars + 0.33}]
+                rect metal1 $x_source [expr {$y_bars + 0.03}] [expr {$x_switch - $sign * 0.6}] [expr {$y_bars + 0.33}]
                 rect metal1 [expr {$x_switch - $sign * 0.22}] [expr {$y_switch - 0.655}] \
                     [expr {$x_switch - $sign * 0.6}] [expr {$y_switch + 0.345}]
                 rect metal1 [expr {$x_switch - $sign * 0.37}] [expr {$y_switch - 0.655}] \
                     [expr {$x_switch - $sign * 0.6}] [expr {$y_bars + 0.33}]
 
-                # Switch source to the VSS strip, gate to T4
+                # Switch source and the lower segment's other head to the VSS
+                # strip, switch gate to T4
                 set x_switch_source [expr {$x_switch + $sign * 0.22}]
                 rect metal1 [expr {$x_switch_source - 0.115}] [expr {$y_ring_high + 0.2}] \
                     [expr {$x_switch_source + 0.115}] [expr {$y_switch - 0.5}]
+                rect metal1 [expr {$x_ground - 0.125}] [expr {$y_ring_high + 0.2}] \
+                    [expr {$x_ground + 0.125}] [expr {$y_bars + 0.33}]
                 reach T4 $x_switch [expr {$y_switch + 0.7}]
-
-                # Lower segment to the top rail
-                rect metal1 [expr {$x_switched - 0.125}] [expr {$y_bars + $height_switched - 2.2}] \
-                    [expr {$x_switched + 0.125}] [expr {$y_top_rail + 0.1}]
             }
         }
 
@@ -485,9 +487,9 @@ namespace eval fdda_layout {
             }
             rect metal1 [expr {$x - 1.26}] [expr {$y_diff - 0.39}] [expr {$x + 1.26}] [expr {$y_diff + 0.145}]
             set x_bar [expr {$sign * $x_dummy_bar}]
-            device RDUM$side res_high_po_0p35 [list l $switched_resistor nx 1 guard 0] \
-                $x_bar [expr {$y_bars + $height_switched / 2.0}]
-            rect metal1 [expr {$x_bar - 0.125}] [expr {$y_bars + $height_switched - 2.2}] \
+            device RDUM$side res_high_po_0p35 [list l $finger_resistor nx 1 guard 0] \
+                $x_bar [expr {$y_bars + $height_finger / 2.0}]
+            rect metal1 [expr {$x_bar - 0.125}] [expr {$y_bars + $height_finger - 2.2}] \
                 [expr {$x_bar + 0.125}] [expr {$y_top_rail + 0.1}]
             set x_tie [expr {$sign * $x_vss}]
             rect metal1 $x_tie [expr {$y_bars + 0.03}] [expr {$x_bar + $sign * 0.125}] [expr {$y_bars + 0.33}]
