@@ -25,7 +25,7 @@ equally wide, and the upper one starts 0.9 um to the right of the lower one, whe
 stub from one row meets a stub from the other between their tracks; the script checks
 this and stops if it happens.
 
-The fdda unit (55.7 um x 54.4 um) is mirror-symmetric, with the side-1 devices on the
+The fdda unit (55.7 um x 64.4 um) is mirror-symmetric, with the side-1 devices on the
 left. Units 2 and 3 are placed mirrored, so along x the four units read ABBA and each
 device's twin has the same centroid. From the pins upward the unit holds:
 
@@ -34,14 +34,16 @@ device's twin has the same centroid. From the pins upward the unit holds:
 * the pairs, each input device in its own n-well with an n-tap ring on its input net,
   and the load mirror MBM beside them with an n-tap strip on VDD;
 * a band of met3 lanes, one a net, which the devices reach through met2 risers;
-* the load row of 16 unit fingers inside a p-tap ring, eight a side in the order MLN,
-  MD, MLP, MD, MLN, MLP, MLN, MD from the centre line outward, so that the centroids of
-  MLN, MLP and MD lie 10.9, 11.4 and 11.9 um from it. A dummy finger with every
-  terminal on VSS closes each end, and the nfet cascode MCN sits beyond it;
+* the load row of 16 unit fingers of 12 um inside a p-tap ring, eight a side in the
+  order MLN, MD, MLP, MD, MLN, MLP, MLN, MD from the centre line outward, so that the
+  centroids of MLN, MLP and MD lie 10.9, 11.4 and 11.9 um from it. A dummy finger with
+  every terminal on VSS closes each end, and the nfet cascode MCN sits beyond it;
 * the 16 switches, one above each finger, on the ring's top strip;
-* the resistor row, with each finger's upper segment (a two-leg snake) and lower
-  segment straight above the finger, a dummy segment at each end, and the mirror's
-  resistor RBM beyond it, under a VSS tap rail.
+* the resistor row under a VSS tap rail. Each finger's upper segment (28 um) is a
+  straight bar over the finger's source column, whose met2 riser reaches the bar's top
+  head. Its lower segment (40 um) is a two-leg snake beside it, with its VSS head
+  dropped to the ring's top strip. A dummy bar closes each end, and the mirror's
+  resistor RBM lies beyond it in two legs.
 
 Every size sits in one block at the top of ``fdda.tcl``. RBM takes as many legs as fit
 the resistor row, and the rows move with the mirror's and the fingers' widths. The
@@ -73,9 +75,10 @@ Checks and figures
 ``signoff run signoff/int1.toml`` gives zero DRC errors in Magic's full rules and the
 kit's KLayout deck, an LVS match of 374 devices and 25 ports, and SIGNOFF PASS with
 the balance row and the planted layout fault (a mirrored unit with its pair B inputs
-crossed) caught. The figures below are from that run on the layout-load branch, with
-the fdda schematic of the unit-finger load, read from the capacitance-only netlist it
-extracts, which every simulation of int1 uses.
+crossed) caught. The figures below are from that run on the extracted layout, with the
+fdda schematic of 12 um load fingers and segments of 28 um and 40 um. The capacitances
+are read from the capacitance-only netlist it extracts, which every simulation of int1
+uses.
 
 .. list-table::
    :header-rows: 1
@@ -85,16 +88,16 @@ extracts, which every simulation of int1 uses.
      - Value
      - Source
    * - int1_open area
-     - 54,914 um2
+     - 57,702 um2
      - signoff, GDS outline (budget 60,000)
    * - outline
-     - 278.8 um x 197.0 um
+     - 278.8 um x 207.0 um
      - layout/plot.py
    * - pair A against pair B Gm, worse of codes 0 and 31
-     - 0.0003 %
-     - extracted, ss_cold (limit 2 %)
+     - 0.0004 %
+     - extracted, tt (limit 2 %)
    * - wiring capacitance, all nets
-     - 3.14 pF
+     - 3.37 pF
      - extracted
    * - OUTP, OUTN to everything besides the MIM devices
      - 575 fF, 576 fF
@@ -103,22 +106,24 @@ extracts, which every simulation of int1 uses.
      - 68, 85, 71, 96 fF
      - extracted
    * - unit 1 load nodes X1, X2
-     - 43.0 fF, 40.6 fF
+     - 50.7 fF, 48.4 fF
      - extracted
    * - inputs INP, INN, FBP, FBN
      - 61, 70, 72, 69 fF
      - extracted, n-wells included
    * - T4, which also gates the 64 switches of the load fingers
-     - 138 fF
+     - 142 fF
      - extracted
 
 With the fault planted, the balance row reads 100 % at every corner. By a hand
 estimate, about 0.3 pF of each output's 0.58 pF is met4 over met3 under the top
 plates, which the capm plate should shield, so the extracted C1 may read up to 4% high.
 We have not corrected for it. The pair sources on the S2 side carry about 20 fF more
-than on the S1 side, mostly the switch drains of the two largest legs. The load nodes
-carry about 17 fF more than in the unit before the unit-finger load, since each X lane
-crosses the unit to reach the other side's MLP gates.
+than on the S1 side, mostly the switch drains of the two largest legs. Each X lane
+crosses the unit to reach the other side's MLP gates, and the load nodes carry about
+8 fF more than with 8 um fingers, mostly to the finger sources and to each other along
+drain and source columns that are 4 um longer. The wider fingers and the taller
+resistor row add 4 um and 6 um to the unit's height, about 2,800 um2 in all.
 
 What is not done
 ----------------
