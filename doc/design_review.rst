@@ -212,3 +212,63 @@ Findings on the revised plan
        the first run's slide.
      - CPU per bench with int1 extracted in the note "CPU time of the benches"; CI's
        wall time in the README.
+
+Findings on the quieter first integrator
+----------------------------------------
+
+The plan to chop int1's load was read against the requirements, the recorded
+figures and the landed circuits. Chopping was set aside and the load was
+source-degenerated instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - blocker
+     - A chopper at fs/2 reverses the load's differential X voltage every clock, so
+       the settling of X no longer cancels between transitions. About -68 dBc of
+       HD3 at an 8% loss, and with the load's offset it folds shaped noise into the
+       band. Neither the DC transfer nor a linear model pole can see it.
+     - No chopper. The load is built from equal unit fingers, each with its own
+       source resistor, and the cascode gate VCN comes from a replica that carries
+       the same resistor.
+     - Transfer and noise benches at every corner on the new load (rows
+       hd3_midsupply and noise), the load bench (rows load_degeneration,
+       headroom_md and headroom_pairs) and the model's sndr row.
+   * - C2
+     - major
+     - A chopper clock that trails the DAC selects by 0.1 ns between its rising and
+       falling delays folds 80 to 100 uVrms of shaped noise into the band, which
+       neither .noise, the model nor the 256-clock count shows.
+     - No clocked element inside the loop filter. The TRIM4 switches of the load
+       are static.
+     - None needed while no clocked element sits inside the loop filter.
+   * - C3
+     - major
+     - The model read one pole from each integrator's Gm lag at 1 MHz, so a net
+       phase lead in int2 (ss_cold) became "no pole".
+     - Each integrator's X element is fitted to its lags at fo and at 1 MHz, a lead
+       goes to the model as a zero, and a fit that misses either lag by more than
+       0.4 degree fails the bench.
+     - Model bench at every corner (prints both lags of both integrators) and
+       pytest cases with a known pole, a known lead and garbled lags
+       (``tests/test_model_blocks.py``).
+   * - C4
+     - major
+     - With the X pole fixed by C_X, a degenerated load lags more at fo, and the lag
+       moves with temperature.
+     - The typical lag goes into the tester's frequency and its spread is counted
+       against the trim rows.
+     - Trim bench at every corner and over the 10 seeds (rows trim_fo,
+       trim_fo_mismatch), which prints the extra phase.
+   * - C5
+     - minor
+     - A model split at a held chopper would leave out the load's flicker noise.
+     - None needed, since there is no chopper.
+     -

@@ -277,11 +277,11 @@ C {devices/lab_pin.sym} 600 730 0 0 {name=lRY2p lab=GY}
 C {devices/lab_pin.sym} 600 790 0 0 {name=lRY2m lab=VBG}
 C {devices/lab_pin.sym} 580 760 0 0 {name=lRY2b lab=VSS}
 T {300 and 500 kohm: 1.6 times VGS, so VBG 0.29 V at code 0 and 0.35 V at code 31 (tt, schematic)} 620 610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=19.7 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=16.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=lRCNp lab=SCN}
 C {devices/lab_pin.sym} 1200 790 0 0 {name=lRCNm lab=TCN}
 C {devices/lab_pin.sym} 1180 760 0 0 {name=lRCNb lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 880 0 0 {name=RSCN L=28.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 880 0 0 {name=RSCN L=31.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 850 0 0 {name=lRSCNp lab=TCN}
 C {devices/lab_pin.sym} 1200 910 0 0 {name=lRSCNm lab=VSS}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=lRSCNb lab=VSS}
