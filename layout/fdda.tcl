@@ -6,11 +6,11 @@ namespace eval fdda_layout {
     variable pair {w 10 l 1 nf 2}
     variable mirror {w 13 l 4 nf 2}
     variable mirror_resistor 60.0
-    variable finger {w 12 l 2 nf 1}
+    variable finger {w 8 l 1 nf 1}
     # MLP fingers
     variable cross_finger $finger
-    variable finger_resistor 28.0
-    variable switched_resistor 40.0
+    variable finger_resistor 24.0
+    variable switched_resistor 44.0
     variable switch {w 1 l 0.15 nf 1}
     variable upper {w 4 l 4 nf 1}
     variable pcascode {w 4 l 1 nf 1}
@@ -235,9 +235,15 @@ namespace eval fdda_layout {
         }
 
         # Load columns, 2.85 um each, numbered from 1 at the centre line; a
-        # dummy column outside them and the nfet cascode beyond it.
+        # dummy column outside them and the nfet cascode beyond it. A finger
+        # sits at its column's outer edge, so that its source column lies under
+        # its upper segment whatever its gate length; its gate and drain are offset
+        # inward from there.
         set dummy_column [expr {[llength $fingers] / 2 + 1}]
-        set x_dummy [expr {$pitch * $dummy_column - 1.425}]
+        set contact_offset [expr {[dict get $finger l] / 2.0 + 0.145}]
+        set gate_inset [expr {0.28 + $contact_offset}]
+        set drain_inset [expr {$gate_inset + $contact_offset}]
+        set x_dummy [expr {$pitch * $dummy_column - $gate_inset}]
         set x_ncascode [expr {$pitch * $dummy_column + 0.135 + 0.54}]
         set x_ncascode_gate [expr {$x_ncascode + 1.175}]
         set x_ring [expr {$x_ncascode + 0.54 + 0.35 + 0.29}]
@@ -285,14 +291,16 @@ namespace eval fdda_layout {
         set mirror_top [expr {$mirror_bottom + $mirror_w}]
         set lower_top [expr {max($y_pair + 3.42, $mirror_top + 0.31)}]
 
-        # Lanes between the pfet rows and the load, under the load's gate pads
+        # Lanes between the pfet rows and the load, and over the load's lower
+        # end. X1 and X2 run 1 um from each other and from DN, the three lanes
+        # that cross most of the unit.
         set y_lanes [expr {ceil(($lower_top + 0.55) * 20.0) / 20.0}]
         set y_vcn $y_lanes
         set y_out [expr {$y_lanes + 0.7}]
         set y_sbm [expr {$y_lanes + 1.4}]
         set y_dn [expr {$y_lanes + 2.1}]
-        set y_x1 [expr {$y_lanes + 2.8}]
-        set y_x2 [expr {$y_lanes + 3.5}]
+        set y_x1 [expr {$y_lanes + 3.5}]
+        set y_x2 [expr {$y_lanes + 4.9}]
         set y_ring_low [expr {$lower_top + 0.65}]
 
         # Every load finger has its diffusion's lower edge at y_diff
@@ -417,9 +425,9 @@ namespace eval fdda_layout {
                 set tag $kind$side$letter
                 set name [expr {$kind eq "D" ? "MD$side$letter" : "M$tag"}]
                 set edge [expr {$pitch * $column}]
-                set x_gate [expr {$sign * ($edge - 1.425)}]
+                set x_gate [expr {$sign * ($edge - $gate_inset)}]
                 set x_source [expr {$sign * ($edge - 0.28)}]
-                set x_drain [expr {$sign * ($edge - 2.57)}]
+                set x_drain [expr {$sign * ($edge - $drain_inset)}]
                 set x_tap [expr {$sign * ($edge - 1.29)}]
                 set x_ground [expr {$sign * ($edge - 2.12)}]
                 set x_switch [expr {$sign * ($edge - 1.2)}]
@@ -481,11 +489,12 @@ namespace eval fdda_layout {
         foreach side {1 2} sign {-1 1} {
             set x [expr {$sign * $x_dummy}]
             device MDUM$side nfet_01v8_lvt $finger_parameters $x [expr {$y_diff + $finger_w / 2.0 - 0.155}]
-            foreach column_x [list [expr {$x - 1.145}] [expr {$x + 1.145}]] {
+            foreach column_x [list [expr {$x - $contact_offset}] [expr {$x + $contact_offset}]] {
                 rect metal1 [expr {$column_x - 0.115}] [expr {$y_diff + 0.045}] \
                     [expr {$column_x + 0.115}] [expr {$y_ring_high + 0.2}]
             }
-            rect metal1 [expr {$x - 1.26}] [expr {$y_diff - 0.39}] [expr {$x + 1.26}] [expr {$y_diff + 0.145}]
+            set strap [expr {$contact_offset + 0.115}]
+            rect metal1 [expr {$x - $strap}] [expr {$y_diff - 0.39}] [expr {$x + $strap}] [expr {$y_diff + 0.145}]
             set x_bar [expr {$sign * $x_dummy_bar}]
             device RDUM$side res_high_po_0p35 [list l $finger_resistor nx 1 guard 0] \
                 $x_bar [expr {$y_bars + $height_finger / 2.0}]
@@ -606,7 +615,6 @@ namespace eval fdda_layout {
             pin VSS $x [expr {$y_bars + 0.18}]
             mcon $x [expr {$y_ring_low + 0.145}]
             via1 VSS $x [expr {$y_ring_low + 0.145}]
-            via1 VSS $x [expr {$y_diff + 0.5 * $finger_w}]
             via1 VSS $x [expr {$y_ring_high + 0.145}]
             via1 VSS $x [expr {$y_bars + 0.18}]
         }
