@@ -292,8 +292,8 @@ namespace eval fdda_layout {
         set lower_top [expr {max($y_pair + 3.42, $mirror_top + 0.31)}]
 
         # Lanes between the pfet rows and the load, and over the load's lower
-        # end. X1 and X2 run 1 um from each other and from DN, the three lanes
-        # that cross most of the unit.
+        # end. X1 and X2 run 1 um from each other and from the DN lanes below,
+        # which cuts the coupling between the load nodes.
         set y_lanes [expr {ceil(($lower_top + 0.55) * 20.0) / 20.0}]
         set y_vcn $y_lanes
         set y_out [expr {$y_lanes + 0.7}]
