@@ -25,7 +25,7 @@ equally wide, and the upper one starts 0.9 um to the right of the lower one, whe
 stub from one row meets a stub from the other between their tracks; the script checks
 this and stops if it happens.
 
-The fdda unit (55.7 um x 64.4 um) is mirror-symmetric, with the side-1 devices on the
+The fdda unit (55.7 um x 56.4 um) is mirror-symmetric, with the side-1 devices on the
 left. Units 2 and 3 are placed mirrored, so along x the four units read ABBA and each
 device's twin has the same centroid. From the pins upward the unit holds:
 
@@ -33,17 +33,21 @@ device's twin has the same centroid. From the pins upward the unit holds:
   each end, on one n-well with a VDD tap strip along its bottom;
 * the pairs, each input device in its own n-well with an n-tap ring on its input net,
   and the load mirror MBM beside them with an n-tap strip on VDD;
-* a band of met3 lanes, one a net, which the devices reach through met2 risers;
-* the load row of 16 unit fingers of 12 um inside a p-tap ring, eight a side in the
-  order MLN, MD, MLP, MD, MLN, MLP, MLN, MD from the centre line outward, so that the
-  centroids of MLN, MLP and MD lie 10.9, 11.4 and 11.9 um from it. A dummy finger with
-  every terminal on VSS closes each end, and the nfet cascode MCN sits beyond it;
+* a band of met3 lanes, one a net, which the devices reach through met2 risers. X1
+  and X2 run over the lower end of the load row, 1 um from each other and from the DN
+  lanes below them;
+* the load row of 16 unit fingers of 8 um at L=1 inside a p-tap ring, eight a side in
+  the order MLN, MD, MLP, MD, MLN, MLP, MLN, MD from the centre line outward. Each
+  finger sits at the outer edge of its 2.85 um column, so that its source column lies
+  under its upper segment, and the centroids of MLN, MLP and MD lie 11.4, 11.9 and
+  12.4 um from the centre line. A dummy finger with every terminal on VSS closes each
+  end, and the nfet cascode MCN sits beyond it;
 * the 16 switches, one above each finger, on the ring's top strip;
-* the resistor row under a VSS tap rail. Each finger's upper segment (28 um) is a
+* the resistor row under a VSS tap rail. Each finger's upper segment (24 um) is a
   straight bar over the finger's source column, whose met2 riser reaches the bar's top
-  head. Its lower segment (40 um) is a two-leg snake beside it, with its VSS head
-  dropped to the ring's top strip. A dummy bar closes each end, and the mirror's
-  resistor RBM lies beyond it in two legs.
+  head. Its lower segment (44 um) is a two-leg snake beside it, with its VSS head
+  dropped to the ring's top strip. The bar sets the row's height. A dummy bar closes
+  each end, and the mirror's resistor RBM lies beyond it in four legs.
 
 Every size sits in one block at the top of ``fdda.tcl``. RBM takes as many legs as fit
 the resistor row, and the rows move with the mirror's and the fingers' widths. The
@@ -76,9 +80,9 @@ Checks and figures
 kit's KLayout deck, an LVS match of 374 devices and 25 ports, and SIGNOFF PASS with
 the balance row and the planted layout fault (a mirrored unit with its pair B inputs
 crossed) caught. The figures below are from that run on the extracted layout, with the
-fdda schematic of 12 um load fingers and segments of 28 um and 40 um. The capacitances
-are read from the capacitance-only netlist it extracts, which every simulation of int1
-uses.
+fdda schematic of 8 um load fingers at L=1 and segments of 24 um and 44 um. The
+capacitances are read from the capacitance-only netlist it extracts, which every
+simulation of int1 uses.
 
 .. list-table::
    :header-rows: 1
@@ -88,16 +92,16 @@ uses.
      - Value
      - Source
    * - int1_open area
-     - 57,702 um2
+     - 55,472 um2
      - signoff, GDS outline (budget 60,000)
    * - outline
-     - 278.8 um x 207.0 um
+     - 278.8 um x 199.0 um
      - layout/plot.py
    * - pair A against pair B Gm, worse of codes 0 and 31
-     - 0.0004 %
+     - 0.0003 %
      - extracted, tt (limit 2 %)
    * - wiring capacitance, all nets
-     - 3.37 pF
+     - 3.22 pF
      - extracted
    * - OUTP, OUTN to everything besides the MIM devices
      - 575 fF, 576 fF
@@ -106,24 +110,31 @@ uses.
      - 68, 85, 71, 96 fF
      - extracted
    * - unit 1 load nodes X1, X2
-     - 50.7 fF, 48.4 fF
+     - 34.0 fF, 34.0 fF
      - extracted
    * - inputs INP, INN, FBP, FBN
      - 61, 70, 72, 69 fF
      - extracted, n-wells included
    * - T4, which also gates the 64 switches of the load fingers
-     - 142 fF
+     - 138 fF
      - extracted
 
 With the fault planted, the balance row reads 100 % at every corner. By a hand
 estimate, about 0.3 pF of each output's 0.58 pF is met4 over met3 under the top
 plates, which the capm plate should shield, so the extracted C1 may read up to 4% high.
 We have not corrected for it. The pair sources on the S2 side carry about 20 fF more
-than on the S1 side, mostly the switch drains of the two largest legs. Each X lane
-crosses the unit to reach the other side's MLP gates, and the load nodes carry about
-8 fF more than with 8 um fingers, mostly to the finger sources and to each other along
-drain and source columns that are 4 um longer. The wider fingers and the taller
-resistor row add 4 um and 6 um to the unit's height, about 2,800 um2 in all.
+than on the S1 side, mostly the switch drains of the two largest legs.
+
+The load nodes carry about a third less wiring capacitance than with 12 um fingers at
+L=2 (50.7 fF and 48.4 fF in the sign-off run of that layout). Each X lane still
+crosses the unit to reach the other side's MLP gates. Of X1's 34.0 fF, 7.0 fF is to
+X2, 6.3 fF to VSS and about 8 fF to the sources of the unit's fingers, and most of the
+rest is to DN and the pairs' nets. A Magic extraction of the unit alone with the X2
+lane left out puts about half of the X1 to X2 coupling at the four MLP fingers, where
+one node's gate lies beside the other's drain. ``signoff extract`` of this layout with
+X1 and X2 on adjacent lanes 0.3 um apart, as before, gave 36.2 fF and 34.3 fF. The
+shorter fingers and resistor row take 8 um off the unit's height, about 2,200 um2 in
+all.
 
 What is not done
 ----------------

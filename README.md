@@ -35,7 +35,7 @@ budget (see "Noise" below). The datasheet is `doc/datasheet.rst`.
 | bias | `xschem/bias.sch` | IBIAS diode, 5-bit binary trimmed mirror, VBG a VGS multiplier below VCM, cascode gates |
 | dac | `xschem/dac.sch` | reference and test-mode transmission gates for one integrator |
 | int1, int2 | `spice/int1.spice`, `spice/int2.spice` | four fdda units (int1) or one (int2), two networks, one cmfb, MIM arrays |
-| int1 layout | `layout/int1.tcl` and one file a block | int1_open drawn in Magic with the kit's generators, 278.8 um x 207.0 um |
+| int1 layout | `layout/int1.tcl` and one file a block | int1_open drawn in Magic with the kit's generators, 278.8 um x 199.0 um |
 | tobera | `spice/tobera.spice` | the modulator with estimated wire loads |
 | tobera_logic | `rtl/tobera_logic.sv` | falling-edge retiming, test-mode sequence with break-before-make on the falling edge, trim register loaded while RST_N is low |
 | model | `model/tobera.sv` | real-number model of the loop filter and comparator around tobera_logic, built by Verilator |
