@@ -6,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tobera import tester
 from tobera.biquad import fit_lowpass, read_ac
+from tobera.readout import ac_extra_phase
 from tobera.trimsearch import compression_fo_error_percent, compression_percent, fo_error_percent
 
 FIT = """\
@@ -131,6 +132,8 @@ def main():
     # The search's rounding error can fall on either side of the target, so the
     # compression term is added to its magnitude, for the fit and the readout alike.
     compression_error = abs(compression_fo_error_percent(compression, tester.TYPICAL_COMPRESSION_PCT))
+    seen_phase = ac_extra_phase(confirmation.prediction.phase_deg, tester.APPLIED_HZ, corner.fo, corner.q,
+                                tester.TARGET_HZ)
     fitted_error = abs(fo_error_percent(corner.fo, tester.TARGET_HZ)) + compression_error
     readout_error = abs(fo_error_percent(confirmation.fo, tester.TARGET_HZ)) + compression_error
     fo_error = max(fitted_error, readout_error)
@@ -140,7 +143,8 @@ def main():
     print(f"fo_khz = {corner.fo / 1e3:.3f}")
     print(f"q = {corner.q:.4f}")
     print(f"extra_phase_deg = {extra_phase:.4f}")
-    print(f"extra_phase_spread_deg = {abs(extra_phase - tester.TYPICAL_EXTRA_PHASE_DEG):.4f}")
+    print(f"ac_extra_phase_deg = {seen_phase:.4f}")
+    print(f"extra_phase_spread_deg = {abs(seen_phase - tester.TYPICAL_EXTRA_PHASE_DEG):.4f}")
     print(f"fo_drift_pct = {abs(fo_error_percent(corner.fo, at_tester.fo)):.4f}")
     print(f"compression_pct = {compression:.4f}")
     print(f"fit_phase_deg = {tester.fitted_phase(corner):.4f}")

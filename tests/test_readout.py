@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tobera.readout import (biquad_phase_deg, centred_pass, clock_source, expected_crossings, plan_edges,
+from tobera.readout import (ac_extra_phase, biquad_phase_deg, centred_pass, clock_source, expected_crossings, plan_edges,
                             read_crossings, read_readings, read_wrdata, readout_fo, transient_readings)
 
 APPLIED = 356.56e3
@@ -163,6 +163,38 @@ def test_extra_phase_is_taken_out_with_its_sign():
     lag = readout_fo(-90.0, APPLIED, 0.88, -2.0, TARGET)
     lead = readout_fo(-90.0, APPLIED, 0.88, 2.0, TARGET)
     assert lag > APPLIED > lead
+
+
+# EXTRA PHASE SEEN BY THE SEARCH
+def test_ac_extra_phase_of_a_known_delay():
+    # A biquad off target with a delay of -3 degrees at TARGET: the phase at APPLIED
+    # gives the delay back, whatever fo and Q are.
+    for fo, q in ((TARGET * 1.02, 0.88), (TARGET * 0.97, 1.2)):
+        phase = crossing_of_model(fo, q, -3.0, TARGET)
+        assert ac_extra_phase(phase, APPLIED, fo, q, TARGET) == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_ac_extra_phase_keeps_its_sign_and_scale():
+    lag = ac_extra_phase(crossing_of_model(TARGET, 0.88, -6.0, TARGET), APPLIED, TARGET, 0.88, TARGET)
+    lead = ac_extra_phase(crossing_of_model(TARGET, 0.88, 3.0, TARGET), APPLIED, TARGET, 0.88, TARGET)
+    assert lag == pytest.approx(-6.0, abs=1e-9) and lead == pytest.approx(3.0, abs=1e-9)
+    assert lag / lead == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_ac_extra_phase_and_readout_agree():
+    # The readout takes out exactly what ac_extra_phase reads, so a part read with its
+    # own extra phase gives its own fo.
+    fo, q = TARGET * 1.015, 0.95
+    phase = crossing_of_model(fo, q, -4.2, TARGET)
+    extra = ac_extra_phase(phase, APPLIED, fo, q, TARGET)
+    assert readout_fo(phase, APPLIED, q, extra, TARGET) == pytest.approx(fo, rel=1e-9)
+
+
+def test_bad_extra_phase_inputs_fail():
+    for arguments in ((float("nan"), APPLIED, TARGET, 0.88, TARGET), (-90.0, APPLIED, 0.0, 0.88, TARGET),
+                      (-90.0, APPLIED, TARGET, -0.88, TARGET), (-90.0, 0.0, TARGET, 0.88, TARGET)):
+        with pytest.raises(ValueError):
+            ac_extra_phase(*arguments)
 
 
 def test_bad_fo_inputs_fail():

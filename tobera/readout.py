@@ -133,6 +133,21 @@ def readout_fo(phase_deg, applied_hz, q, extra_phase_deg, target_hz):
     return applied_hz / ratio
 
 
+def ac_extra_phase(phase_deg, applied_hz, fo_hz, q, target_hz):
+    """Extra phase at target_hz, as a delay, from a phase read at applied_hz on a biquad of fitted fo and Q.
+
+    This is the extra phase that the search and the readout see, so it is what
+    readout_fo and the tester's applied frequency take out. It differs from a fit's
+    delay term wherever the extra phase is not a pure delay.
+    """
+    for name, value in (("applied frequency", applied_hz), ("fo", fo_hz), ("target", target_hz), ("Q", q)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value} is not positive")
+    if not math.isfinite(phase_deg):
+        raise ValueError(f"phase {phase_deg} is not finite")
+    return (phase_deg - biquad_phase_deg(applied_hz / fo_hz, q)) * target_hz / applied_hz
+
+
 # EXPECTED CROSSINGS AND THE EDGE PLAN
 def expected_crossings(phase_deg, offset_v, amplitude_v):
     """Input phases in [0, 360) where V2 = B sin(theta + phi) + V0 rises and falls through zero."""

@@ -22,7 +22,7 @@ STEP = 0.038                        # nominal relative fo step at code 0
 # Means of the trim bench at tt over the nominal run and its 10 mismatch seeds, with
 # int1 extracted (signoff sim signoff/tobera.toml trim --corner tt, codes 15 to 19).
 TYPICAL_COMPRESSION_PCT = 0.54      # pair B of int1 at the full DAC step
-TYPICAL_EXTRA_PHASE_DEG = -3.37     # at fo from the fit's delay term, negative is a lag
+TYPICAL_EXTRA_PHASE_DEG = -3.37     # at fo, as a delay, from the .ac phase at APPLIED_HZ; negative is a lag
 TYPICAL_Q = 0.88
 
 # TARGET
