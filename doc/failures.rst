@@ -83,12 +83,20 @@ HD3 of a degenerated load
 -------------------------
 
 A load with 20 to 30 kohm in the sources of MLN, MLP and MD lowered the noise, but
-the transfer bench gave -46 dBc at tt (scratch runs on netlist variants, schematic). Degenerating MLP alone, to give alpha a
-temperature coefficient against the Gm drift, gave -57 to -64 dBc. The load's output
-current is linear in the pair current only while the diode, the cross-coupled device
-and the mirror share one exponential law, and a source resistor breaks that.
+the transfer bench gave -46 dBc at tt (scratch runs on netlist variants, schematic).
+Degenerating MLP alone gave -57 to -64 dBc. We first took this to mean that source
+degeneration breaks the load's shared law. That account was wrong. The operating
+point of the same kind of variant, rerun for the fourth release, shows two causes:
 
-The load is undegenerated, in weak inversion (W = 12 and 8 um, L = 2 um).
+* MD left saturation. VCN stayed where it was while the resistors raised MD's source,
+  so at code 31 MD sat at 86 mV of VDS against 91 mV of VDSAT.
+* MLN, MLP and MD had fingers of 6, 4.15 and 6 um, which fall in different width
+  bins of the kit model. With their sources degenerated their laws differ, and the
+  load's transfer is no longer linear in the pair current.
+
+The fourth release builds the load from equal unit fingers, each with its own source
+resistor, and takes VCN from a replica of the finger's resistor (note "Noise of the
+first integrator").
 
 Common mode 115 mV low after the load resize
 --------------------------------------------
@@ -194,3 +202,48 @@ planted MLP fault) left the extracted int1 converting nothing, because the devic
 is placed by its centre and its gate row left its track. LVS in
 ``signoff/int1.toml`` catches it and no bench of ``signoff/tobera.toml`` does, so
 the fault patch moves the device up with its width.
+
+Pair headroom with fixed load resistors
+---------------------------------------
+
+With one fixed resistor under each load finger, I R grows with the tail current, 2.3
+times from code 0 to code 31. Enough resistance for k = gm R of 1 at code 0 put
+code 31 at -45 to -62 dBc of HD3 at mid-supply (tt, scratch variants, schematic). The
+operating point at code 31 and 0.3 V input common mode showed pair A at 65 mV of
+VDS against 122 mV of VDSAT, because X sat 117 mV higher.
+
+Each finger's resistor is now split in two, and TRIM4 shorts the lower segment from
+code 16 up, which holds I R within 1.6 to 1 over the codes. A tail unit sourced into
+VBG (MVB, with a second part switched off by TRIM4) lifts VBG with the load's I R,
+by 60 mV from code 0 to code 31 at tt, so the pair sources follow X. The load bench
+then gives at least 56 mV for both pairs at code 31 at every corner.
+
+Extra phase of the 12 um load fingers
+-------------------------------------
+
+With load fingers of W = 12 um, L = 2 um, the trim bench at tt gave an extra phase of
+-14.6 degrees in the test mode against -3.4 degrees for the third release, and a
+fitted fo error of 5.3% (schematic). The model bench read int1's Gm lag at fo as
+8.6 degrees at tt and 9.3 at ff_hot. The degenerated load's differential conductance
+is gm (1 - alpha) / (1 + k), and the fingers had three times the third release's gate
+area on X. Fingers of W = 8 um, L = 1 um have a third of that area and give 3.9 degrees
+at ff_hot (model bench, schematic), and their deeper weak inversion keeps k at 1.03 at
+ff_hot.
+
+Degeneration below 1 at ff_hot
+------------------------------
+
+With 57 kohm a finger at codes 0 to 15 the load bench gave k = 0.84 at ff_hot, code
+0 (schematic), since gm/I falls with temperature and the resistors are at their low
+corner there. The segments are now 24 and 44 um (68 kohm at codes 0 to 15), which
+gives 1.03 at ff_hot and 1.33 at ss_cold.
+
+Common-mode margin of int2 with larger MU
+----------------------------------------
+
+MU (and the cmfb diode MUC that it copies) went from W = 2 um, L = 2 um to W = 4 um,
+L = 4 um against its flicker noise, which was 4% of int1's noise power at tt, code
+0. The cmloop bench then gave 53.9 degrees for int2 at ff_hot, below the 55 degree
+limit (schematic), since the gates of MU and MUC load VCMC, the loop's second pole.
+MU and MUC are back at W = 2 um, L = 2 um, which gives 58.7 degrees there and 2%
+more noise at ff_hot, code 0.

@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 920 430 0 0 {name=lMLP2s lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=lMLP2b lab=VSS}
 
 T {LEVEL SHIFT TO VCMC} 1200 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MUC L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MUC L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=lMUCs lab=VDD}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=lMUCg lab=VCMC}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=lMUCd lab=VCMC}

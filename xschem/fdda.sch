@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 1780 3600 0 0 {name=lMSD2Cg lab=T4}
 C {devices/lab_pin.sym} 1820 3630 0 0 {name=lMSD2Ce lab=VSS}
 C {devices/lab_pin.sym} 1820 3600 0 0 {name=lMSD2Cb lab=VSS}
 T {OUTPUT BRANCH} 2600 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 600 0 0 {name=MU1 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 600 0 0 {name=MU1 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 570 0 0 {name=lMU1t lab=VDD}
 C {devices/lab_pin.sym} 2580 600 0 0 {name=lMU1g lab=VCMC}
 C {devices/lab_pin.sym} 2620 630 0 0 {name=lMU1e lab=DP1}
@@ -400,7 +400,7 @@ C {devices/lab_pin.sym} 2580 840 0 0 {name=lMCN1g lab=VCN}
 C {devices/lab_pin.sym} 2620 870 0 0 {name=lMCN1e lab=DN1}
 C {devices/lab_pin.sym} 2620 840 0 0 {name=lMCN1b lab=VSS}
 T {nfet cascode, gate at VCN from the bias cell's replica of the load finger} 2640 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 600 0 0 {name=MU2 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 600 0 0 {name=MU2 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2920 570 0 0 {name=lMU2t lab=VDD}
 C {devices/lab_pin.sym} 2880 600 0 0 {name=lMU2g lab=VCMC}
 C {devices/lab_pin.sym} 2920 630 0 0 {name=lMU2e lab=DP2}
