@@ -94,7 +94,11 @@ foreach code 0 31
   alterparam vd = 0
   reset
   op
-  let alpha = @m.xint2.xopen.xunit1.xmlp1.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xint2.xopen.xunit1.xmln1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  * Equal fingers with equal source resistors, so the ratio of their gm is the
+  * ratio of their degenerated transconductances.
+  let cross = @m.xint2.xopen.xunit1.xmlp1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xint2.xopen.xunit1.xmlp1b.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let diode = @m.xint2.xopen.xunit1.xmln1a.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xint2.xopen.xunit1.xmln1b.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xint2.xopen.xunit1.xmln1c.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let alpha = cross/diode
   let enhancement = 1/(1-alpha)
   echo "enhancement_code$code = $&enhancement"
 end
