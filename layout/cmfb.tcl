@@ -67,7 +67,7 @@ namespace eval cmfb {
         # contact columns and gate pads from the lower-left corner.
         set mc_w 2.96;  set mc_h 6.84
         set mt_w 5.96;  set mt_h 3.84
-        set muc_w 10.25; set muc_h 3.84
+        set muc_w 3.96; set muc_h 3.84
         set mln_w 3.96; set mln_h 7.79
         set mlp_w 3.96; set mlp_h 5.79
         set mdc_w 6.25; set mdc_h 6.04
@@ -123,7 +123,7 @@ namespace eval cmfb {
         device MC4 pfet_01v8_lvt $x_mc4 $prow_y {*}$mc_args
         device MC3 pfet_01v8_lvt $x_mc3 $prow_y {*}$mc_args
         device MT1 pfet_01v8 $x_mt1 $prow_y w 2 l 4 nf 1 guard 1 topc 0 botc 1 viagt 100
-        device MUC pfet_01v8_lvt $x_muc $prow_y w 2 l 4 nf 2 guard 1 topc 0 botc 1 viagt 100
+        device MUC pfet_01v8_lvt $x_muc $prow_y w 2 l 2 nf 1 guard 1 topc 0 botc 1 viagt 100
         device MT2 pfet_01v8 $x_mt2 $prow_y w 2 l 4 nf 1 guard 1 topc 0 botc 1 viagt 100
         rect nwell [expr {$x_mt1 + $mt_w}] $prow_y $x_muc [expr {$prow_y + $mt_h}]
         rect nwell [expr {$x_muc + $muc_w}] $prow_y $x_mt2 [expr {$prow_y + $mt_h}]
@@ -149,9 +149,8 @@ namespace eval cmfb {
         set mt1_s [expr {$x_mt1 + $mt_w - $column}]
         set mt2_s [mirror $mt1_s]
         set mt2_d [mirror $mt1_d]
-        set muc_d [expr {$x_muc + $muc_w / 2.0}]
-        set muc_s1 [expr {$x_muc + $column}]
-        set muc_s2 [expr {$x_muc + $muc_w - $column}]
+        set muc_d [expr {$x_muc + $column}]
+        set muc_s [expr {$x_muc + $muc_w - $column}]
         set mc_top [expr {$prow_y + $pdiff_y + 5}]
         set mt_top [expr {$prow_y + $pdiff_y + 2}]
         set pgate [expr {$prow_y + $pgate_y}]
@@ -194,14 +193,13 @@ namespace eval cmfb {
         # The ring top strips of MT1, MUC and MT2 form one VDD bus with the sources.
         set vdd_bus [expr {$prow_y + $mt_h - 0.265}]
         rect m1 [expr {$x_mt1 + 0.29}] [expr {$vdd_bus - 0.115}] [expr {$x_mt2 + $mt_w - 0.29}] [expr {$vdd_bus + 0.115}]
-        foreach column_x [list $mt1_s $muc_s1 $muc_s2 $mt2_s] {
+        foreach column_x [list $mt1_s $muc_s $mt2_s] {
             rect m1 [expr {$column_x - 0.115}] [expr {$mt_top - 0.1}] [expr {$column_x + 0.115}] $vdd_bus
         }
 
         # MUC DIODE
-        # Two fingers with their drain in the middle, whose foot joins both gate pads
-        set muc_g $muc_d
-        rect m1 [expr {$muc_d - 0.35}] [expr {$pgate - 0.115}] [expr {$muc_d + 0.35}] [expr {$prow_y + $pdiff_y + 0.4}]
+        set muc_g [expr {$x_muc + $muc_w / 2.0}]
+        rect m1 [expr {$muc_d - 0.115}] [expr {$pgate - 0.115}] [expr {$muc_d + 0.35}] [expr {$prow_y + $pdiff_y + 0.4}]
 
         # SOURCE NODES S1 AND S2
         foreach column_x [list $mc1_s $mc2_s $mc4_s $mc3_s] {

@@ -12,7 +12,7 @@ namespace eval fdda_layout {
     variable finger_resistor 24.0
     variable switched_resistor 44.0
     variable switch {w 1 l 0.15 nf 1}
-    variable upper {w 4 l 4 nf 1}
+    variable upper {w 2 l 2 nf 1}
     variable pcascode {w 4 l 1 nf 1}
     variable ncascode {w 2 l 0.5 nf 1}
 
@@ -215,7 +215,6 @@ namespace eval fdda_layout {
         set tail_column [expr {[dict get $tail l] / 2.0 + 0.145}]
         set pcascode_column [expr {[dict get $pcascode l] / 2.0 + 0.145}]
         set upper_column [expr {[dict get $upper l] / 2.0 + 0.145}]
-        set row_edge [expr {$x_upper + [span $upper] / 2.0 + 0.18}]
 
         # The pairs in their own wells and the load mirror beside them. The
         # mirror's drain and its source strap rise where the load row has a
@@ -263,9 +262,13 @@ namespace eval fdda_layout {
         set leg_mirror [leg $mirror_resistor $mirror_legs]
         set x_mirror_bar [expr {$x_dummy_bar + 1.11}]
         set x_mirror_end [expr {$x_mirror_bar + 0.83 * ($mirror_legs - 1)}]
-        set x_supply [expr {$x_upper + $upper_column}]
         set x_vss [expr {$pitch * $dummy_column - 2.57}]
         set x_t4 [expr {$x_vss + 1.02}]
+
+        # VDD rises midway between the SBM riser and the cascode's DN riser, and
+        # the tail row's well and tap strip reach out to it.
+        set x_supply [expr {($x_mirror_bar + $x_ncascode - 0.395) / 2.0}]
+        set row_edge [expr {max($x_upper + [span $upper] / 2.0, $x_supply + 0.145) + 0.18}]
 
         set half [expr {max($x_mirror_end + 0.175 + 0.46, $x_ncascode_gate + 0.16, $x_ring + 0.29) + 0.05}]
         set centre $half
@@ -332,8 +335,12 @@ namespace eval fdda_layout {
         device MTB1 pfet_01v8 [fet $tail {*}$gated_above] $x_tail_b $y_row
         device MCP1 pfet_01v8_lvt [fet $pcascode {*}$gated_above] -$x_pcascode $y_row
         device MCP2 pfet_01v8_lvt [fet $pcascode {*}$gated_above] $x_pcascode $y_row
-        device MU1 pfet_01v8_lvt [fet $upper {*}$gated_above] -$x_upper $y_row
-        device MU2 pfet_01v8_lvt [fet $upper {*}$gated_above] $x_upper $y_row
+
+        # MU is narrower than the rest of the row and shares its top edge, so
+        # that its gate pad lies on the gate row.
+        set y_upper [expr {$y_row + ([dict get $tail w] - [dict get $upper w]) / 2.0}]
+        device MU1 pfet_01v8_lvt [fet $upper {*}$gated_above] -$x_upper $y_upper
+        device MU2 pfet_01v8_lvt [fet $upper {*}$gated_above] $x_upper $y_upper
 
         # Common n-well on VDD with its tap strip along the bottom
         rect nwell -$row_edge 0.7 $row_edge [expr {$y_row + 2.32}]
@@ -344,10 +351,11 @@ namespace eval fdda_layout {
         rect metal1 [expr {0.3 - $row_edge}] [expr {$y_vdd - 0.2}] [expr {$row_edge - 0.3}] [expr {$y_vdd + 0.2}]
 
         # Sources on VDD drop onto the strip
-        set column_bottom [expr {$y_row - 2.18}]
+        set tail_bottom [expr {$y_row - [dict get $tail w] / 2.0 - 0.18}]
+        set upper_bottom [expr {$y_upper - [dict get $upper w] / 2.0 - 0.18}]
         foreach x [list [expr {$x_tail_a + $tail_column}] [expr {$x_tail_b + $tail_column}] \
-                [expr {$x_upper + $upper_column}]] {
-            mirrored metal1 [expr {$x - 0.115}] $y_vdd [expr {$x + 0.115}] [expr {$column_bottom + 0.1}]
+                [expr {$x_upper + $upper_column}]] bottom [list $tail_bottom $tail_bottom $upper_bottom] {
+            mirrored metal1 [expr {$x - 0.115}] $y_vdd [expr {$x + 0.115}] [expr {$bottom + 0.1}]
         }
 
         # MU drain to MCP source
@@ -411,7 +419,7 @@ namespace eval fdda_layout {
             [expr {$x_well_tap + 0.085}] [expr {$mirror_top - 0.2}]
         mirrored metal1 [expr {$x_well_tap - 0.16}] [expr {$mirror_bottom + 0.1}] \
             [expr {$x_well_tap + 0.16}] [expr {$mirror_top - 0.1}]
-        mirrored metal1 $x_well_tap [expr {$y_well_tap - 0.15}] [expr {$x_upper + $upper_column}] [expr {$y_well_tap + 0.15}]
+        mirrored metal1 $x_well_tap [expr {$y_well_tap - 0.15}] $x_supply [expr {$y_well_tap + 0.15}]
 
         # LOAD ROW
         set finger_parameters [fet $finger {*}$gated_below]
@@ -602,13 +610,12 @@ namespace eval fdda_layout {
             pin $out $x_out $y_out
             reach $out $x_out [expr {$y_row - 1.0}]
             reach VCP [expr {$sign * $x_pcascode}] $y_gate_row
-            reach VCMC [expr {$sign * ($x_upper - 1.13)}] $y_gate_row
+            reach VCMC [expr {$sign * ($x_upper - 0.6)}] $y_gate_row
 
             # Supply and VSS risers beside the load row
             set x [expr {$sign * $x_supply}]
             pin VDD $x [expr {$y_bars + 0.18}]
             via1 VDD $x $y_vdd
-            via1 VDD $x [expr {$y_row - 1.0}]
             via1 VDD $x $y_well_tap
             via1 VDD $x [expr {$y_bars + 0.18}]
             set x [expr {$sign * $x_vss}]
@@ -628,7 +635,7 @@ namespace eval fdda_layout {
         set x [expr {-($x_pcascode + $x_upper - $upper_column + $pcascode_column) / 2.0}]
         pin VCP $x $y_vcp
         join_lane VCP $x
-        pin VCMC [expr {1.13 - $x_upper}] $y_gate_row
+        pin VCMC [expr {0.6 - $x_upper}] $y_gate_row
         pin VCN 5.675 $y_vcn
         join_lane VCN 5.675
 
