@@ -30,7 +30,10 @@ left. Units 2 and 3 are placed mirrored, so along x the four units read ABBA and
 device's twin has the same centroid. From the pins upward the unit holds:
 
 * the tail row, with the four tails at the centre and the output branch (MCP, MU) at
-  each end, on one n-well with a VDD tap strip along its bottom;
+  each end, on one n-well with a VDD tap strip along its bottom. MU (W=2 L=2) is half
+  as tall as the other devices and shares their top edge, where the gate pads lie.
+  The VDD riser stands beyond it, midway between the SBM and DN risers of the load
+  row, and the well and the strip reach out to it;
 * the pairs, each input device in its own n-well with an n-tap ring on its input net,
   and the load mirror MBM beside them with an n-tap strip on VDD;
 * a band of met3 lanes, one a net, which the devices reach through met2 risers. X1
@@ -54,10 +57,10 @@ the resistor row, and the rows move with the mirror's and the fingers' widths. T
 script records every piece of met2 with its net and stops where two nets come closer
 than 0.14 um.
 
-* The cmfb (43.0 um x 20.0 um) places its four detector pfets in own wells in the
-  order MC1 MC2 MC4 MC3, mirrored about the centre. MUC, a copy of MU, is drawn as two
-  fingers of 2 um with its drain between them, so that it keeps the tails' height and
-  their ring tops still form the VDD bus.
+* The cmfb (36.7 um x 20.0 um) places its four detector pfets in own wells in the
+  order MC1 MC2 MC4 MC3, mirrored about the centre. MUC, a copy of MU, is one finger
+  of 2 um, as tall as the tails beside it, so that their ring tops still form the VDD
+  bus.
 * Each degen1 (53.9 um x 64.8 um) holds its six resistors as kit snakes side by side
   at the generator's pitch inside one guard ring, with the switches in a row above.
   Extracted lengths agree with the schematic within 0.03 um a leg.
@@ -92,7 +95,7 @@ simulation of int1 uses.
      - Value
      - Source
    * - int1_open area
-     - 55,472 um2
+     - 55,471 um2
      - signoff, GDS outline (budget 60,000)
    * - outline
      - 278.8 um x 199.0 um
@@ -101,10 +104,10 @@ simulation of int1 uses.
      - 0.0003 %
      - extracted, tt (limit 2 %)
    * - wiring capacitance, all nets
-     - 3.22 pF
+     - 3.21 pF
      - extracted
    * - OUTP, OUTN to everything besides the MIM devices
-     - 575 fF, 576 fF
+     - 575 fF, 575 fF
      - extracted
    * - pair sources SA1, SA2, SB1, SB2
      - 68, 85, 71, 96 fF
