@@ -14,18 +14,50 @@ resistor shows no noise. The figure is an estimate: ngspice has no periodic nois
 analysis, so the DAC's switching and the noise that the bias lines put on the DAC
 current are not in it.
 
-What sets the noise
--------------------
+Degenerated load
+----------------
+
+The third release's load was undegenerated, and its noise was 254 to 267 uVrms at
+code 0 with int1 extracted. A device breakdown of the noise bench at tt, code 0, gave
+36% of the noise power to the thermal noise of MLN and MLP and 30% to their flicker
+noise. The fourth release degenerates the load:
+
+* MLN, MLP and MD are 3, 2 and 3 equal unit fingers (nfet_01v8_lvt, W = 8 um,
+  L = 1 um), so alpha is exactly 2/3 and the three share one current law. The gm_cm
+  bench reads an enhancement of 3.00 at every corner and both codes.
+* Each finger has its own poly resistor in two segments, 24 and 44 um of
+  res_high_po_0p35. From code 16 up, TRIM4 shorts the lower segment, so I R stays
+  within 1.6 to 1 over the codes while k = gm R stays at least 1 at code 0.
+* VCN comes from a replica of the finger's resistor at a tail unit's current, so MD's
+  drain follows X. A tail unit sourced into VBG (half of it switched off by TRIM4)
+  lifts VBG and the pair sources with the load's I R.
+* The tails went to four times the area at the same W/L (W = 4 um, L = 8 um), and MBM
+  to W = 13 um in two fingers with 60 um of resistor.
+
+The load bench (``benches/load.sp``, in int2's unit, which keeps the schematic's
+device names) prints k at code 0 and the headroom of MD and of both pairs at codes 15
+and 31. The degeneration divides the load's flicker current power by (1 + k)^2 and
+brings its thermal part down, but adds the resistors' own thermal noise.
+
+On the schematic at tt, code 0, the noise bench gives 157 uVrms, and the breakdown by
+device puts 17% of the power in the load's thermal noise, 13% in its flicker noise,
+23% in the load's resistors, 6% in RBM, 14% in the tails, 7% in MBM and 6% in the
+pair degeneration (``signoff sim signoff/tobera.toml noise --corner tt --schematic``,
+summed from the noise plot's leaves). No single device dominates any more, so the
+noise now falls only with int1's power, as in the analysis below.
+
+What set the noise of the third release
+---------------------------------------
 
 About 90% of the first cut's noise was flicker noise of the load (MLN, MLP, MD),
 referred to the input through pair A's degenerated Gm. Three things bound what the
 load may be:
 
 * The output current is exactly linear in the pair current only while MLN, MLP
-  and MD follow the same exponential law. With the diode current x and the
+  and MD follow the same law. With the diode current x and the
   cross-coupled current alpha x, the two sides solve to x = A/(1+alpha) + d/(1-alpha),
-  so any source degeneration or strong inversion in the load puts distortion
-  straight into the transfer.
+  so any difference between their laws (width bins, or a source resistor under one
+  and not the others) puts distortion straight into the transfer.
 * That linear range ends where one MLN cuts off, at (1-alpha)/(1+alpha) = 0.2 of
   the load current A each way. Pair B's full DAC step alone takes most of it, so the
   standing current MBM must stay.
@@ -37,8 +69,8 @@ falls only as 1/Gm_A, that is as the power of int1. We estimate that 110 uV at c
 0 would take five to six times int1's present power, (258/110)^2 with the units
 replicated so that flicker falls too, well past the 250 uW limit.
 
-Attempts
---------
+Attempts of the second release
+------------------------------
 
 All figures are from the schematic netlists at 27 C and 1.8 V unless a corner is
 named. The scratch runs used netlist variants typed out by a short script from
@@ -77,7 +109,8 @@ then drawn in the schematics and rerun with the project's own benches.
      - 186
      - -46.4
      - -5.6
-     - degenerated load breaks the exponential law, HD3 far over budget
+     - HD3 far over budget; the fourth release found the causes in MD's headroom and
+       the fingers' width bins (note "Design failures", section "HD3 of a degenerated load")
    * - 4: load W=12/8 L=2, MBM with 33 or 67 kohm, D near 7, 50 or 100 kohm under
        each tail, pairs W=20 L=2, VBG from the first cut's replica or from VCM
      - 224 to 240
@@ -97,7 +130,50 @@ then drawn in the schematics and rerun with the project's own benches.
      - -2.9
      - HD3 over budget at ss_cold
 
-The limit of 110 uV is missed by the drawn design (figures in the README and in
+Attempts of the fourth release
+------------------------------
+
+The runs below are scratch variants typed out by a script from the landed schematics
+and run with ``signoff sim`` at tt on the schematic, unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Variant
+     - Noise, code 0 / 31 (uV)
+     - HD3 mid CM, code 0 / 31 (dBc)
+     - Outcome
+   * - Unit fingers W = 4 um, L = 2 um, 60 kohm a finger, VCN as before
+     - 187 / 118
+     - -84.4 / -45.4
+     - MD at 86 mV of VDS against 91 mV of VDSAT at code 31
+   * - Same, VCN raised by 90 mV
+     - 187 / 118
+     - -108.6 / -54.0
+     - pair A at 65 mV of VDS against 122 mV of VDSAT at code 31, 0.3 V input
+   * - W = 8 um, L = 2 um, 44 kohm, VCN raised
+     - 185 / 113
+     - -81.4 / -76.7
+     - k = 0.7 at code 0, below the budget
+   * - Same with 70 kohm at codes 0 to 15 and 50 kohm above (TRIM4)
+     - 175 / 114
+     - -87.2 / -69.2
+     - code 31 over budget without the VBG lift, -76.1 with 60 mV of lift
+   * - W = 12 um, L = 2 um, 28 and 40 um segments, lift, tails and MU at four times the area
+     - 149 / 102
+     - -100.2 / -91.7
+     - trim bench: extra phase -14.6 degrees, fitted fo error 5.3% at tt
+   * - W = 8 um, L = 1 um, 24 and 44 um segments (the design)
+     - 157 / 116
+     - -95.8 / -81.8
+     - 136 to 172 uV at code 0 over the corners; headroom and k budgets met at code 31
+
+The limit of 110 uV is missed by the design of the fourth release at code 0 at every
+corner (136 to 172 uVrms on the schematic), and met only near code 31. What the loop
+needs is the noise at the trimmed code, which the model bench takes from .noise.
+
+The limit of 110 uV is missed by the third release's drawn design (figures in the README and in
 ``signoff/pending``), and the analysis above shows that sizing alone cannot reach it
 with alpha = 2/3, D near 7 and the power limit. Chopping int1 removes the flicker
 part only, which is about half of the noise power at code 0.
