@@ -247,3 +247,91 @@ L = 4 um against its flicker noise, which was 4% of int1's noise power at tt, co
 limit (schematic), since the gates of MU and MUC load VCMC, the loop's second pole.
 MU and MUC are back at W = 2 um, L = 2 um, which gives 58.7 degrees there and 2%
 more noise at ff_hot, code 0.
+
+Held-code drift of the degenerated load
+---------------------------------------
+
+With unit fingers alpha has no temperature coefficient, and with the code held from
+27 C and 1.8 V the test-mode fo moved by 5.7% at ss_cold and by -4.5% at ff_hot. The
+runs below used a scratch copy of the trim bench that keeps the code search and the
+two biquad fits and leaves out the compression deck and the confirming transient
+(``signoff sim`` with that bench on a scratch configuration, ``--corner
+ss_cold,ff_hot --schematic --samples 0``, one folder a run). So the fo error in the
+table is the fitted error alone, without the compression term and the readout. All
+figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 18 18 20
+
+   * - Run
+     - Variant
+     - Drift, ss_cold / ff_hot (%)
+     - fo error, ss_cold / tt / ff_hot (%)
+     - Outcome
+   * - 0
+     - design of the fourth release
+     - 5.74 / -4.46
+     - 6.41 / not run / 1.53
+     - trim_fo missed at ss_cold
+   * - 1
+     - MLP in four fingers with 66 and 85 um segments, MLN and MD as before
+     - 4.65 / -3.71
+     - 6.94 / not run / 0.85
+     - dropped
+   * - 2
+     - trimmed mirror fed from a degenerated copy of IBIAS (bias cell)
+     - 2.08 / -2.94
+     - 2.42 / 1.25 / 1.76
+     - taken
+
+Run 1 gives MLP a larger k than MLN, so that alpha would rise with temperature. The
+enhancement reads 2.83 to 3.22 over the corners (operating point of int2's unit, codes
+20 and 8). The gain in drift is small because k itself hardly moves with temperature.
+The fingers sit in moderate inversion (gm/I of 20 to 28 /V), and their current rises
+by 8% from -40 C to 27 C at ss, so k of MLN falls only from 0.72 to 0.69 there.
+Four MLP fingers also raised the extra phase at ff_hot from -6.3 to -9.2 degrees.
+
+Run 2 makes every current taken from VTAIL rise with temperature. In the bias cell,
+256 units under 110 um of res_high_po_0p35 copy IBIAS and feed a 16-unit diode, which
+the trimmed mirror copies in place of IBIAS's own diode. At 27 C the tails stay within
+0.1% of a plain copy at tt, and the tail current still spans 2.27 to 1 from code 0 to
+code 31. At tt the tail diode carries 16% less at -40 C and 1.62 V and 9% more at 85 C
+and 1.98 V than at 27 C and 1.8 V. The fingers are untouched, so the enhancement stays
+3.00 at every corner (operating point of int2's unit). The load, noise and transfer
+benches ran on the same scratch configuration for run 0 and run 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure at ss_cold / tt / ff_hot
+     - Run 0
+     - Run 2
+   * - k at code 0
+     - 1.33 / 1.17 / 1.03
+     - 1.12 / 1.17 / 1.16
+   * - MD headroom at code 31 (mV)
+     - 157 / 182 / 183
+     - 135 / 182 / 210
+   * - Pair headroom at code 31 (mV)
+     - 56 / 76 / 103
+     - 61 / 76 / 99
+   * - Noise at code 0 (uV)
+     - 140.8 / 161.0 / 175.3
+     - 138.9 / 161.0 / 176.1
+   * - HD3 at mid-supply, worse code (dBc)
+     - -76.4 / -81.8 / -75.0
+     - -72.5 / -81.7 / -84.6
+
+The held-code drift still misses the 1% budget, and the fo error at ss_cold is near
+2.5% before the compression term. Gm of int2's unit goes as the 0.22 power of the
+tail current, so the tails alone would have to rise by about 0.4%/K. The copy gives
+0.27%/K below 27 C and 0.15%/K above, and twice its units moved the drift by under
+0.5% in the operating-point estimate, so the rest has to come from elsewhere. An
+operating-point estimate points at the load resistors. With 60% of each MLN and MD
+segment and of the VCN replica in n-diffusion (res_generic_nd, whose tc1 is 1.42e-3
+against 0.51e-3 for the poly), alpha rises with temperature, and Gm of int2's unit
+moved by +1.4% at ss_cold and +0.9% at ff_hot (codes 20 and 8). The diffusion does
+not follow the poly's resistance corners, so the enhancement at 27 C spreads to 2.8
+at ss and 3.5 at ff. This variant has not been run through the trim bench.

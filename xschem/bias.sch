@@ -37,16 +37,46 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=lMB0d lab=IBIAS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lMB0b lab=VDD}
 T {64 units of 78 nA from the 5 uA drawn at IBIAS; same unit as every mirror below} 40 -20 0 0 0.15 0.15 {}
 
+T {TEMPERATURE SHAPING} 2400 -60 0 0 0.3 0.3 {}
+T {The trimmed mirror copies VREF, not IBIAS. VREF's current rises with temperature, which holds the held-code fo against the fall of the pairs' Gm} 2400 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MBS L=4 W=1 nf=1 mult=256 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=lMBSs lab=SBS}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=lMBSg lab=IBIAS}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=lMBSd lab=NS}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=lMBSb lab=VDD}
+T {256 units under RBS carry 1.09, 1.24 and 1.32 uA at -40 C 1.62 V, 27 C 1.8 V and 85 C 1.98 V (tt, schematic)} 2440 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RBS L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=lRBSp lab=VDD}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=lRBSm lab=SBS}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=lRBSb lab=VSS}
+T {sets the tails at 27 C within 0.1% of a plain copy of IBIAS (tt)} 2720 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=lMNSd lab=NS}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=lMNSg lab=NS}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=lMNSs lab=VSS}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=lMNSb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 0 {name=lMNRd lab=VREF}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=lMNRg lab=NS}
+C {devices/lab_pin.sym} 2720 230 0 0 {name=lMNRs lab=VSS}
+C {devices/lab_pin.sym} 2720 200 0 0 {name=lMNRb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MBR L=4 W=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=lMBRs lab=VDD}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=lMBRg lab=VREF}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=lMBRd lab=VREF}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=lMBRb lab=VDD}
+T {16 units at the shaped current give the trimmed mirror's units 78 nA each at 27 C, as MB0 did (tt)} 3040 -20 0 0 0.15 0.15 {}
+
 T {TRIMMED MIRROR} 300 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MBASE L=4 W=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=lMBASEs lab=VDD}
-C {devices/lab_pin.sym} 280 0 0 0 {name=lMBASEg lab=IBIAS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=lMBASEg lab=VREF}
 C {devices/lab_pin.sym} 320 30 0 0 {name=lMBASEd lab=ITR}
 C {devices/lab_pin.sym} 320 0 0 0 {name=lMBASEb lab=VDD}
 T {24 fixed units: fo step near 3.8% at code 0, range 2.1 to 1} 340 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MW0 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=lMW0s lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=lMW0g lab=IBIAS}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lMW0g lab=VREF}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lMW0d lab=W0}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lMW0b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 120 0 0 {name=MS0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -57,7 +87,7 @@ C {devices/lab_pin.sym} 620 120 0 0 {name=lMS0b lab=VDD}
 T {drain switch, on while TRIM0 is high} 640 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MW1 L=4 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=lMW1s lab=VDD}
-C {devices/lab_pin.sym} 880 0 0 0 {name=lMW1g lab=IBIAS}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lMW1g lab=VREF}
 C {devices/lab_pin.sym} 920 30 0 0 {name=lMW1d lab=W1}
 C {devices/lab_pin.sym} 920 0 0 0 {name=lMW1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -67,7 +97,7 @@ C {devices/lab_pin.sym} 920 150 0 0 {name=lMS1d lab=ITR}
 C {devices/lab_pin.sym} 920 120 0 0 {name=lMS1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MW2 L=4 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=lMW2s lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=lMW2g lab=IBIAS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=lMW2g lab=VREF}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=lMW2d lab=W2}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=lMW2b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -77,7 +107,7 @@ C {devices/lab_pin.sym} 1220 150 0 0 {name=lMS2d lab=ITR}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=lMS2b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MW3 L=4 W=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=lMW3s lab=VDD}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=lMW3g lab=IBIAS}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=lMW3g lab=VREF}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=lMW3d lab=W3}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=lMW3b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 120 0 0 {name=MS3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -87,7 +117,7 @@ C {devices/lab_pin.sym} 1520 150 0 0 {name=lMS3d lab=ITR}
 C {devices/lab_pin.sym} 1520 120 0 0 {name=lMS3b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MW4 L=4 W=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=lMW4s lab=VDD}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=lMW4g lab=IBIAS}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=lMW4g lab=VREF}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=lMW4d lab=W4}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=lMW4b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 120 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

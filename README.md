@@ -32,7 +32,7 @@ budget (see "Noise" below). The datasheet is `doc/datasheet.rst`.
 | degen1, degen2 | `xschem/degen1.sch`, `xschem/degen2.sch` | pair degeneration, a base resistor and five legs switched by TRIM, for int1 (shared by its four units) and int2 |
 | cmfb | `xschem/cmfb.sch` | bulk-driven two-pair common-mode detector with its own PPF load, driving VCMC |
 | comparator | `xschem/comparator.sch` | StrongARM latch, NAND SR latch, clock buffer |
-| bias | `xschem/bias.sch` | IBIAS diode, 5-bit binary trimmed mirror, VBG a VGS multiplier below VCM, cascode gates |
+| bias | `xschem/bias.sch` | IBIAS diode, a degenerated copy of it that rises with temperature, 5-bit binary trimmed mirror from that copy, VBG a VGS multiplier below VCM, cascode gates |
 | dac | `xschem/dac.sch` | reference and test-mode transmission gates for one integrator |
 | int1, int2 | `spice/int1.spice`, `spice/int2.spice` | four fdda units (int1) or one (int2), two networks, one cmfb, MIM arrays |
 | int1 layout | `layout/int1.tcl` and one file a block | int1_open drawn in Magic with the kit's generators, 278.8 um x 199.0 um |
