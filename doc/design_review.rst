@@ -217,9 +217,8 @@ Findings on the quieter first integrator
 ----------------------------------------
 
 The plan to chop int1's load was read against the requirements, the recorded
-figures and the landed circuits. Chopping was set aside for a source-degenerated
-load, which was designed, drawn and run, and is not in this release because of its
-held-code fo drift (note "Design failures").
+figures and the landed circuits. Chopping was set aside and the load was
+source-degenerated instead.
 
 .. list-table::
    :header-rows: 1
@@ -236,19 +235,19 @@ held-code fo drift (note "Design failures").
        the settling of X no longer cancels between transitions. About -68 dBc of
        HD3 at an 8% loss, and with the load's offset it folds shaped noise into the
        band. Neither the DC transfer nor a linear model pole can see it.
-     - No chopper. The degenerated load is built from equal unit fingers, each with
-       its own source resistor, and the cascode gate VCN comes from a replica that
-       carries the same resistor.
-     - Transfer, noise and model benches at every corner on the degenerated load
-       (schematic, note "Noise of the first integrator"); not covered in this
-       release's CI, whose load is undegenerated.
+     - No chopper. The load is built from equal unit fingers, each with its own
+       source resistor, and the cascode gate VCN comes from a replica that carries
+       the same resistor.
+     - Transfer and noise benches at every corner on the new load (rows
+       hd3_midsupply and noise), the load bench (rows load_degeneration,
+       headroom_md and headroom_pairs) and the model's sndr row.
    * - C2
      - major
      - A chopper clock that trails the DAC selects by 0.1 ns between its rising and
        falling delays folds 80 to 100 uVrms of shaped noise into the band, which
        neither .noise, the model nor the 256-clock count shows.
-     - No clocked element inside the loop filter. The degenerated load's TRIM4
-       switches are static.
+     - No clocked element inside the loop filter. The TRIM4 switches of the load
+       are static.
      - None needed while no clocked element sits inside the loop filter.
    * - C3
      - major
@@ -269,8 +268,6 @@ held-code fo drift (note "Design failures").
        from .ac at the applied frequency.
      - Trim bench at every corner and over the 10 seeds (rows trim_fo,
        trim_fo_mismatch), which prints the extra phase from the fit and from .ac.
-       The degenerated load's larger lag (5.4 degrees at tt) was seen only on the
-       schematic.
    * - C5
      - minor
      - A model split at a held chopper would leave out the load's flicker noise.

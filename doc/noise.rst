@@ -17,40 +17,37 @@ current are not in it.
 Degenerated load
 ----------------
 
-The load of this release is undegenerated, and its noise is 254 to 267 uVrms at code
-0 with int1 extracted. A device breakdown of the noise bench at tt, code 0, gave 36%
-of the noise power to the thermal noise of MLN and MLP and 30% to their flicker noise.
-We designed, drew and ran a degenerated load against it. Every row held on the
-schematic except the trim rows, whose held-code drift it raised to 4 to 6% (note
-"Design failures", section "Held-code drift of the degenerated load"), so it is not
-in this release. The design was:
+The third release's load was undegenerated, and its noise was 254 to 267 uVrms at
+code 0 with int1 extracted. A device breakdown of the noise bench at tt, code 0, gave
+36% of the noise power to the thermal noise of MLN and MLP and 30% to their flicker
+noise. The fourth release degenerates the load:
 
-* MLN, MLP and MD were 3, 2 and 3 equal unit fingers (nfet_01v8_lvt, W = 8 um,
-  L = 1 um), so alpha was exactly 2/3 and the three shared one current law. The gm_cm
-  bench read an enhancement of 3.00 at every corner and both codes.
-* Each finger had its own poly resistor in two segments, 24 and 44 um of
-  res_high_po_0p35. From code 16 up, TRIM4 shorted the lower segment, so I R stayed
-  within 1.6 to 1 over the codes while k = gm R stayed at least 1 at code 0.
-* VCN came from a replica of the finger's resistor at a tail unit's current, so MD's
-  drain followed X. A tail unit sourced into VBG (part of it switched off by TRIM4)
-  lifted VBG and the pair sources with the load's I R.
-* The tails had four times the area at the same W/L (W = 4 um, L = 8 um), and MBM
-  W = 13 um in two fingers with 60 um of resistor.
+* MLN, MLP and MD are 3, 2 and 3 equal unit fingers (nfet_01v8_lvt, W = 8 um,
+  L = 1 um), so alpha is exactly 2/3 and the three share one current law. The gm_cm
+  bench reads an enhancement of 3.00 at every corner and both codes.
+* Each finger has its own poly resistor in two segments, 24 and 44 um of
+  res_high_po_0p35. From code 16 up, TRIM4 shorts the lower segment, so I R stays
+  within 1.6 to 1 over the codes while k = gm R stays at least 1 at code 0.
+* VCN comes from a replica of the finger's resistor at a tail unit's current, so MD's
+  drain follows X. A tail unit sourced into VBG (half of it switched off by TRIM4)
+  lifts VBG and the pair sources with the load's I R.
+* The tails went to four times the area at the same W/L (W = 4 um, L = 8 um), and MBM
+  to W = 13 um in two fingers with 60 um of resistor.
 
-A load deck in int2's unit printed k at code 0 (1.03 at ff_hot to 1.33 at ss_cold)
-and the headroom of MD (at least 157 mV) and of both pairs at code 31 (at least 56 mV,
-ss_cold). The degeneration divides the load's flicker current power by (1 + k)^2 and
+The load bench (``benches/load.sp``, in int2's unit, which keeps the schematic's
+device names) prints k at code 0 and the headroom of MD and of both pairs at codes 15
+and 31. The degeneration divides the load's flicker current power by (1 + k)^2 and
 brings its thermal part down, but adds the resistors' own thermal noise.
 
-On the schematic at tt, code 0, the noise bench gave 157 uVrms, and the breakdown by
-device put 17% of the power in the load's thermal noise, 13% in its flicker noise, 23%
-in the load's resistors, 6% in RBM, 14% in the tails, 7% in MBM and 6% in the pair
-degeneration (summed from the noise plot's leaves). At the trimmed codes the model
-bench gave 107, 99 and 132 uVrms and an SNDR of 65.0, 65.7 and 63.7 dB at tt, ss_cold
-and ff_hot with 12 um fingers, and with the 8 um fingers of the final design 118 and
-144 uVrms and 64.7 and 63.4 dB at tt and ff_hot (model bench, schematic).
-No single device dominates any more, so that noise falls only with int1's power, as in
-the analysis below.
+On the schematic at tt, code 0, the noise bench gives 157 uVrms, and the breakdown by
+device puts 17% of the power in the load's thermal noise, 13% in its flicker noise,
+23% in the load's resistors, 6% in RBM, 14% in the tails, 7% in MBM and 6% in the
+pair degeneration (``signoff sim signoff/tobera.toml noise --corner tt --schematic``,
+summed from the noise plot's leaves). At the trimmed codes the model bench gave 107, 99
+and 132 uVrms and an SNDR of 65.0, 65.7 and 63.7 dB at tt, ss_cold and ff_hot with
+12 um fingers, and with the 8 um fingers of the design 118 and 144 uVrms and 64.7 and
+63.4 dB at tt and ff_hot (model bench, schematic, before the tail stage of the bias
+cell). No single device dominates any more, so the noise now falls only with int1's power, as in the analysis below.
 
 What set the noise of the third release
 ---------------------------------------
@@ -173,12 +170,11 @@ and run with ``signoff sim`` at tt on the schematic, unless a corner is named.
    * - W = 8 um, L = 1 um, 24 and 44 um segments (the design)
      - 157 / 116
      - -95.8 / -81.8
-     - 136 to 172 uV at code 0 over the corners; headroom and k budgets met at code
-       31; held-code fo drift 5.7% at ss_cold, not taken into the release
+     - 136 to 172 uV at code 0 over the corners; headroom and k budgets met at code 31
 
-The degenerated load misses the limit of 110 uV at code 0 at every corner (136 to
-172 uVrms on the schematic) and meets it only near code 31. What the loop needs is
-the noise at the trimmed code, which the model bench takes from .noise.
+The limit of 110 uV is missed by the design of the fourth release at code 0 at every
+corner (136 to 172 uVrms on the schematic), and met only near code 31. What the loop
+needs is the noise at the trimmed code, which the model bench takes from .noise.
 
 The limit of 110 uV is missed by the third release's drawn design (figures in the README and in
 ``signoff/pending``), and the analysis above shows that sizing alone cannot reach it

@@ -37,16 +37,46 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=lMB0d lab=IBIAS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=lMB0b lab=VDD}
 T {64 units of 78 nA from the 5 uA drawn at IBIAS; same unit as every mirror below} 40 -20 0 0 0.15 0.15 {}
 
+T {TEMPERATURE SHAPING} 2400 -60 0 0 0.3 0.3 {}
+T {The trimmed mirror copies VREF, not IBIAS. VREF's current rises with temperature, which holds the held-code fo against the fall of the pairs' Gm} 2400 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MBS L=4 W=1 nf=1 mult=256 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=lMBSs lab=SBS}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=lMBSg lab=IBIAS}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=lMBSd lab=NS}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=lMBSb lab=VDD}
+T {256 units under RBS carry 1.09, 1.24 and 1.32 uA at -40 C 1.62 V, 27 C 1.8 V and 85 C 1.98 V (tt, schematic)} 2440 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RBS L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=lRBSp lab=VDD}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=lRBSm lab=SBS}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=lRBSb lab=VSS}
+T {sets the tails at 27 C within 0.1% of a plain copy of IBIAS (tt)} 2720 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=lMNSd lab=NS}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=lMNSg lab=NS}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=lMNSs lab=VSS}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=lMNSb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 0 {name=lMNRd lab=VREF}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=lMNRg lab=NS}
+C {devices/lab_pin.sym} 2720 230 0 0 {name=lMNRs lab=VSS}
+C {devices/lab_pin.sym} 2720 200 0 0 {name=lMNRb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MBR L=4 W=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=lMBRs lab=VDD}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=lMBRg lab=VREF}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=lMBRd lab=VREF}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=lMBRb lab=VDD}
+T {16 units at the shaped current give the trimmed mirror's units 78 nA each at 27 C, as MB0 did (tt)} 3040 -20 0 0 0.15 0.15 {}
+
 T {TRIMMED MIRROR} 300 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MBASE L=4 W=1 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=lMBASEs lab=VDD}
-C {devices/lab_pin.sym} 280 0 0 0 {name=lMBASEg lab=IBIAS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=lMBASEg lab=VREF}
 C {devices/lab_pin.sym} 320 30 0 0 {name=lMBASEd lab=ITR}
 C {devices/lab_pin.sym} 320 0 0 0 {name=lMBASEb lab=VDD}
 T {24 fixed units: fo step near 3.8% at code 0, range 2.1 to 1} 340 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MW0 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=lMW0s lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=lMW0g lab=IBIAS}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lMW0g lab=VREF}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lMW0d lab=W0}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lMW0b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 120 0 0 {name=MS0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -57,7 +87,7 @@ C {devices/lab_pin.sym} 620 120 0 0 {name=lMS0b lab=VDD}
 T {drain switch, on while TRIM0 is high} 640 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MW1 L=4 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=lMW1s lab=VDD}
-C {devices/lab_pin.sym} 880 0 0 0 {name=lMW1g lab=IBIAS}
+C {devices/lab_pin.sym} 880 0 0 0 {name=lMW1g lab=VREF}
 C {devices/lab_pin.sym} 920 30 0 0 {name=lMW1d lab=W1}
 C {devices/lab_pin.sym} 920 0 0 0 {name=lMW1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -67,7 +97,7 @@ C {devices/lab_pin.sym} 920 150 0 0 {name=lMS1d lab=ITR}
 C {devices/lab_pin.sym} 920 120 0 0 {name=lMS1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MW2 L=4 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=lMW2s lab=VDD}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=lMW2g lab=IBIAS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=lMW2g lab=VREF}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=lMW2d lab=W2}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=lMW2b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -77,7 +107,7 @@ C {devices/lab_pin.sym} 1220 150 0 0 {name=lMS2d lab=ITR}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=lMS2b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MW3 L=4 W=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=lMW3s lab=VDD}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=lMW3g lab=IBIAS}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=lMW3g lab=VREF}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=lMW3d lab=W3}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=lMW3b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 120 0 0 {name=MS3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -87,7 +117,7 @@ C {devices/lab_pin.sym} 1520 150 0 0 {name=lMS3d lab=ITR}
 C {devices/lab_pin.sym} 1520 120 0 0 {name=lMS3b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MW4 L=4 W=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=lMW4s lab=VDD}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=lMW4g lab=IBIAS}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=lMW4g lab=VREF}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=lMW4d lab=W4}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=lMW4b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 120 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -108,7 +138,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=lMNVd lab=VTAIL}
 C {devices/lab_pin.sym} 580 300 0 0 {name=lMNVg lab=ITR}
 C {devices/lab_pin.sym} 620 330 0 0 {name=lMNVs lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 0 {name=lMNVb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MTD L=4 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=MTD L=8 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=lMTDs lab=VDD}
 C {devices/lab_pin.sym} 880 300 0 0 {name=lMTDg lab=VTAIL}
 C {devices/lab_pin.sym} 920 330 0 0 {name=lMTDd lab=VTAIL}
@@ -128,25 +158,25 @@ C {devices/lab_pin.sym} -20 620 0 0 {name=lMNFg lab=NF}
 C {devices/lab_pin.sym} 20 650 0 0 {name=lMNFs lab=VSS}
 C {devices/lab_pin.sym} 20 620 0 0 {name=lMNFb lab=VSS}
 
-T {VBG sink, 1.56 uA; W = 8 keeps it saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {VBG sink, 3.1 uA; W = 16 keeps it saturated down to about 0.1 V} 940 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MRS L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 730 0 0 {name=lMRSd lab=VBG}
 C {devices/lab_pin.sym} 880 760 0 0 {name=lMRSg lab=NF}
 C {devices/lab_pin.sym} 920 790 0 0 {name=lMRSs lab=VSS}
 C {devices/lab_pin.sym} 920 760 0 0 {name=lMRSb lab=VSS}
 
 T {CASCODE GATES} 1200 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MFC L=4 W=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MFC L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=lMFCs lab=VDD}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=lMFCg lab=IBIAS}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=lMFCg lab=VTAIL}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=lMFCd lab=VCN}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=lMFCb lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 620 0 0 {name=MCND L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 590 0 0 {name=lMCNDd lab=VCN}
 C {devices/lab_pin.sym} 1180 620 0 0 {name=lMCNDg lab=VCN}
-C {devices/lab_pin.sym} 1220 650 0 0 {name=lMCNDs lab=VSS}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=lMCNDs lab=SCN}
 C {devices/lab_pin.sym} 1220 620 0 0 {name=lMCNDb lab=VSS}
-T {narrow and long: VGS of the cascode plus about 0.25 V for MD} 1240 600 0 0 0.15 0.15 {}
+T {narrow and long: VGS of the cascode plus about 0.25 V for MD, above the replica resistor} 1240 600 0 0 0.15 0.15 {}
 T {long lvt diode: VCP near VDD - 1.2 V leaves MU about 0.5 V} 1540 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MCPD L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=lMCPDs lab=VDD}
@@ -261,14 +291,14 @@ C {devices/lab_pin.sym} 1300 1000 0 0 {name=lMJN4g lab=TB4}
 C {devices/lab_pin.sym} 1340 1030 0 0 {name=lMJN4s lab=VSS}
 C {devices/lab_pin.sym} 1340 1000 0 0 {name=lMJN4b lab=VSS}
 T {VBG FROM VCM} 300 440 0 0 0.3 0.3 {}
-T {VBG sits a VGS multiplier below VCM, so the pair sources follow VCM; int1's Gm then moved by 1.2% at most between 1.62 V and 1.98 V at tt. VCM sources about 1.5 uA} 300 470 0 0 0.15 0.15 {}
+T {VBG sits a VGS multiplier below VCM, so the pair sources follow VCM; int1's Gm then moved by 1.2% at most between 1.62 V and 1.98 V at tt. VCM sources 2.2 uA at code 0 and 1.0 uA at code 31 (tt)} 300 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 620 0 0 {name=MYN L=1 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 590 0 0 {name=lMYNd lab=VCM}
 C {devices/lab_pin.sym} 280 620 0 0 {name=lMYNg lab=GY}
 C {devices/lab_pin.sym} 320 650 0 0 {name=lMYNs lab=VBG}
 C {devices/lab_pin.sym} 320 620 0 0 {name=lMYNb lab=VSS}
 T {deep weak inversion: VBG rises from 0.20 V at -40 C to 0.36 V at 85 C (tt), which the pair needs against the drift} 340 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=375.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 620 0 0 {name=RY1 W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 590 0 0 {name=lRY1p lab=VCM}
 C {devices/lab_pin.sym} 600 650 0 0 {name=lRY1m lab=GY}
 C {devices/lab_pin.sym} 580 620 0 0 {name=lRY1b lab=VSS}
@@ -276,4 +306,34 @@ C {sky130_fd_pr/res_high_po.sym} 600 760 0 0 {name=RY2 W=0.35 L=537.47 model=res
 C {devices/lab_pin.sym} 600 730 0 0 {name=lRY2p lab=GY}
 C {devices/lab_pin.sym} 600 790 0 0 {name=lRY2m lab=VBG}
 C {devices/lab_pin.sym} 580 760 0 0 {name=lRY2b lab=VSS}
-T {350 and 500 kohm: 1.7 times VGS, so VBG near 0.28 V at tt} 620 610 0 0 0.15 0.15 {}
+T {300 and 500 kohm: 1.6 times VGS, so VBG 0.29 V at code 0 and 0.35 V at code 31 (tt, schematic)} 620 610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=16.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=lRCNp lab=SCN}
+C {devices/lab_pin.sym} 1200 790 0 0 {name=lRCNm lab=TCN}
+C {devices/lab_pin.sym} 1180 760 0 0 {name=lRCNb lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 880 0 0 {name=RSCN L=31.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=lRSCNp lab=TCN}
+C {devices/lab_pin.sym} 1200 910 0 0 {name=lRSCNm lab=VSS}
+C {devices/lab_pin.sym} 1180 880 0 0 {name=lRSCNb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 880 0 0 {name=MSCN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 850 0 0 {name=lMSCNd lab=TCN}
+C {devices/lab_pin.sym} 1330 880 0 0 {name=lMSCNg lab=T4}
+C {devices/lab_pin.sym} 1370 910 0 0 {name=lMSCNs lab=VSS}
+C {devices/lab_pin.sym} 1370 880 0 0 {name=lMSCNb lab=VSS}
+T {replica of a load finger's source resistor at a tail unit's current, scaled by the finger's share, so DN follows the load's sources over the codes} 1240 950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=MVB L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 610 0 0 {name=lMVBs lab=VDD}
+C {devices/lab_pin.sym} 880 640 0 0 {name=lMVBg lab=VTAIL}
+C {devices/lab_pin.sym} 920 670 0 0 {name=lMVBd lab=VBG}
+C {devices/lab_pin.sym} 920 640 0 0 {name=lMVBb lab=VDD}
+T {a tail unit into VBG takes current from the multiplier as the code rises, so VBG and the pair sources rise with the load's I R} 940 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 640 0 0 {name=MVBS L=8 W=0.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 610 0 0 {name=lMVBSs lab=VDD}
+C {devices/lab_pin.sym} 1030 640 0 0 {name=lMVBSg lab=VTAIL}
+C {devices/lab_pin.sym} 1070 670 0 0 {name=lMVBSd lab=VBS}
+C {devices/lab_pin.sym} 1070 640 0 0 {name=lMVBSb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 760 0 0 {name=MVBW L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 730 0 0 {name=lMVBWs lab=VBS}
+C {devices/lab_pin.sym} 1030 760 0 0 {name=lMVBWg lab=T4}
+C {devices/lab_pin.sym} 1070 790 0 0 {name=lMVBWd lab=VBG}
+C {devices/lab_pin.sym} 1070 760 0 0 {name=lMVBWb lab=VDD}
