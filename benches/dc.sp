@@ -50,7 +50,8 @@ xdut VDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK RST_N TEST TRIM0 TRIM1 TRIM2 TRIM
 cbit BIT 0 20f
 
 .ic v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
-* KLU takes the same steps as the default Sparse 1.3 here and less CPU time.
+* KLU took a tenth less CPU time than the default Sparse 1.3 over 176 clocks at tt.
+* Its steps differ, so single decisions differ as with any change of the numerics.
 .options method=gear reltol=1e-3 klu
 .save v(CLK) v(BIT) v(VCM) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 .save v(vddsrc) v(refpsrc) v(refnsrc) v(cmsrc) i(vdd) i(vrefp) i(vrefn) i(vcm)
