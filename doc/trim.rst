@@ -12,17 +12,19 @@ Search
 ------
 
 The tester applies one frequency to every part, ``APPLIED_HZ`` in
-``tobera/tester.py``, 354.78 kHz. It is the frequency at which a biquad at the
-target fo (368.30 kHz, the loop's 367.3 kHz raised for the typical compression of
-pair B) with the typical Q of 0.88 and the typical extra phase of -3.91 degree
+``tobera/tester.py``, 352.68 kHz. It is the frequency at which a biquad at the
+target fo (368.04 kHz, the loop's 367.3 kHz raised for the typical compression of
+pair B) with the typical Q of 0.90 and the typical extra phase of -4.58 degree
 crosses -90 degrees. The typical extra phase is the one the search itself sees: the
 .ac phase at the applied frequency less the phase of a biquad of the fitted fo and
 Q, as a delay at fo (``ac_extra_phase_deg``). Each typical figure is the mean of the
 trim bench's nominal run and its 10 mismatch seeds at tt with int1 extracted
-(``signoff sim signoff/tobera.toml trim --corner tt``, codes 15 to 19): Q 0.878,
-extra phase -3.911 degree (-3.35 to -4.58), compression 0.536%. In simulation the search reads V2's phase from .ac at that
-frequency, one operating point a code, so each decision only asks whether the
-phase lags more than 90 degrees.
+(``signoff sim signoff/tobera.toml trim --corner tt``, codes 15 to 17): Q 0.897,
+extra phase -4.575 degree (-4.17 to -5.30), compression 0.404%.
+
+In simulation the search reads V2's phase from .ac at that frequency, one operating
+point a code, so each decision only asks whether the phase lags more than 90
+degrees.
 
 Five decisions, MSB first, leave up to one full step of error. A sixth decision
 tests code c+1 at a frequency half a nominal step (3.8%) above the applied one and
@@ -38,7 +40,7 @@ temperature and supply and, where those differ, at the tester's. The delay takes
 the extra phase of the poles above fo, so the fitted fo stands for
 sqrt(Gm1b Gm2a / C1 C2). The fitted fo error against the target has pair B's
 compression error added to its magnitude (``compression_pct`` against the typical
-0.54%).
+0.40%).
 
 Readout
 -------
@@ -99,7 +101,7 @@ first, at the typical Q:
 
     tan(-phi) = x / (Q (1 - x^2)),  x = f / fo
 
-so one degree moves fo by about 1/(2Q) rad, 1.0% at Q = 0.88. The readout's error
+so one degree moves fo by about 1/(2Q) rad, 1.0% at Q = 0.90. The readout's error
 has the same compression term added as the fit's, and ``fo_error_pct`` (the trim
 rows' figure) is the worse of the two.
 

@@ -71,6 +71,12 @@ def test_silent_resistor_is_found(cases):
     assert silent_resistors(read_raw(cases / "noise_known.txt")) == []
 
 
+def test_silent_resistor_with_its_ends_joined_is_not_counted(cases):
+    vectors = read_raw(cases / "noise_silent_resistor.txt")
+    assert silent_resistors(vectors, ["xint2.xopen.xunit1.xrab"]) == []
+    assert silent_resistors(vectors, ["xint2.xopen.xunit1.xra"]) == ["onoise_r.xint2.xopen.xunit1.xrab.rbody_thermal"]
+
+
 def test_garbled_and_short_files_fail(cases):
     with pytest.raises(ValueError, match="garbled"):
         read_raw(cases / "noise_garbled.txt")

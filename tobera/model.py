@@ -495,6 +495,7 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
     (low, mid or high); .ac, .noise and the comparator at mid-supply.
     """
     from tobera import noise, tester, transfer
+    from tobera.netlist import shorted_resistors
 
     if common_mode not in transfer.LEVELS:
         raise ValueError(f"common mode {common_mode!r} is not one of {transfer.LEVELS}")
@@ -528,7 +529,7 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
     # NOISE ESTIMATE
     tester.simulate(run, "model_noise", noise_deck(header, netlist, code, run))
     vectors = noise.read_raw(run / "model_noise.raw")
-    silent = noise.silent_resistors(vectors)
+    silent = noise.silent_resistors(vectors, shorted_resistors(run / "model_noise.sp"))
     if silent:
         raise ValueError(f"poly resistors without noise: {', '.join(silent)}")
     spread = noise.breakdown(vectors)

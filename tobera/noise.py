@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tobera import netlist
+
 CLOCK = 6.4e6
 RECORD = 2**16
 FIRST_BIN = CLOCK / RECORD          # the model's first in-band FFT bin, 97.66 Hz
@@ -166,20 +168,28 @@ def breakdown(vectors, low=FIRST_BIN, high=BAND):
     return Breakdown(integrate(frequency, inoise**2, low, high), tuple(contributions))
 
 
-def silent_resistors(vectors):
-    """Poly resistors whose thermal noise is zero over the whole spectrum."""
+def silent_resistors(vectors, shorted=()):
+    """Poly resistors whose thermal noise is zero over the whole spectrum.
+
+    A resistor whose two ends are one net (the layout's dummies, listed in shorted by
+    instance path) has no noise to give and is not counted.
+    """
+    prefixes = tuple(f"onoise_r.{path}." for path in shorted)
     return sorted(name for name, density in vectors.items()
-                  if name.startswith("onoise_r.") and name.endswith("rbody_thermal") and not np.any(density > 0))
+                  if name.startswith("onoise_r.") and name.endswith("rbody_thermal") and not np.any(density > 0)
+                  and not name.startswith(prefixes))
 
 
 # BENCH POST-PROCESSING
 def report(run, codes=CODES, out=None):
     out = sys.stdout if out is None else out
     run = Path(run)
+    deck = run / "run.sp"
+    shorted = netlist.shorted_resistors(deck) if deck.is_file() else ()
     results = {}
     for code in codes:
         vectors = read_raw(run / f"noise_code{code}.raw")
-        silent = silent_resistors(vectors)
+        silent = silent_resistors(vectors, shorted)
         if silent:
             raise ValueError(f"code {code}: poly resistors without noise: {', '.join(silent)}")
         if not any(name.endswith("rbody_thermal") for name in vectors):

@@ -20,10 +20,10 @@ STEP = 0.038                        # nominal relative fo step at code 0
 
 # TYPICAL PART
 # Means of the trim bench at tt over the nominal run and its 10 mismatch seeds, with
-# int1 extracted (signoff sim signoff/tobera.toml trim --corner tt, codes 15 to 19).
-TYPICAL_COMPRESSION_PCT = 0.54      # pair B of int1 at the full DAC step
-TYPICAL_EXTRA_PHASE_DEG = -3.91     # at fo, as a delay, from the .ac phase at APPLIED_HZ; negative is a lag
-TYPICAL_Q = 0.88
+# int1 extracted (signoff sim signoff/tobera.toml trim --corner tt, codes 15 to 17).
+TYPICAL_COMPRESSION_PCT = 0.40      # pair B of int1 at the full DAC step
+TYPICAL_EXTRA_PHASE_DEG = -4.58     # at fo, as a delay, from the .ac phase at APPLIED_HZ; negative is a lag
+TYPICAL_Q = 0.90
 
 # TARGET
 # The loop wants sqrt(k1) fs / 2 pi with k1 = 0.13 at 6.4 MHz, which holds for pair B's
