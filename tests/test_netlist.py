@@ -21,3 +21,7 @@ def test_missing_include_fails(cases):
 def test_continuation_first_fails():
     with pytest.raises(ValueError, match="continuation"):
         logical_lines("+ a b\n")
+
+
+def test_include_beside_the_deck(cases):
+    assert shorted_resistors(cases / "netlist" / "beside.sp") == ["xtied.x2"]

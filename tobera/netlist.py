@@ -28,8 +28,10 @@ def logical_lines(text):
 def deck_lines(deck, folders=None):
     """The deck's lines with the project's own includes read in place.
 
-    Only files under the project or the deck's own folder are followed, so the kit's
-    model files are left out; a file that is named but missing fails.
+    A relative name is looked up beside the deck and then in the project, as ngspice
+    does from either folder. Only files under the project or the deck's own folder are
+    followed, so the kit's model files are left out, and a file that is named but
+    missing fails.
     """
     deck = Path(deck)
     folders = folders or (ROOT, deck.parent)
@@ -40,7 +42,10 @@ def deck_lines(deck, folders=None):
             lines.append(line)
             continue
         named = Path(match.group(1).strip("'\""))
-        path = named if named.is_absolute() else ROOT / named
+        if named.is_absolute():
+            path = named
+        else:
+            path = next((place / named for place in (deck.parent, ROOT) if (place / named).is_file()), ROOT / named)
         if not any(path.resolve().is_relative_to(folder.resolve()) for folder in folders):
             continue
         if not path.is_file():
