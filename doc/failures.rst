@@ -361,3 +361,22 @@ against 0.51e-3 for the poly), alpha rises with temperature, and Gm of int2's un
 moved by +1.4% at ss_cold and +0.9% at ff_hot (codes 20 and 8). The diffusion does
 not follow the poly's resistance corners, so the enhancement at 27 C spreads to 2.8
 at ss and 3.5 at ff. This variant has not been run through the trim bench.
+
+With int1 extracted, the same tail stage gave fo_error_pct of 0.61% at tt, 2.04% at
+ss_cold and 3.69% at ff_hot (``signoff sim signoff/tobera.toml trim --corner
+tt,ss_cold,ff_hot --samples 0``, full bench, typical part of this release). At ff_hot
+the fit is 2.13% low and the readout 3.69%, since the extra phase there lags the
+typical one by 1.53 degree and the readout takes out only the typical part. The row
+is listed as missed.
+
+Dummy resistors read as silent
+------------------------------
+
+The first model run at ss_cold with the new int1 layout stopped on "poly resistors
+without noise". The eight resistors it named were the dummy bars at the ends of each
+unit's resistor row, whose three terminals are all on VSS, so their thermal noise
+cannot reach the output and .noise gives exactly zero. The check was meant for the
+kit's resistors losing their noise, not for these. It now reads the deck's netlist,
+follows the project's includes and the hierarchy, and leaves out only resistors whose
+two ends are one net (``tobera/netlist.py``). Every other resistor must still show
+noise.

@@ -80,6 +80,7 @@ def draw():
     sheet.text("BULK-DRIVEN FDDA, ONE UNIT", -40, -260, 0.5)
     sheet.text("int1 is four units in parallel, int2 is one. Each pair's degeneration network is placed one level up",
                -40, -210, 0.3)
+    sheet.text("Typed out by xschem/fdda.py. Edit the script and run it again, not this sheet", -40, -170, 0.3)
     for index, (kind, net) in enumerate(PINS):
         sheet.lines.append(f"C {{devices/{kind}.sym}} -400 {-200 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 

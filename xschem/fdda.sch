@@ -6,6 +6,7 @@ S {}
 E {}
 T {BULK-DRIVEN FDDA, ONE UNIT} -40 -260 0 0 0.5 0.5 {}
 T {int1 is four units in parallel, int2 is one. Each pair's degeneration network is placed one level up} -40 -210 0 0 0.3 0.3 {}
+T {Typed out by xschem/fdda.py. Edit the script and run it again, not this sheet} -40 -170 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=INAP}

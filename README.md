@@ -12,10 +12,10 @@ on the tester, in a test mode that turns the two integrators into an OTA-C low-p
 Every block is a transistor-level schematic, the first integrator is drawn in Magic
 and simulated as extracted, and the modulator converts at every corner. A
 real-number SystemVerilog model, fed by block runs at each corner, gives the SNDR,
-which misses its 62 dB limit because the first integrator's noise is about twice its
-budget (see "Noise" below). A source-degenerated load for the first integrator meets
-the SNDR limit on the schematic but moves the trimmed fo with temperature by 4 to 6%,
-so it is not in this release (note "Design failures"). The datasheet is
+which meets its 62 dB limit at every corner with the first integrator's
+source-degenerated load of unit fingers. With the trim code held from 27 C, that
+load moves the test-mode fo by up to 2.9% over temperature, so the trim row misses at
+ff_hot by its readout (listed in `signoff/pending`, note "Design failures"). The datasheet is
 `doc/datasheet.rst`.
 
 ## Block diagram
@@ -31,7 +31,7 @@ so it is not in this release (note "Design failures"). The datasheet is
 
 | Block | Source | Contents |
 |---|---|---|
-| fdda | `xschem/fdda.sch` | one unit: two bulk-driven pairs with split tails, PPF load, cascoded output; the pair sources are ports |
+| fdda | `xschem/fdda.sch`, typed out by `xschem/fdda.py` | one unit: two bulk-driven pairs with split tails, a PPF load of equal unit fingers each with its own source resistor, cascoded output; the pair sources are ports |
 | degen1, degen2 | `xschem/degen1.sch`, `xschem/degen2.sch` | pair degeneration, a base resistor and five legs switched by TRIM, for int1 (shared by its four units) and int2 |
 | cmfb | `xschem/cmfb.sch` | bulk-driven two-pair common-mode detector with its own PPF load, driving VCMC |
 | comparator | `xschem/comparator.sch` | StrongARM latch, NAND SR latch, clock buffer |
