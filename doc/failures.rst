@@ -361,3 +361,86 @@ against 0.51e-3 for the poly), alpha rises with temperature, and Gm of int2's un
 moved by +1.4% at ss_cold and +0.9% at ff_hot (codes 20 and 8). The diffusion does
 not follow the poly's resistance corners, so the enhancement at 27 C spreads to 2.8
 at ss and 3.5 at ff. This variant has not been run through the trim bench.
+
+With int1 extracted and the other blocks on the schematic, the trim bench then gave a
+held-code fo drift of 2.11% at ss_cold and 2.86% at ff_hot, and trim_fo read 2.04% and
+3.69% against its 3% limit (``signoff sim signoff/tobera.toml trim --corner
+ss_cold,ff_hot --samples 0``). At ff_hot the readout sat 1.5% further off than the
+fit, because the extra phase there lagged the typical one by 1.53 degree.
+
+An operating point of the bias cell alone over temperature (scratch deck, schematic)
+shows why the stage rises less above 27 C. MB0 carries 78 nA a unit in moderate
+inversion, with gm/Id of 16.9 /V at -40 C and 12.5 /V at 85 C, so the difference of
+the two gate voltages is not PTAT. The 256 MBS units carry 4.9 nA each in weak
+inversion, where the kit model's subthreshold slope flattens with temperature. At 3 nA
+a unit their VGS falls by 2.13 mV/K below 27 C and by 1.98 mV/K above, while MB0's
+falls by 1.58 and 1.60 mV/K. Deeper weak inversion made it worse, since 1024 units
+under 162 um rose by 9.3% at ff_hot in place of 10.5%. MBS's well tied to its own
+source changed the rise above 27 C by under 0.1%.
+
+The VGS of a pfet at L = 0.5 um falls faster with temperature than that of MB0's unit
+at L = 4 um. At 0.6 uA in a 5 um wide device it falls by 2.0 mV/K from 27 C to 85 C,
+against MB0's 1.6 mV/K, and the difference adds to the rise. MBS is now two units of
+W = 5 um, L = 0.5 um under 60 um of RBS. In both stages every device stays saturated,
+and MNR has the least margin, 379 and 393 mV of VDS above VDSAT at ss_cold. The tail
+figures below are from the same scratch deck (schematic), at code 16 unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - 256 units, 110 um
+     - 2 short units, 60 um
+   * - Tail current at 27 C, 1.8 V, tt (uA)
+     - 3.080
+     - 3.076
+   * - Tail at -40 C, 1.62 V against 27 C, tt (%)
+     - -16.5
+     - -23.3
+   * - Tail at 85 C, 1.98 V against 27 C, tt (%)
+     - +9.3
+     - +16.5
+   * - Tail at ss_cold, code 23, against 27 C (%)
+     - -17.3
+     - -24.7
+   * - Tail at ff_hot, code 9, against 27 C (%)
+     - +10.5
+     - +16.7
+   * - Tail at 27 C, ss and ff against tt (%)
+     - +2.3 / -2.2
+     - -1.2 / +1.1
+   * - Tail span from code 0 to code 31
+     - 2.265
+     - 2.265
+
+The trim bench ran the short units once at ss_cold and ff_hot and once at tt (same
+command, one folder a run, int1 extracted and the other blocks on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure at ss_cold / ff_hot
+     - 256 units, 110 um
+     - 2 short units, 60 um
+   * - Trimmed code
+     - 23 / 9
+     - 24 / 9
+   * - Held-code fo drift (%)
+     - 2.11 / 2.86
+     - 0.60 / 1.45
+   * - Fitted fo error (%)
+     - 1.56 / 2.13
+     - 1.67 / 0.18
+   * - Readout fo error (%)
+     - 2.04 / 3.69
+     - 0.51 / 1.47
+   * - trim_fo (%)
+     - 2.04 / 3.69
+     - 1.67 / 1.47
+
+At tt the short units trim to code 16 with trim_fo at 0.58%, against 0.61% before. The
+extra phase at ff_hot now lags the typical one by 1.25 degree. The tail current at
+27 C follows the process the other way than before, so ss_cold trims one code higher.
+The held-code drift at ff_hot still misses the 1% budget.

@@ -39,17 +39,18 @@ T {64 units of 78 nA from the 5 uA drawn at IBIAS; same unit as every mirror bel
 
 T {TEMPERATURE SHAPING} 2400 -60 0 0 0.3 0.3 {}
 T {The trimmed mirror copies VREF, not IBIAS. VREF's current rises with temperature, which holds the held-code fo against the fall of the pairs' Gm} 2400 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MBS L=4 W=1 nf=1 mult=256 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MBS L=0.5 W=5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=lMBSs lab=SBS}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=lMBSg lab=IBIAS}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=lMBSd lab=NS}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=lMBSb lab=VDD}
-T {256 units under RBS carry 1.09, 1.24 and 1.32 uA at -40 C 1.62 V, 27 C 1.8 V and 85 C 1.98 V (tt, schematic)} 2440 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RBS L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {two units under RBS carry 0.99, 1.24 and 1.41 uA at -40 C 1.62 V, 27 C 1.8 V and 85 C 1.98 V (tt, schematic)} 2440 -20 0 0 0.15 0.15 {}
+T {The units are short because at a fixed current their VGS falls faster with temperature than MB0's, and the difference adds to the rise above 27 C} 2440 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RBS L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=lRBSp lab=VDD}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=lRBSm lab=SBS}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=lRBSb lab=VSS}
-T {sets the tails at 27 C within 0.1% of a plain copy of IBIAS (tt)} 2720 -10 0 0 0.15 0.15 {}
+T {sets the tails at 27 C within 0.3% of a plain copy of IBIAS (tt, schematic)} 2720 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 170 0 0 {name=lMNSd lab=NS}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=lMNSg lab=NS}
