@@ -14,8 +14,9 @@ and simulated as extracted, and the modulator converts at every corner. A
 real-number SystemVerilog model, fed by block runs at each corner, gives the SNDR,
 which meets its 62 dB limit at every corner with the first integrator's
 source-degenerated load of unit fingers. With the trim code held from 27 C, that
-load moves the test-mode fo by up to 2.9% over temperature, so the trim row misses at
-ff_hot by its readout (listed in `signoff/pending`, note "Design failures"). The datasheet is
+load would move the test-mode fo by 4 to 6% over temperature, and a tail current that
+rises with temperature, from a stage in the bias cell, brings it to 1.5% at worst, so
+the trim holds at every corner (note "Design failures"). The datasheet is
 `doc/datasheet.rst`.
 
 ## Block diagram
