@@ -14,14 +14,18 @@ named.
      - CPU
      - Notes
    * - dc
-     - about 12 min
-     - wall time of one run alone: the trim search (18 s) and 608 clocks of the whole
-       modulator, about 1.16 s a clock
+     - about 12 min with 48 settling clocks and Sparse 1.3
+     - the trim search (18 s) and 608 clocks of the whole modulator, about 1.16 s a
+       clock (wall time of one run alone). It now settles for 24 clocks in place of 48
+       before each counted window, 560 clocks in all, and runs with KLU, which took
+       323 s against 359 s of CPU for the default Sparse 1.3 over the same 176-clock
+       deck at tt (both run side by side on a loaded machine)
    * - trim
-     - 494 s a run, 927 s where the readout needs its second transient
-     - search, two biquad fits, the compression op and the confirming transient of
-       199 clocks at reltol 1e-4, about 2.4 s a clock (note "Trim procedure"); the
-       10 seeds took 5774 s for 11 runs
+     - 299 s a run at tt with KLU and the pause, 497 s before
+     - search, two biquad fits, the compression op and the confirming transient at
+       reltol 1e-4. The transient runs with KLU and its clock paused through most of
+       the settling, 169 clocks in place of 199 (note "Trim procedure", section "CPU
+       time", third release's circuit)
    * - model
      - 3 min 56 s
      - search, four block runs (about 3 min of it in the comparator's ramp) and the
@@ -48,6 +52,9 @@ named.
    * - gm_cm
      - 13 s
      - int2 added for the load's gm ratio
+   * - load
+     - not timed alone
+     - operating points of int2's unit at codes 0, 15 and 31, new in this release
    * - cmloop
      - 6 s
      -

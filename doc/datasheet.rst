@@ -101,82 +101,82 @@ Electrical characteristics
      - Source
    * - DC density error, +/-0.3 V differential, 256 clocks
      - at most 0.015
-     - 0.0078
-     - ss_cold
+     - 0.0039
+     - ss_cold, ff_hot
      - extracted
    * - Power at 1.8 V, 27 C, typical
      - at most 250 uW
-     - 211.3 uW
-     - tt, code 18
+     - 213.9 uW
+     - tt, code 16
      - extracted
    * - Start-up after a VDD ramp, common modes within 20 mV
      - at most 10 us
-     - 1.44 us
-     - ss_cold
+     - 13.8 us (missed)
+     - tt, ff_hot
      - extracted
    * - SNDR in 25 kHz, -6 dBFS, mid-supply common mode, after trim
      - at least 62 dB
-     - 59.5 dB (missed)
+     - 63.4 dB
      - ff_hot
      - model, noise from .noise
    * - Same, with the model's noise source off (project row)
      - at least 68 dB
-     - 71.5 dB
+     - 73.3 dB
      - ss_cold
      - model
    * - SQNR of the ideal loop with the corner's k1 and k2
      -
-     - 76.9 dB
-     - ff_hot
+     - 76.1 dB
+     - ss_cold
      - model
    * - Model against transistors, DC density difference
      - at most 0.01
-     - 0.0039 (0.0006 corrected for the window)
+     - 0.0039 (0.0008 corrected for the window)
      - every corner
      - model and extracted
    * - Test-mode fo after trim against target
      - at most 3%
-     - 1.72%
-     - ff_hot, readout
+     - 1.67%
+     - ss_cold, fit
      - extracted
    * - Same, 10 mismatch seeds at tt
      - at most 3%
-     - 2.05%
-     - seed 2, fit
+     - 1.97%
+     - seed 4, readout
      - extracted
    * - Held-code fo drift from 27 C and 1.8 V (project row)
      - at most 1%
-     - 0.98%
+     - 1.45% (missed)
      - ff_hot
      - extracted
    * - First-integrator Gm over input common mode, largest over smallest
      - at most 2.2
-     - 1.56
+     - 1.53
      - ff_hot
      - extracted
    * - Common-mode loop phase margin, int1
      - at least 55 deg
-     - 69.9 deg
+     - 68.6 deg
      - ff_hot
      - extracted
    * - Common-mode loop phase margin, int2
      - at least 55 deg
-     - 61.3 deg
+     - 59.1 deg
      - ff_hot
      - schematic
    * - HD3 at -6 dBFS, mid-supply, two-state transfer (project row)
      - at most -70 dBc
-     - -75.6 dBc
+     - -65.0 dBc (missed)
      - ss_cold, code 31
      - extracted
    * - Input-referred noise, 97.66 Hz to 25 kHz (project row)
      - at most 110 uVrms
-     - 267 uVrms (missed)
+     - 176.6 uVrms (missed)
      - ff_hot, code 0
      - extracted, .noise
    * - Input bulk current per pin, 0.3 V common mode, 85 C (stretch)
      - at most 50 nA
-     - 0.78 nA
+     - 2.90 nA
      - ff_hot
      - extracted
    * - Logic bench around the model, failed checks
@@ -200,18 +200,24 @@ Electrical characteristics
      - hold
      - routed layout
 
-The trimmed codes were 18 (tt), 25 (ss_cold) and 11 (ff_hot). At those codes the
-model's state peaks are 0.342 V per side on V1 and 0.852 V differential on V2 (ff_hot),
-and the dc bench's 0.339 V and 0.837 V (tt), both above the architecture's budgets of
-0.25 V and 0.5 V. The model bench gives the noise of the trimmed code, 185 to 233
-uVrms, which sets the SNDR; the noise row holds the worse of codes 0 and 31.
+The trimmed codes were 16 (tt), 24 (ss_cold) and 9 (ff_hot). At those codes the
+model's state peaks are 0.355 V per side on V1 and 0.907 V differential on V2 (ff_hot),
+and the dc bench's 0.344 V (ss_cold) and 0.834 V (ss_cold), both above the
+architecture's budgets of 0.25 V and 0.5 V. The model bench gives the noise of the
+trimmed code, 106.5 to 142.5 uVrms, which sets the SNDR, and the noise row holds the
+worse of codes 0 and 31. Start-up misses its row because int2's output common mode
+sits 20 to 25 mV above VCM while converting (note "Design failures").
+
+The curves and plots in the sections below come from the third release's ``make
+curves`` and ``make plots`` runs and have not been rerun with the degenerated load.
+The layout plot is this release's.
 
 Input common mode
 -----------------
 
 Pair B's wells sit at VCM +/- 0.3 V while pair A's follow the input, so gain and
-full scale follow the input common mode. The table gives, at tt and the trimmed code
-18, the gain of the first integrator's two-state transfer against ideal (full scale
+full scale follow the input common mode. The table gives, for the third release at
+tt and its trimmed code 18, the gain of the first integrator's two-state transfer against ideal (full scale
 is 0.6 V peak differential divided by that gain), the model's SNDR at -6 dBFS and the
 input level at which the model's SNDR peaks, from 1 dB steps up to 0 dBFS (``make
 curves``, curves bench at tt; gain from the extracted int1, SNDR from the model with
@@ -251,7 +257,8 @@ Offset
 ------
 
 The input-referred offset is reported untrimmed. Over 10 mismatch seeds at tt its
-magnitude runs from 11.1 mV to 78.0 mV (offset bench, int1 extracted). A nominal part has no
+magnitude runs from 3.7 mV to 43.6 mV (offset bench, int1 extracted, CI run of this
+release). A nominal part has no
 offset beyond the comparator's, which the integrators divide down. The offset enters
 the bitstream as a DC term and is removed by the system.
 
@@ -261,7 +268,7 @@ Trim procedure
 The tester trims the part once, at 27 C and 1.8 V.
 
 1. Hold RST_N low, set TRIM0 to TRIM4 and TEST high, then release RST_N.
-2. Apply a 0.3 V peak differential sine at 356.56 kHz (the target fo, corrected for the
+2. Apply a 0.3 V peak differential sine at 352.68 kHz (the target fo, corrected for the
    typical Q and extra phase) at mid-supply common mode.
 3. For each decision, read V2's phase through the comparator: step the sampling phase
    and find where BIT flips on V2's rising and on its falling crossing. Their midpoint,

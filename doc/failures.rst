@@ -456,3 +456,31 @@ kit's resistors losing their noise, not for these. It now reads the deck's netli
 follows the project's includes and the hierarchy, and leaves out only resistors whose
 two ends are one net (``tobera/netlist.py``). Every other resistor must still show
 noise.
+
+int2 common mode after the degenerated load
+-------------------------------------------
+
+The CI run of this release missed the startup row at 13.8 us (tt and ff_hot) and
+10.1 us (ss_cold) against 10 us. A startup run of 25 us at tt with the bias nodes
+saved showed the bias settled within 4 us, and int1's common mode within 5 mV, but
+int2's output common mode stayed 20 to 25 mV above VCM while converting, at the
+bench's 20 mV bound. It is a static error, 23 mV with V2 near zero and 30 mV at the
+largest V2.
+
+An operating point of the cmloop deck at tt reads 23.8 mV for int2 and 6.5 mV for
+int1 at code 16. The cmfb's MDC (W = 17 um, L = 2 um) copies its detector's load
+into MUC, and was sized to track the undegenerated MD of the third release. With MDC
+at W = 15 um in int2's cmfb alone the error falls to 6.8 mV, and at 19 um it rises to
+37 mV. Why int1, on the same cmfb, stays near 6 mV has not been traced. The cmfb is
+drawn inside int1, so the resize waits for a new layout, and the row is listed.
+
+HD3 at ss_cold after the short tail units
+-----------------------------------------
+
+The same CI run read -65.0 dBc of HD3 at mid-supply at ss_cold, code 31 (transfer
+bench, int1 extracted), against the -70 dBc budget, where the stage of 256 long units
+had given -72.7 dBc. The short units take the tails about 25% below their 27 C level
+at ss_cold, so the pairs' gm R and with it the degeneration D fall. The model at the
+trimmed code (24) reads -76.9 dBc and its SNDR is 65.5 dB there, so the sndr row holds.
+The stage's temperature coefficient is the trade between this row and trim_fo at
+ff_hot, and the row is listed.

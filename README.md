@@ -76,18 +76,18 @@ a figure wait for parts that are not built yet and stand in `signoff/pending`.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0 | tt | int1 extracted | met |
-| DC density error, every corner | at most 0.015 | 0.0078 | ss_cold | int1 extracted | met |
-| Power, 1.8 V, 27 C, typical | at most 250 uW | 211 uW | tt, code 18 | int1 extracted | met |
-| Start-up to common modes within 20 mV | at most 10 us | 1.44 us | ss_cold | int1 extracted | met |
-| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.56 | ff_hot | extracted | met |
-| Common-mode loop phase margin, int1 | at least 55 deg | 69.9 deg | ff_hot | extracted | met |
-| Common-mode loop phase margin, int2 | at least 55 deg | 61.3 deg | ff_hot | schematic | met |
-| Test-mode fo after trim against target | at most 3% | 1.72% | ff_hot, readout | int1 extracted | met |
-| Same, 10 mismatch seeds at typical | at most 3% | 2.05% | tt, seed 2, fit | int1 extracted | met |
-| SNDR, -6 dBFS, 25 kHz | at least 62 dB | 59.5 dB | ff_hot | model, noise from .noise | missed, listed |
+| DC density error, every corner | at most 0.015 | 0.0039 | ss_cold, ff_hot | int1 extracted | met |
+| Power, 1.8 V, 27 C, typical | at most 250 uW | 213.9 uW | tt, code 16 | int1 extracted | met |
+| Start-up to common modes within 20 mV | at most 10 us | 13.8 us | tt, ff_hot | int1 extracted | missed, listed |
+| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.53 | ff_hot | extracted | met |
+| Common-mode loop phase margin, int1 | at least 55 deg | 68.6 deg | ff_hot | extracted | met |
+| Common-mode loop phase margin, int2 | at least 55 deg | 59.1 deg | ff_hot | schematic | met |
+| Test-mode fo after trim against target | at most 3% | 1.67% | ss_cold, fit | int1 extracted | met |
+| Same, 10 mismatch seeds at typical | at most 3% | 1.97% | tt, seed 4, readout | int1 extracted | met |
+| SNDR, -6 dBFS, 25 kHz | at least 62 dB | 63.4 dB | ff_hot | model, noise from .noise | met |
 | Model against transistors, DC density | at most 0.01 | 0.0039 | every corner | model and int1 extracted | met |
-| Stretch: SNDR | at least 70 dB | 59.5 dB | ff_hot | model | missed, gates nothing |
-| Stretch: bulk current per pin, 85 C, 0.3 V common mode | at most 50 nA | 0.78 nA | ff_hot at 85 C | int1 extracted | met |
+| Stretch: SNDR | at least 70 dB | 63.4 dB | ff_hot | model | missed, gates nothing |
+| Stretch: bulk current per pin, 85 C, 0.3 V common mode | at most 50 nA | 2.90 nA | ff_hot at 85 C | int1 extracted | met |
 | Logic bench around the model, failed checks | 0 | 0 | | model | met |
 | Reset test in Icarus, unknown outputs | 0 | 0 | RTL and gates | | met |
 | Logic flow, routing and DRC violations | 0 | 0 | | routed | met |
@@ -97,49 +97,53 @@ Rows of the project's own, at the architecture's budgets:
 
 | Row | Budget | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -75.6 dBc | ss_cold, code 31 | extracted | met; feeds the sndr row |
-| SNDR with the model's noise source off | at least 68 dB | 71.5 dB | ss_cold | model | met; the planted MLP fault fails it |
-| Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 0.98% | ff_hot | int1 extracted | met |
-| Input-referred noise, first FFT bin to 25 kHz | at most 110 uVrms | 267 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed; feeds the sndr row |
-| Offset, untrimmed, 10 seeds at tt | printed only | 78.0 mV | tt, worst seed | int1 extracted | stretch row, gates nothing; 11.1 mV at best |
-| int1 alone: pair A against pair B Gm, mid-supply | at most 2% | 0.0002% | ff_hot | extracted (`signoff/int1.toml`) | met |
-| int1 area | at most 0.06 mm2 | 0.0466 mm2 | | layout | met (goal in `signoff/int1.toml`) |
+| HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -65.0 dBc | ss_cold, code 31 | extracted | missed, listed; feeds the sndr row |
+| SNDR with the model's noise source off | at least 68 dB | 73.3 dB | ss_cold | model | met; the planted MLP fault fails it |
+| Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 1.45% | ff_hot | int1 extracted | missed, listed |
+| Input-referred noise, first FFT bin to 25 kHz | at most 110 uVrms | 176.6 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed, listed; feeds the sndr row |
+| Load degeneration k = gm R, code 0 | at least 1 | 1.02 | ss_cold | int2's unit, schematic | met |
+| MD headroom, code 31, VDS - VDSAT | at least 50 mV | 122.8 mV | ss_cold | int2's unit, schematic | met |
+| Input pairs' headroom, code 31, VDS - VDSAT | at least 50 mV | 64.1 mV | ss_cold | int2's unit, schematic | met |
+| Offset, untrimmed, 10 seeds at tt | printed only | 43.6 mV | tt, worst seed | int1 extracted | stretch row, gates nothing; 3.7 mV at best |
+| int1 alone: pair A against pair B Gm, mid-supply | at most 2% | 0.0004% | tt | extracted (`signoff/int1.toml`) | met |
+| int1 area | at most 0.06 mm2 | 0.0555 mm2 | | layout | met (goal in `signoff/int1.toml`) |
 
 `signoff run signoff/int1.toml` also checks the drawn int1 alone: zero DRC errors in
-Magic and KLayout, an LVS match of 142 devices and 25 ports, and its planted layout
+Magic and KLayout, an LVS match of 374 devices and 25 ports, and its planted layout
 fault caught. The note "Layout of the first integrator" gives the floorplan and the
 extracted loads.
 
 The trim bench searches the code at 27 C and 1.8 V, as the tester does, and holds
 it at the corner's own temperature and supply; the dc bench runs the same search
-before it converts. The codes found were 18 (tt), 25 (ss_cold) and 11 (ff_hot).
+before it converts. The codes found were 16 (tt), 24 (ss_cold) and 9 (ff_hot).
 The trim bench confirms the code with one transient of the whole macro in test mode,
 read through the comparator at BIT, and the trim rows take the worse of the fitted
-fo error and the readout's (note "Trim procedure"). The
-dc bench also prints the state peaks (V1 0.339 V per side and V2 0.837 V
-differential at worst, tt, above their budgets) and the least MLN current of int1
-while converting (1.02 uA at worst, ff_hot).
+fo error and the readout's (note "Trim procedure"). The dc bench also prints the
+state peaks (V1 0.344 V per side and V2 0.834 V differential at worst, above their
+budgets) and the least MLN finger current of int1 while converting (0.27 uA at worst,
+ss_cold).
 
 The transfer bench gives the gain against ideal at the ends of the input
-common-mode range: +24.9 to +27.8% at 0.3 V and -17.7 to -18.2% at VDD-0.3 V (code 0),
+common-mode range: +23.9 to +26.7% at 0.3 V and -17.2 to -18.3% at VDD-0.3 V,
 since pair B's wells sit at VCM +/- 0.3 V while pair A's follow the input. HD3 at
--6 dBFS is -52.4 dBc at 0.3 V common mode at ff_hot, code 31.
+-6 dBFS at 0.3 V common mode is -51.8 dBc at ff_hot, code 0, and -46.1 dBc at code
+31, worse than the third release's -54.3 dBc at ff_hot at its trimmed code; the
+curves at the trimmed codes have not been run for this release.
 
-Each block's shortest bench and the trim bench were also run once at four crossings
-of the specification's ranges, on the schematic before int1 was drawn (`make
-crossings`, figures in the note "Runs outside CI"). The trim runs out of range at
-ff, 85 C, 1.98 V with high passives (fo 4.3% low at code 31), and the held-code
-drift reaches 3.9% at ff, 85 C, 1.62 V; both are listed in `signoff/pending`.
+The crossings of the specification's ranges (`make crossings`, note "Runs outside
+CI") were run once on the third release's schematic and have not been rerun with the
+degenerated load; their misses are listed in `signoff/pending`.
 
 ### Noise
 
-The noise bench gives, from 97.66 Hz to 25 kHz referred to the input, 254 uVrms at
-tt, 233 at ss_cold and 267 at ff_hot at code 0, and 197, 178 and 204 at code 31, with
-int1 extracted. MLN and MLP of int1 give most of it (schematic breakdown). The model
-bench runs .noise at the trimmed code, 185 to 233 uVrms, and gives an SNDR of 59.5
-to 61.1 dB, against 71.5 to 76.6 dB with its noise source off, so the 62 dB sndr row
-cannot be met with this loop filter as it stands. The note "Noise of the first integrator" in
-`doc/` gives the attempts and why sizing alone does not reach 110 uVrms.
+The noise bench gives, from 97.66 Hz to 25 kHz referred to the input, 160.5 uVrms at
+tt, 137.2 at ss_cold and 176.6 at ff_hot at code 0, and 118.1, 98.4 and 133.1 at
+code 31, with int1 extracted. The model bench runs .noise at the trimmed code, 106.5
+to 142.5 uVrms, and gives an SNDR of 63.4 to 65.5 dB, against 73.3 to 76.3 dB with
+its noise source off. The source-degenerated load took the noise down from 254 to
+267 uVrms at code 0 in the third release. No single device dominates any more, so
+the rest falls only with int1's power. The note "Noise of the first integrator" in
+`doc/` gives the breakdown and the attempts.
 
 ## Use
 
