@@ -47,7 +47,39 @@ summed from the noise plot's leaves). At the trimmed codes the model bench gave 
 and 132 uVrms and an SNDR of 65.0, 65.7 and 63.7 dB at tt, ss_cold and ff_hot with
 12 um fingers, and with the 8 um fingers of the design 118 and 144 uVrms and 64.7 and
 63.4 dB at tt and ff_hot (model bench, schematic, before the tail stage of the bias
-cell). No single device dominates any more, so the noise now falls only with int1's power, as in the analysis below.
+cell). No single device dominates any more, so the noise now falls only with int1's
+power, as in the analysis below.
+
+With int1 extracted and the bias cell's tail stage in place, the CI run of this
+release gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (uVrms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise bench, code 0
+     - 160.5
+     - 137.2
+     - 176.6
+   * - noise bench, code 31
+     - 118.1
+     - 98.4
+     - 133.1
+   * - model bench, trimmed code (16, 24, 9)
+     - 142.5
+     - 106.5
+     - 141.9
+
+The model's SNDR is 63.5, 65.5 and 63.4 dB at these corners, so the sndr row is met
+while the noise row of 110 uVrms is not. On the extracted int1 the bench's log names
+its largest contributors by the extraction's instance numbers. At tt, code 0, the two
+largest are the base resistors of the two pair degeneration networks (xint1.xopen.x428
+between SA1 and SA2 and x21 between SB1 and SB2, each a 76.5 um bar, 29.1 uV each),
+read from the resistors' lengths and nets in the extracted netlist.
 
 What set the noise of the third release
 ---------------------------------------

@@ -20,7 +20,10 @@ crosses -90 degrees. The typical extra phase is the one the search itself sees: 
 Q, as a delay at fo (``ac_extra_phase_deg``). Each typical figure is the mean of the
 trim bench's nominal run and its 10 mismatch seeds at tt with int1 extracted
 (``signoff sim signoff/tobera.toml trim --corner tt``, codes 15 to 17): Q 0.897,
-extra phase -4.575 degree (-4.17 to -5.30), compression 0.404%.
+extra phase -4.575 degree (-4.17 to -5.30), compression 0.404%. That run came
+before the bias cell's tail stage took its two short units. In the CI run of this
+release the means over the same 11 runs are Q 0.897, -4.610 degree and 0.397%, so
+the constants were kept.
 
 In simulation the search reads V2's phase from .ac at that frequency, one operating
 point a code, so each decision only asks whether the phase lags more than 90
@@ -121,10 +124,10 @@ periods.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/tobera.toml trim --corner
-tt,ss_cold,ff_hot --samples 0 -j 2``, with int1 extracted (capacitance only) and
-every other block on its schematic. Phases are V2's against the input at the
-applied frequency, in degrees.
+The figures below come from the CI run of ``signoff run signoff/tobera.toml`` on a
+clean clone of this release, with int1 extracted (capacitance only) and every other
+block on its schematic. Phases are V2's against the input at the applied frequency,
+in degrees.
 
 .. list-table::
    :header-rows: 1
@@ -135,72 +138,76 @@ applied frequency, in degrees.
      - ss_cold
      - ff_hot
    * - code
-     - 18
-     - 25
-     - 11
+     - 16
+     - 24
+     - 9
    * - fitted fo (kHz)
-     - 371.95
-     - 366.35
-     - 367.89
+     - 370.14
+     - 372.40
+     - 367.54
    * - Q
-     - 0.885
-     - 0.860
-     - 0.908
-   * - extra phase at fo
-     - -3.51
-     - -2.04
-     - -4.34
+     - 0.892
+     - 0.897
+     - 0.923
+   * - extra phase at fo, fit
+     - -4.39
+     - -4.74
+     - -5.44
+   * - extra phase at fo, .ac
+     - -4.93
+     - -5.08
+     - -5.83
+   * - held-code fo drift (%)
+     - 0.00
+     - 0.60
+     - 1.45
    * - phase of the fit
-     - -89.09
-     - -89.32
-     - -90.95
+     - -89.26
+     - -88.91
+     - -90.86
    * - phase from .ac
-     - -89.61
-     - -89.98
-     - -91.47
+     - -89.79
+     - -89.28
+     - -91.23
    * - phase of V2 in the transient
-     - -89.91
-     - -90.26
-     - -91.80
+     - -90.10
+     - -89.90
+     - -91.49
    * - readout phase
-     - -89.86
-     - -90.23
-     - -91.72
+     - -90.04
+     - -90.03
+     - -91.48
    * - readout fo (kHz)
-     - 368.82
-     - 367.46
-     - 362.06
+     - 367.88
+     - 367.92
+     - 362.76
    * - fitted error (%)
-     - 1.00
-     - 0.55
-     - 0.14
+     - 0.58
+     - 1.67
+     - 0.18
    * - readout error (%)
-     - 0.15
-     - 0.25
-     - 1.72
+     - 0.05
+     - 0.51
+     - 1.47
    * - ``fo_error_pct``
-     - 1.00
-     - 0.55
-     - 1.72
+     - 0.58
+     - 1.67
+     - 1.47
+
 
 The phase of V2 in the transient is a least-squares sine fitted to V2 over the
-counted periods, which the tester does not see. The readout lies within 0.08
+counted periods, which the tester does not see. The readout lies within 0.14
 degree of it at every corner, against a bound of 0.5 degree from its brackets. At
-every corner BIT flipped once each way, V2's offset at the operating point was
-below 2 uV and the readout's offset reads 0.25 degree, which is the half step of
-the interleaved grids.
+every corner BIT flipped once each way in a single pass, V2's offset at the operating
+point was below 1 uV and the readout's offset reads 0.25 degree, the half step of the
+interleaved grids. At ff_hot the readout is 1.3% further off than the fit, because
+the extra phase there lags the typical one by 1.25 degree (``extra_phase_spread_deg``).
 
-The 10 mismatch seeds at tt come from ``signoff sim signoff/tobera.toml trim
---corner tt --samples 10 -j 2`` (int1 extracted, every other block on its
-schematic), except seed 2. In that run seed 2's flips fell outside the first slide,
-because its comparator offset is not in the prediction, and the readout failed.
-The second pass was added after it, and seed 2 was rerun with it outside signoff,
-by ``python3 benches/trim.py`` with that sample's header and netlist and signoff's
-start-up file. Seeds 6 to 10 ran with the second pass in place and did not need it.
-The CI run of ``signoff run signoff/tobera.toml`` on a clean clone of this release
-ran all 10 seeds with the second pass in place. Every readout passed, and the worst
-figures were the same: ``fo_error_pct`` 2.05% (seed 2, from the fit) and a readout
-error of 1.59% (seed 6).
+The 10 mismatch seeds at tt come from the same CI run. Every readout passed in one
+pass, and the readout removed offsets of up to 11.2 degree on each crossing (seed 2,
+49 mV at the operating point) while staying within 0.14 degree of the transient's V2.
+The worst ``fo_error_pct`` over the seeds is 1.97% (seed 4, from the readout), and
+the worst fitted error 1.93% (seed 7).
 
 .. list-table::
    :header-rows: 1
@@ -216,107 +223,101 @@ error of 1.59% (seed 6).
      - Fitted error (%)
      - Readout error (%)
    * - 1
-     - 16
-     - -48.9
-     - -11.3
+     - 17
+     - -17.9
+     - -3.2
      - 1
-     - -90.29
-     - -90.29
-     - 1.20
-     - 0.30
+     - -88.82
+     - -88.75
+     - 1.11
+     - 1.27
    * - 2
      - 17
-     - -29.6
-     - -1.8
-     - 2
-     - -88.62
-     - -88.59
-     - 2.05
-     - 1.41
+     - -49.4
+     - -11.2
+     - 1
+     - -89.09
+     - -89.04
+     - 0.76
+     - 0.95
    * - 3
-     - 17
-     - 53.0
-     - 9.4
-     - 1
-     - -90.71
-     - -90.66
-     - 0.01
-     - 0.66
-   * - 4
-     - 17
-     - 45.9
-     - 10.0
-     - 1
-     - -89.28
-     - -89.26
-     - 1.62
-     - 0.74
-   * - 5
-     - 18
-     - 77.9
-     - 17.5
-     - 1
-     - -89.02
-     - -88.98
-     - 2.04
-     - 1.04
-   * - 6
-     - 19
-     - 39.0
-     - 7.0
-     - 1
-     - -88.48
-     - -88.42
-     - 1.73
-     - 1.59
-   * - 7
-     - 17
-     - 30.2
-     - 3.6
-     - 1
-     - -90.65
-     - -90.62
-     - 0.15
-     - 0.63
-   * - 8
      - 16
-     - 11.3
-     - 4.6
+     - 8.8
+     - -0.9
      - 1
-     - -89.68
-     - -89.64
-     - 1.90
-     - 0.36
-   * - 9
-     - 19
-     - -46.3
-     - -7.4
-     - 1
-     - -90.12
-     - -90.24
-     - 0.02
-     - 0.24
-   * - 10
+     - -89.52
+     - -89.50
+     - 1.18
+     - 0.51
+   * - 4
      - 15
-     - 77.2
-     - 13.9
+     - -22.8
+     - -5.3
      - 1
-     - -89.79
-     - -89.78
-     - 0.79
-     - 0.26
-
-The readout removes offsets of up to 17 degrees on each crossing (seed 5, 78 mV at
-the operating point) and stays within 0.12 degree of the transient's V2 in every
-seed, seed 2's second pass included, whose bracket bound is 0.95 degree. The worst
-``fo_error_pct`` over the seeds is 2.05% (seed 2, from the fit), and the worst
-readout error is 1.59% (seed 6).
+     - -91.98
+     - -91.85
+     - 1.21
+     - 1.97
+   * - 5
+     - 17
+     - -7.1
+     - -0.2
+     - 1
+     - -88.29
+     - -88.32
+     - 1.88
+     - 1.67
+   * - 6
+     - 16
+     - 15.7
+     - 5.4
+     - 1
+     - -88.99
+     - -88.99
+     - 1.67
+     - 1.04
+   * - 7
+     - 16
+     - -1.6
+     - -1.1
+     - 1
+     - -88.81
+     - -88.80
+     - 1.93
+     - 1.19
+   * - 8
+     - 17
+     - -20.6
+     - -1.8
+     - 1
+     - -89.94
+     - -89.89
+     - 0.05
+     - 0.13
+   * - 9
+     - 17
+     - -30.4
+     - -6.8
+     - 1
+     - -88.96
+     - -88.90
+     - 0.97
+     - 1.12
+   * - 10
+     - 16
+     - -27.2
+     - -6.0
+     - 1
+     - -89.61
+     - -89.55
+     - 0.81
+     - 0.47
 
 Readout against fit
 -------------------
 
-The readout and the fit disagree by 0.85% at tt, 0.30% at ss_cold and 1.58% at
-ff_hot. The readout itself is not the cause, since it reads the transient's V2
+In the third release's CI run the readout and the fit disagreed by 0.85% at tt,
+0.30% at ss_cold and 1.58% at ff_hot. The readout itself is not the cause, since it reads the transient's V2
 within 0.08 degree. The difference is made of four parts, which add up to it
 within 0.2% at each corner (the rest is each corner's Q against the typical 0.88):
 
@@ -337,9 +338,9 @@ The first part was also a bias in the search, which reads the .ac phase against
 -90 degrees while the applied frequency came from the fitted model's delay term
 (-3.37 degree then). At tt it landed the code about 0.5% high in fitted fo. The
 typical extra phase is now taken from the .ac phase at the applied frequency (see
-Search), which removes that bias by construction. The figures above come from the
-third release's CI run, before that change; the spreads against the new typical
-figure are in the CI run of this release.
+Search), which removes that bias by construction. The figures of this section come from
+the third release's CI run, before that change. In this release's run the readout and
+the fit differ by 0.61%, 1.22% and 1.30% in fo at tt, ss_cold and ff_hot.
 
 CPU time
 --------

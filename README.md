@@ -167,16 +167,14 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone; on a clean clone of this release, with an empty HOME, it took 59 min
-13 s of wall time on 8 cores (the spec check 50 min 27 s, the three faults 7 min
-48 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
+clean clone; on a clean clone of this release, with an empty HOME, it took 51 min
+54 s of wall time on 8 cores (the spec check 42 min 2 s, the three faults 8 min 8 s),
+ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
 `signoff/tobera.toml`, with every open item in `signoff/pending`. `signoff run
---release` on the same clone ended SIGNOFF PASS for int1 and SIGNOFF FAIL for tobera,
-whose open sndr and noise rows fail the release bars. The CI run is about twice the
-30 minutes aimed at. The trim bench's confirming transients (13 runs of 8
-to 15 CPU-minutes at reltol 1e-4) and the second dc transient of model_dc take most
-of it; a longer largest step in the dc deck did not save time (note "CPU time of the
-benches").
+--release` was not run for this release. The CI run is still over the 40 minutes
+allowed and the 30 aimed at. The trim bench's confirming transients (13 runs at
+reltol 1e-4) and the dc transient, which runs twice a corner (dc and model_dc), take
+most of it (note "CPU time of the benches").
 
 Runs outside CI, each recorded in `doc/`:
 
