@@ -307,7 +307,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 760 0 0 {name=RY2 W=0.35 L=537.47 model=res
 C {devices/lab_pin.sym} 600 730 0 0 {name=lRY2p lab=GY}
 C {devices/lab_pin.sym} 600 790 0 0 {name=lRY2m lab=VBG}
 C {devices/lab_pin.sym} 580 760 0 0 {name=lRY2b lab=VSS}
-T {300 and 500 kohm: 1.6 times VGS, so VBG 0.29 V at code 0 and 0.35 V at code 31 (tt, schematic)} 620 610 0 0 0.15 0.15 {}
+T {280 and 536 kohm (op at tt): 1.52 times VGS, so VBG 0.29 V at code 0 and 0.35 V at code 31 (tt, schematic)} 620 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 760 0 0 {name=RCN L=16.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=lRCNp lab=SCN}
 C {devices/lab_pin.sym} 1200 790 0 0 {name=lRCNm lab=TCN}
@@ -338,3 +338,5 @@ C {devices/lab_pin.sym} 1070 730 0 0 {name=lMVBWs lab=VBS}
 C {devices/lab_pin.sym} 1030 760 0 0 {name=lMVBWg lab=T4}
 C {devices/lab_pin.sym} 1070 790 0 0 {name=lMVBWd lab=VBG}
 C {devices/lab_pin.sym} 1070 760 0 0 {name=lMVBWb lab=VDD}
+T {MVBS is the part of MVB that MVBW cuts off from code 16 up, when TRIM4 shorts the load's lower segments} 1090 600 0 0 0.15 0.15 {}
+T {MSCN and RSCN copy a finger's switch and lower segment, so the replica follows TRIM4 as the load does} 1390 850 0 0 0.15 0.15 {}

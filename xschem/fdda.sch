@@ -42,6 +42,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=lMTB1t lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lMTB1g lab=VTAIL}
 C {devices/lab_pin.sym} 620 30 0 0 {name=lMTB1e lab=SB1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=lMTB1b lab=VDD}
+T {pair B tail, the same unit as pair A's, so Gm1b tracks Gm1a} 640 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MTB2 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=lMTB2t lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=lMTB2g lab=VTAIL}
@@ -81,6 +82,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 400 0 0 {name=RBM1 L=60.0 model=res_hi
 C {devices/lab_pin.sym} 300 370 0 0 {name=lRBM1p lab=VDD}
 C {devices/lab_pin.sym} 300 430 0 0 {name=lRBM1m lab=SBM1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lRBM1b lab=VSS}
+T {60 um of poly under MBM, so the mirror's flicker current is degenerated like the load's} 320 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MBM2 L=4 W=13 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=lMBM2t lab=SBM2}
 C {devices/lab_pin.sym} 580 400 0 0 {name=lMBM2g lab=VTAIL}
@@ -112,6 +114,7 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=lMSLN1At lab=TLN1A}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=lMSLN1Ag lab=T4}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=lMSLN1Ae lab=VSS}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=lMSLN1Ab lab=VSS}
+T {minimum-length switch, on from code 16 up, where it shorts the lower segment} 1840 580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MLN1B L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=lMLN1Bt lab=X1}
 C {devices/lab_pin.sym} -20 800 0 0 {name=lMLN1Bg lab=X1}

@@ -56,7 +56,7 @@ OpenROAD flow places and routes it (note "Modulator logic").
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VINP, VINN | analog in | common mode 0.3 V to VDD-0.3 V, 0.6 V differential full scale |
 | VREFP, VREFN | analog in | VCM +/- 0.3 V, they set full scale |
-| VCM | analog in | VDD/2; sources 1.50 to 1.56 uA into the VBG multiplier (operating point, tt, ss_cold, ff_hot) |
+| VCM | analog in | VDD/2; sources current into the VBG multiplier, 2.2 uA at code 0 and 1.0 uA at code 31 (operating point at tt, schematic, as the bias sheet gives) |
 | IBIAS | analog in | 5 uA drawn out of the pin |
 | CLK | digital in | 6.4 MHz |
 | RST_N | digital in | asynchronous reset, low active |
@@ -120,8 +120,8 @@ The trim bench confirms the code with one transient of the whole macro in test m
 read through the comparator at BIT, and the trim rows take the worse of the fitted
 fo error and the readout's (note "Trim procedure"). The dc bench also prints the
 state peaks (V1 0.344 V per side and V2 0.834 V differential at worst, above their
-budgets) and the least MLN finger current of int1 while converting (0.27 uA at worst,
-ss_cold).
+budgets) and the least current of one int1 unit's MLN (its three fingers) while
+converting, 0.27 uA at worst (ss_cold), against 1.01 uA at tt and 1.68 uA at ff_hot.
 
 The transfer bench gives the gain against ideal at the ends of the input
 common-mode range: +23.9 to +26.7% at 0.3 V and -17.2 to -18.3% at VDD-0.3 V,
