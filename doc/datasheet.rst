@@ -154,12 +154,12 @@ Electrical characteristics
      - 1.53
      - ff_hot
      - extracted
-   * - Common-mode loop phase margin, int1
+   * - Common-mode loop phase margin, int1 (cmloop deck: int1 loaded by int2 alone, pair B at VDD/2)
      - at least 55 deg
      - 68.6 deg
      - ff_hot
      - extracted
-   * - Common-mode loop phase margin, int2
+   * - Common-mode loop phase margin, int2 (same deck)
      - at least 55 deg
      - 59.1 deg
      - ff_hot
@@ -207,6 +207,15 @@ architecture's budgets of 0.25 V and 0.5 V. The model bench gives the noise of t
 trimmed code, 106.5 to 142.5 uVrms, which sets the SNDR, and the noise row holds the
 worse of codes 0 and 31. Start-up misses its row because int2's output common mode
 sits 20 to 25 mV above VCM while converting (note "Design failures").
+
+The test-mode fo row holds at the three sign-off corners with the code found at 27 C
+and 1.8 V. With that code held, the test-mode fo misses the 3% at three crossings of
+the operating ranges: ff at 85 C and 1.62 V, ff at -40 C and 1.98 V (both with low
+resistance and capacitance), and tt at 85 C and 1.62 V. No figure of these three
+crossings is recorded. The phase margins come from the cmloop deck, in which each
+loop is broken at its VCMC with int1 loaded by int2 alone and pair B held at VDD/2.
+In test mode the int1 loop also closes through the test gates and V2, and that
+margin is not measured by the deck.
 
 The curves and plots in the sections below come from the third release's ``make
 curves`` and ``make plots`` runs and have not been rerun with the degenerated load.
@@ -274,8 +283,9 @@ The tester trims the part once, at 27 C and 1.8 V.
    and find where BIT flips on V2's rising and on its falling crossing. Their midpoint,
    less 90 degrees, is V2's phase free of offset.
 4. Search the code by sign alone, MSB first, from whether V2 lags more than 90 degrees.
-   A sixth decision tests code c+1 at a frequency half a step above and keeps the
-   nearer code.
+   A sixth decision tests code c+1 at a frequency 1.9% above the applied frequency
+   (half the nominal step of 3.8%) and keeps c+1 when V2 lags more than 90 degrees
+   there.
 5. Store the code and supply it on TRIM0 to TRIM4 while RST_N is low at every power-up.
 
 The trim bench runs the same search on .ac and confirms the final code with one
@@ -314,20 +324,20 @@ and 1.8 V (extracted; ``make curves``).
 .. image:: int1_layout.png
    :width: 600
 
-The first integrator as drawn, 278.8 um x 167.0 um.
+The first integrator as drawn, 278.8 um x 199.0 um.
 
 Limitations
 -----------
 
-* SNDR misses its 62 dB limit at every corner (59.5 to 61.1 dB, model). The noise of
-  the first integrator's load, 185 to 233 uVrms at the trimmed codes, sets it. The
-  note "Noise of the first integrator" gives the attempts.
 * The SNDR rests on a noise estimate from .noise, since ngspice has no periodic
-  noise analysis.
+  noise analysis, and on the model's int1 curves, which at ss_cold read less
+  distortion than the two-state transfer (note "Real-number model", section Results).
+* The test-mode fo misses its 3% at three crossings of the operating ranges (section
+  "Electrical characteristics").
 * The model has no clipping, int2 is linear in it, and mismatch is not in it. At
   0 dBFS the model's loop overloads (SNDR 49.9 dB at tt, ``make model-sweep``).
 * The state peaks exceed the architecture's swing budgets (above).
 * Gain and full scale follow the input common mode (section "Input common mode").
-* The untrimmed offset reaches 78 mV over the seeds.
+* The offset is not trimmed (section Offset).
 
 Every open item is listed in ``signoff/pending``.

@@ -112,7 +112,7 @@ of both integrators (``int1_lag_fo_deg``, ``int1_lag_1mhz_deg``, ``int2_...``), 
 (``int1_x_tau_ns``) and the fit's largest error (``int1_x_residual_deg``), beside
 ``xpole1_mhz`` and ``xzero1_mhz``.
 
-.. list-table:: X elements, model bench at ss_cold, code 25, int1 extracted (model)
+.. list-table:: X elements, model bench at ss_cold, code 24, int1 extracted (model)
    :header-rows: 1
 
    * - Integrator
@@ -121,21 +121,18 @@ of both integrators (``int1_lag_fo_deg``, ``int1_lag_1mhz_deg``, ``int2_...``), 
      - Fitted element
      - Fit's largest error (deg)
    * - int1
-     - 2.035
-     - 5.486
-     - pole at 10.41 MHz
-     - 0.008
+     - 3.230
+     - 8.715
+     - pole at 6.52 MHz
+     - 0.0004
    * - int2
-     - -0.345
-     - -0.372
-     - zero at 130.3 MHz
-     - 0.183
+     - 1.276
+     - 4.078
+     - pole at 14.28 MHz
+     - 0.200
 
-int2 leads from its load's peaking. Its lead is largest near 0.5 MHz and turns to a
-lag by 2 MHz, so it grows far less than in proportion to frequency between fo and
-1 MHz and the zero misses it by 0.18 degrees at fo, within the tolerance. In this run
-sndr_db read 61.12, sqdr_db 71.08 and hd3_dbc -74.17, against 61.11, 71.48 and
--74.72 in a run of the same bench and corner that took no element for int2.
+int2's lag grows less than in proportion to frequency between fo and 1 MHz, so the
+single pole misses it by 0.20 degrees, within the tolerance.
 
 Results
 -------
@@ -150,7 +147,7 @@ sqdr_db is the model with its noise source off, sqnr_db the ideal loop of the sa
 k1 and k2. In every run int1 is the extracted layout and the other blocks are
 schematics.
 
-.. list-table:: Model bench in CI, signoff run on a clean clone of this release (model, noise an estimate from .noise)
+.. list-table:: Model bench, ``signoff sim signoff/tobera.toml model --corner C -j 1`` on the release with the degenerated load (model, noise an estimate from .noise with both references at VCM)
    :header-rows: 1
 
    * - Figure
@@ -158,80 +155,74 @@ schematics.
      - ss_cold
      - ff_hot
    * - Trim code
-     - 18
-     - 25
-     - 11
+     - 16
+     - 24
+     - 9
    * - sndr_db, four seeds (row: at least 62)
-     - 60.24
-     - 61.11
-     - 59.46
+     - 63.51
+     - 65.45
+     - 63.41
    * - sndr_db, worst seed
-     - 58.60
-     - 60.10
-     - 59.33
-   * - sqdr_db, noise off (proposed row: at least 68)
-     - 75.13
-     - 71.48
-     - 76.60
+     - 62.85
+     - 64.83
+     - 62.77
+   * - sqdr_db, noise off (row: at least 68)
+     - 76.31
+     - 73.26
+     - 73.76
    * - sqnr_db, ideal loop
-     - 77.29
-     - 76.97
-     - 76.90
+     - 78.18
+     - 76.11
+     - 77.37
    * - HD3, noise off (dBc)
-     - -79.1
-     - -74.7
-     - -86.4
+     - -85.7
+     - -76.9
+     - -77.0
+   * - HD3 of the two-state transfer (dBc)
+     - -80.1
+     - -65.3
+     - -81.4
    * - V1 peak, per side (V)
-     - 0.341
-     - 0.338
-     - 0.342
+     - 0.345
+     - 0.348
+     - 0.355
    * - V2 peak, differential (V)
-     - 0.849
-     - 0.806
-     - 0.852
+     - 0.866
+     - 0.878
+     - 0.907
    * - Noise from .noise, first bin to 25 kHz (uVrms)
-     - 211.6
-     - 185.5
-     - 232.5
+     - 142.5
+     - 106.5
+     - 141.9
    * - k1, k2
      - 0.154, 0.505
-     - 0.148, 0.495
-     - 0.154, 0.505
+     - 0.152, 0.503
+     - 0.156, 0.510
    * - Gm1b T/C1
-     - 0.305
-     - 0.300
-     - 0.305
+     - 0.306
+     - 0.303
+     - 0.307
    * - C1, C2 per side (pF)
-     - 8.34, 1.27
-     - 9.33, 1.43
-     - 7.40, 1.12
-   * - DC gain of int1, Gm1a/Gout1
-     - 236
-     - 217
-     - 267
-   * - X poles, int1 and int2 (MHz), from Gm's lag at 1 MHz alone (before the fit of Block runs)
-     - 8.37, 24.2
-     - 10.4, none
-     - 6.71, 17.2
+     - 8.35, 1.27
+     - 9.35, 1.43
+     - 7.42, 1.12
+   * - Gm1a (uA/V), Gout1 (nS)
+     - 16.4, 78.2
+     - 18.2, 59.0
+     - 14.5, 88.8
+   * - X poles, int1 and int2 (MHz)
+     - 7.03, 15.9
+     - 6.52, 14.3
+     - 5.38, 12.3
    * - Comparator delay at 1 mV (ns)
      - 0.68
      - 1.78
      - 0.44
 
-The two-state transfer's own HD3 at -6 dBFS is -84.2 dBc at tt, -76.1 at ss_cold and
--93.7 at ff_hot, and the model's fifth-order curves follow the sweep within 0.0005%
-of its span. Each run took about 4 minutes on one thread (3 min 56 s at tt), about 3
-of them in the comparator's ramp, and the model itself takes about 3 s for
-2^16 clocks.
-
-The sndr row (62 dB) is missed at every corner, as the noise bench's estimate
-predicts: 20 log(212 mV / 211.6 uV) is 60.0 dB at tt. The trimmed codes carry less
-noise than code 0, which the noise row reports, so the figures lie near 60 dB and not
-near 58.
-
-We propose a row of the project's own on sqdr_db, at least 68 dB, the SNDR target in
-the architecture (section Budgets) with noise left out. The clean tree passes it at all
-three corners. HD3 and V2's swing are printed beside it.
+At ss_cold the model's fifth-order curves read less distortion than the two-state
+transfer they were fitted to (-74.1 dBc from the curves against -65.3 dBc from the
+sweep), so the model's HD3 there is too low. At tt and ff_hot the curves follow the
+sweep within 0.1 dB. The model itself takes about 3 s for 2^16 clocks.
 
 Limits of the model
 -------------------

@@ -29,10 +29,12 @@ In simulation the search reads V2's phase from .ac at that frequency, one operat
 point a code, so each decision only asks whether the phase lags more than 90
 degrees.
 
-Five decisions, MSB first, leave up to one full step of error. A sixth decision
-tests code c+1 at a frequency half a nominal step (3.8%) above the applied one and
-keeps c+1 when its fo lies below that frequency, that is within half a step of the
-target.
+Five decisions, MSB first, leave up to one full step of error and end on c, the
+highest code whose fo lies below the target. A sixth decision tests code c+1 at a
+frequency 1.9% above the applied frequency (half the nominal step of 3.8%) and keeps
+c+1 when V2 lags more than 90 degrees there, that is when its fo lies less than half
+a nominal step above the target. Where the local step is the nominal one, that keeps
+the nearer of c and c+1.
 
 Fit
 ---

@@ -80,7 +80,7 @@ a figure wait for parts that are not built yet and stand in `signoff/pending`.
 | Power, 1.8 V, 27 C, typical | at most 250 uW | 213.9 uW | tt, code 16 | int1 extracted | met |
 | Start-up to common modes within 20 mV | at most 10 us | 13.8 us | tt, ff_hot | int1 extracted | missed, listed |
 | int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.53 | ff_hot | extracted | met |
-| Common-mode loop phase margin, int1 | at least 55 deg | 68.6 deg | ff_hot | extracted | met |
+| Common-mode loop phase margin, int1, cmloop deck (int1 loaded by int2 alone, pair B at VDD/2, not test mode) | at least 55 deg | 68.6 deg | ff_hot | extracted | met |
 | Common-mode loop phase margin, int2 | at least 55 deg | 59.1 deg | ff_hot | schematic | met |
 | Test-mode fo after trim against target | at most 3% | 1.67% | ss_cold, fit | int1 extracted | met |
 | Same, 10 mismatch seeds at typical | at most 3% | 1.97% | tt, seed 4, readout | int1 extracted | met |
@@ -130,9 +130,13 @@ since pair B's wells sit at VCM +/- 0.3 V while pair A's follow the input. HD3 a
 31, worse than the third release's -54.3 dBc at ff_hot at its trimmed code; the
 curves at the trimmed codes have not been run for this release.
 
-The crossings of the specification's ranges (`make crossings`, note "Runs outside
-CI") were run once on the third release's schematic and have not been rerun with the
-degenerated load; their misses are listed in `signoff/pending`.
+With the code found at 27 C and 1.8 V and held, this release misses the
+specification's 3% for the test-mode fo at three crossings of its ranges: ff at 85 C
+and 1.62 V, ff at -40 C and 1.98 V (both with low resistance and capacitance), and tt
+at 85 C and 1.62 V. No figure of these crossings is recorded. The crossings of `make
+crossings` (note "Runs outside CI") were run once on the third release's schematic
+and have not been rerun with the degenerated load. Both are listed in
+`signoff/pending`.
 
 ### Noise
 
