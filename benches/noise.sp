@@ -6,16 +6,18 @@
 .param code=0
 
 * SUPPLY, REFERENCES AND BIAS
-* Both references sit at VCM, the mean DAC level at zero input, behind the dc bench's
-* source impedance. A small-signal analysis cannot follow the DAC's switching, so
-* this is the time average of conversion.
+* The references sit at VCM +/- 0.3 V behind the dc bench's source impedance, and SP
+* holds pair B in one DAC state, as at every moment of conversion. Either state gives
+* the same figure. A small-signal analysis cannot follow the DAC's switching, so a
+* source that scales pair B's current (the tail bias) is counted at the full DAC step
+* here, while in conversion the bitstream alternates its sign.
 vdd vddsrc 0 {vdd}
 rvdd vddsrc VDD 0.5
 vcm cmsrc 0 {vdd/2}
 rcm cmsrc VCM 100
 ccm VCM 0 20p
-vrefp refpsrc 0 {vdd/2}
-vrefn refnsrc 0 {vdd/2}
+vrefp refpsrc 0 {vdd/2+0.3}
+vrefn refnsrc 0 {vdd/2-0.3}
 rrefp refpsrc VREFP 50
 rrefn refnsrc VREFN 50
 crefp VREFP 0 20p
@@ -33,7 +35,7 @@ rinp inpsrc VINP 1k
 rinn innsrc VINN 1k
 
 * LOOP FILTER AND ITS LOADS
-* SP holds pair B on the references, as in conversion; the comparator loads V2 with its clock low.
+* The comparator loads V2 with its clock low.
 vsp SP 0 {vdd}
 vspb SPB 0 0
 vsn SN 0 0
