@@ -112,7 +112,9 @@ def main(arguments=None):
     print(f"thermal_uv = {blocks.thermal_uv:.2f}")
     print(f"transfer_gain_pct = {blocks.gain_pct:.3f}")
     print(f"transfer_hd3_dbc = {blocks.hd3_dbc:.2f}")
-    print(f"transfer_fit_residual_pct = {blocks.fit_residual_pct:.4f}")
+    curve_error = blocks.curve_hd3_error_db     # raises on a non-finite HD3
+    print(f"curve_hd3_dbc = {blocks.curve_hd3_dbc:.2f}")
+    print(f"curve_hd3_error_db = {curve_error:.2f}")
     print(f"gm1a_ac_us = {1e6 * blocks.gm1a_ac:.4f}")
     # Gm's lags (negative for a lead) and the X pole or zero fitted to them
     print(f"x_fo_khz = {model.X_LAG_HZ[0] / 1e3:.3f}")

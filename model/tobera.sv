@@ -42,7 +42,12 @@ module tobera_loop (
   output real  v2
 );
 
-  localparam int ORDER = 6;         // polynomial coefficients a curve, v^0 to v^5
+  localparam int MAX_KNOTS = 241;   // knots a curve, at most
+  localparam int CURVES = 4;
+  localparam int INT1_PLUS = 0;     // int1 current (A) against pair A input, pair B at +vref
+  localparam int INT1_MINUS = 1;    // same, pair B at -vref
+  localparam int INT2_PLUS = 2;     // int2 current against V1
+  localparam int INT2_MINUS = 3;
   localparam int SECTIONS = 16;     // flicker sections, 10 Hz to 1 MHz
   localparam real PI = 3.14159265358979323846;
 
@@ -51,10 +56,12 @@ module tobera_loop (
   int  substeps;                    // integration steps a clock
   real vref;                        // VREFP - VREFN, the DAC's differential level
   real dac_delay_ns;                // select edge to DAC level
-  real int1_plus[ORDER];            // int1 current (A) against pair A input, pair B at +vref
-  real int1_minus[ORDER];           // same, pair B at -vref
-  real int2_plus[ORDER];            // int2 current against V1
-  real int2_minus[ORDER];
+  int  knots[CURVES];               // knots each curve has
+  real knot_v[CURVES][MAX_KNOTS];   // input at each knot (V), increasing
+  real knot_i[CURVES][MAX_KNOTS];   // current at each knot (A)
+  real knot_d2[CURVES][MAX_KNOTS];  // curvature d2i/dv2 at each knot (A/V^2)
+  real slope_first[CURVES];         // di/dv beyond the first knot
+  real slope_last[CURVES];          // and beyond the last
   real c1_f, c2_f;                  // capacitance on each output
   real gout1_s, gout2_s;            // differential output conductance
   real xpole1_hz, xpole2_hz;        // nodes X, a lag in Gm, 0 for none
@@ -108,6 +115,67 @@ module tobera_loop (
     return default_value;
   endfunction
 
+  function automatic real given_arg(string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "tobera_loop: no +%s", name);
+    return value;
+  endfunction
+
+  function automatic logic finite(real value);
+    return value - value == 0.0;
+  endfunction
+
+  function automatic string curve_name(int curve);
+    case (curve)
+      INT1_PLUS: return "int1_plus";
+      INT1_MINUS: return "int1_minus";
+      INT2_PLUS: return "int2_plus";
+      default: return "int2_minus";
+    endcase
+  endfunction
+
+  // A curve from the plusargs NAME_knots and, for each knot k, NAME_v_k, NAME_i_k and
+  // NAME_d2_k. Without NAME_knots it is the line offset + slope v, two knots at +/-vref.
+  task automatic read_curve(int curve, real offset, real slope);
+    string name;
+    real h;
+    int count;
+    name = curve_name(curve);
+    if (!$test$plusargs({name, "_knots="})) begin
+      knots[curve] = 2;
+      for (int k = 0; k < 2; k++) begin
+        knot_v[curve][k] = k == 0 ? -vref : vref;
+        knot_i[curve][k] = offset + slope * knot_v[curve][k];
+        knot_d2[curve][k] = 0.0;
+      end
+    end else begin
+      count = int_arg({name, "_knots"}, 0);
+      if (count < 2 || count > MAX_KNOTS)
+        $fatal(1, "tobera_loop: %s has %0d knots, 2 to %0d allowed", name, count, MAX_KNOTS);
+      knots[curve] = count;
+      for (int k = 0; k < count; k++) begin
+        knot_v[curve][k] = given_arg($sformatf("%s_v_%0d", name, k));
+        knot_i[curve][k] = given_arg($sformatf("%s_i_%0d", name, k));
+        knot_d2[curve][k] = given_arg($sformatf("%s_d2_%0d", name, k));
+      end
+    end
+    for (int k = 0; k < knots[curve]; k++) begin
+      if (!(finite(knot_v[curve][k]) && finite(knot_i[curve][k]) && finite(knot_d2[curve][k])))
+        $fatal(1, "tobera_loop: %s knot %0d is not finite", name, k);
+      if (k > 0 && !(knot_v[curve][k] > knot_v[curve][k - 1]))
+        $fatal(1, "tobera_loop: %s knots are not increasing at knot %0d", name, k);
+    end
+
+    // The end segments' tangents at the end knots
+    count = knots[curve];
+    h = knot_v[curve][1] - knot_v[curve][0];
+    slope_first[curve] = (knot_i[curve][1] - knot_i[curve][0]) / h
+                         - h * (2.0 * knot_d2[curve][0] + knot_d2[curve][1]) / 6.0;
+    h = knot_v[curve][count - 1] - knot_v[curve][count - 2];
+    slope_last[curve] = (knot_i[curve][count - 1] - knot_i[curve][count - 2]) / h
+                        + h * (knot_d2[curve][count - 2] + 2.0 * knot_d2[curve][count - 1]) / 6.0;
+  endtask
+
   task automatic read_parameters();
     real gm1, gm2a, gm2b;
     period_ns = real_arg("period_ns", 156.25);
@@ -119,12 +187,10 @@ module tobera_loop (
     gm1 = 0.22 * c1_f / (period_ns * 1e-9);
     gm2a = 0.1 * c2_f / (0.22 * period_ns * 1e-9);
     gm2b = 0.3 * c2_f / (period_ns * 1e-9);
-    for (int k = 0; k < ORDER; k++) begin
-      int1_plus[k] = real_arg($sformatf("int1_plus_%0d", k), k == 0 ? -gm1 * vref : k == 1 ? gm1 : 0.0);
-      int1_minus[k] = real_arg($sformatf("int1_minus_%0d", k), k == 0 ? gm1 * vref : k == 1 ? gm1 : 0.0);
-      int2_plus[k] = real_arg($sformatf("int2_plus_%0d", k), k == 0 ? -gm2b * vref : k == 1 ? gm2a : 0.0);
-      int2_minus[k] = real_arg($sformatf("int2_minus_%0d", k), k == 0 ? gm2b * vref : k == 1 ? gm2a : 0.0);
-    end
+    read_curve(INT1_PLUS, -gm1 * vref, gm1);
+    read_curve(INT1_MINUS, gm1 * vref, gm1);
+    read_curve(INT2_PLUS, -gm2b * vref, gm2a);
+    read_curve(INT2_MINUS, gm2b * vref, gm2a);
     gout1_s = real_arg("gout1_s", 0.0);
     gout2_s = real_arg("gout2_s", 0.0);
     xpole1_hz = real_arg("xpole1_hz", 0.0);
@@ -204,19 +270,37 @@ module tobera_loop (
   endtask
 
   // LOOP EQUATIONS
+  // A curve's current at an input. Between knots k and k + 1, h apart, with
+  // a = (v[k+1] - v) / h and b = (v - v[k]) / h, it is the cubic spline
+  // i = a i[k] + b i[k+1] + ((a^3 - a) d2[k] + (b^3 - b) d2[k+1]) h^2 / 6,
+  // and beyond the end knots the end segments' tangents.
+  function automatic real curve_at(int curve, real input_v);
+    int low, high, middle;
+    real h, a, b;
+    high = knots[curve] - 1;
+    if (input_v < knot_v[curve][0])
+      return knot_i[curve][0] + slope_first[curve] * (input_v - knot_v[curve][0]);
+    if (input_v > knot_v[curve][high])
+      return knot_i[curve][high] + slope_last[curve] * (input_v - knot_v[curve][high]);
+    low = 0;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (knot_v[curve][middle] < input_v) low = middle;
+      else high = middle;
+    end
+    h = knot_v[curve][high] - knot_v[curve][low];
+    a = (knot_v[curve][high] - input_v) / h;
+    b = (input_v - knot_v[curve][low]) / h;
+    return a * knot_i[curve][low] + b * knot_i[curve][high]
+           + ((a * a * a - a) * knot_d2[curve][low] + (b * b * b - b) * knot_d2[curve][high]) * h * h / 6.0;
+  endfunction
+
   // Pair B's current is linear in its drive between the two measured curves, so the
   // open selects (drive 0) give their mean and test mode takes V2 as the drive.
-  function automatic real pair_current(real curve_plus[ORDER], real curve_minus[ORDER], real input_v,
-                                       real b_drive);
-    real plus, minus, power;
-    plus = 0.0;
-    minus = 0.0;
-    power = 1.0;
-    for (int k = 0; k < ORDER; k++) begin
-      plus += curve_plus[k] * power;
-      minus += curve_minus[k] * power;
-      power *= input_v;
-    end
+  function automatic real pair_current(int curve_plus, int curve_minus, real input_v, real b_drive);
+    real plus, minus;
+    plus = curve_at(curve_plus, input_v);
+    minus = curve_at(curve_minus, input_v);
     return 0.5 * (1.0 + b_drive / vref) * plus + 0.5 * (1.0 - b_drive / vref) * minus;
   endfunction
 
@@ -231,10 +315,10 @@ module tobera_loop (
     v[1] = state[2];
     for (int pass = 0; pass < 50; pass++) begin
       b_drive = test_drive ? v[1] : drive;
-      i[0] = pair_current(int1_plus, int1_minus, input_v, b_drive);
+      i[0] = pair_current(INT1_PLUS, INT1_MINUS, input_v, b_drive);
       x[0] = xpole1_hz > 0 ? state[1] : i[0];
       v[0] = state[0] + rz1_ohm * x[0];
-      i[1] = pair_current(int2_plus, int2_minus, v[0], b_drive);
+      i[1] = pair_current(INT2_PLUS, INT2_MINUS, v[0], b_drive);
       x[1] = xpole2_hz > 0 ? state[3] : i[1];
       last = v[1];
       v[1] = state[2] + rz2_ohm * x[1];
@@ -311,11 +395,11 @@ module tobera_loop (
   // Steady X currents for the start state, so a held start carries no X transient, and the
   // voltages across C1 and C2 that put V1 and V2 at the start values behind the zeros
   task automatic settle_x();
-    x1_state = pair_current(int1_plus, int1_minus, 0.0, drive);
-    x2_state = pair_current(int2_plus, int2_minus, v1_start, drive);
+    x1_state = pair_current(INT1_PLUS, INT1_MINUS, 0.0, drive);
+    x2_state = pair_current(INT2_PLUS, INT2_MINUS, v1_start, drive);
     u1_state = v1_start - rz1_ohm
-               * (xpole1_hz > 0 ? x1_state : pair_current(int1_plus, int1_minus, vinp - vinn + noise_v, drive));
-    u2_state = v2_start - rz2_ohm * (xpole2_hz > 0 ? x2_state : pair_current(int2_plus, int2_minus, v1_start, drive));
+               * (xpole1_hz > 0 ? x1_state : pair_current(INT1_PLUS, INT1_MINUS, vinp - vinn + noise_v, drive));
+    u2_state = v2_start - rz2_ohm * (xpole2_hz > 0 ? x2_state : pair_current(INT2_PLUS, INT2_MINUS, v1_start, drive));
     v1 = v1_start;
     v2 = v2_start;
   endtask

@@ -102,11 +102,14 @@ module tobera_bench;
     $fdisplay(file, "parameter substeps %0d", dut.loop.substeps);
     $fdisplay(file, "parameter vref %.17g", dut.loop.vref);
     $fdisplay(file, "parameter dac_delay_ns %.17g", dut.loop.dac_delay_ns);
-    for (int k = 0; k < 6; k++) begin
-      $fdisplay(file, "parameter int1_plus_%0d %.17g", k, dut.loop.int1_plus[k]);
-      $fdisplay(file, "parameter int1_minus_%0d %.17g", k, dut.loop.int1_minus[k]);
-      $fdisplay(file, "parameter int2_plus_%0d %.17g", k, dut.loop.int2_plus[k]);
-      $fdisplay(file, "parameter int2_minus_%0d %.17g", k, dut.loop.int2_minus[k]);
+    for (int curve = 0; curve < dut.loop.CURVES; curve++) begin
+      automatic string name = dut.loop.curve_name(curve);
+      $fdisplay(file, "parameter %s_knots %0d", name, dut.loop.knots[curve]);
+      for (int k = 0; k < dut.loop.knots[curve]; k++) begin
+        $fdisplay(file, "parameter %s_v_%0d %.17g", name, k, dut.loop.knot_v[curve][k]);
+        $fdisplay(file, "parameter %s_i_%0d %.17g", name, k, dut.loop.knot_i[curve][k]);
+        $fdisplay(file, "parameter %s_d2_%0d %.17g", name, k, dut.loop.knot_d2[curve][k]);
+      end
     end
     $fdisplay(file, "parameter c1_f %.17g", dut.loop.c1_f);
     $fdisplay(file, "parameter c2_f %.17g", dut.loop.c2_f);

@@ -1,6 +1,6 @@
 import math
 import subprocess
-from dataclasses import replace
+from dataclasses import fields, replace
 
 import numpy as np
 import pytest
@@ -24,10 +24,18 @@ def built():
 
 
 # PLUSARGS
+# Curves through polynomials of distinct coefficients, on knots of 0.1 V steps
+def polynomial_curve(*coefficients):
+    knots = np.linspace(-0.6, 0.6, 13)
+    return model.Curve.spline(knots, np.polynomial.polynomial.polyval(knots, coefficients))
+
+
 def distinct_parameters():
     return model.Parameters(
-        int1_plus=(-1.1e-5, 3.1e-5, 2e-7, -4e-6, 5e-8, 6e-7), int1_minus=(1.2e-5, 3.3e-5, -1e-7, -3e-6, 7e-8, 8e-7),
-        int2_plus=(-2.2e-6, 5.5e-6, 0, 0, 0, 1e-9), int2_minus=(2.3e-6, 5.7e-6, 0, 0, 0, -1e-9),
+        int1_plus=polynomial_curve(-1.1e-5, 3.1e-5, 2e-7, -4e-6, 5e-8, 6e-7),
+        int1_minus=polynomial_curve(1.2e-5, 3.3e-5, -1e-7, -3e-6, 7e-8, 8e-7),
+        int2_plus=polynomial_curve(-2.2e-6, 5.5e-6, 0, 0, 0, 1e-9),
+        int2_minus=polynomial_curve(2.3e-6, 5.7e-6, 0, 0, 0, -1e-9),
         c1_f=7.7e-12, c2_f=1.23e-12, gout1_s=3e-9, gout2_s=4e-9, xpole1_hz=12.5e6, xpole2_hz=31e6,
         xzero1_hz=95e6, xzero2_hz=140e6,
         cmp_delay_ns=2.5, cmp_offset_v=1.5e-3, cmp_hysteresis_v=2e-4, noise_white_v2hz=1e-15,
@@ -35,10 +43,15 @@ def distinct_parameters():
 
 
 def test_plusargs_name_every_field():
-    arguments = distinct_parameters().plusargs()
+    parameters = distinct_parameters()
+    arguments = parameters.plusargs()
     names = [argument[1:].split("=")[0] for argument in arguments]
     assert len(names) == len(set(names))
-    assert "+int1_plus_5=6e-07" in arguments
+    for item in fields(model.Parameters):
+        assert any(name == item.name or name.startswith(item.name + "_") for name in names), item.name
+    assert "+int1_plus_knots=13" in arguments
+    assert f"+int1_minus_d2_6={parameters.int1_minus.curvatures[6]!r}" in arguments
+    assert "+int2_plus_v_12=0.6" in arguments
     assert "+c1_f=7.7e-12" in arguments
     assert "+code=18" in arguments
 
@@ -66,7 +79,7 @@ def test_bad_parameters_fail():
     with pytest.raises(ValueError):
         replace(model.ideal_parameters(), c1_f=0.0)
     with pytest.raises(ValueError):
-        replace(model.ideal_parameters(), int1_plus=(0.0,) * 5)
+        replace(model.ideal_parameters(), int1_plus=(-1e-5, 1.6e-5))
     with pytest.raises(ValueError):
         replace(model.ideal_parameters(), xpole1_hz=math.nan)
     with pytest.raises(ValueError):
@@ -79,6 +92,58 @@ def test_model_rejects_a_bad_x_element(built, tmp_path, argument):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "X poles" in result.stdout + result.stderr
+
+
+# INT1 CURVES
+# With the DAC state held through the first clock and no Gout or X element, V1 moves by
+# T i(v) / C1, so each run reads one curve at one input. The curves are splines through
+# a smooth function on the sweep's grid; +/-0.7 V lie beyond the end knots.
+SWEEP = np.linspace(-0.6, 0.6, 121)
+SPLINE_TOLERANCE = 1e-5             # of the current's span over the sweep
+
+
+def smooth_current(voltage, offset):
+    return 6e-6 * np.tanh(voltage / 0.3) + 3e-6 * voltage**2 + offset
+
+
+@pytest.mark.parametrize("dac, vin", [(1, 0.125), (1, -0.333), (-1, 0.0451), (-1, 0.7), (1, -0.7)])
+def test_model_reads_int1_curve(built, tmp_path, dac, vin):
+    offset = -6e-6 * dac
+    curve = model.Curve.spline(SWEEP, smooth_current(SWEEP, offset))
+    other = model.Curve.spline(SWEEP, smooth_current(SWEEP, -offset))
+    plus, minus = (curve, other) if dac > 0 else (other, curve)
+    parameters = replace(model.ideal_parameters(), int1_plus=plus, int1_minus=minus)
+    record = model.simulate(tmp_path, "curve", parameters, 2, dc=vin, start=(0.0, 0.1 * dac, dac))
+    assert record.bits[0] == (dac > 0)                      # the DAC state holds through the clock
+    current = (record.v1[1] - record.v1[0]) * parameters.c1_f / parameters.period
+    span = np.ptp(smooth_current(SWEEP, offset))
+    assert current == pytest.approx(float(curve(vin)), abs=1e-7 * span)
+    if abs(vin) < 0.6:
+        assert current == pytest.approx(smooth_current(vin, offset), abs=SPLINE_TOLERANCE * span)
+
+
+def test_model_takes_the_largest_knot_count(built, tmp_path):
+    knots = np.linspace(-0.6, 0.6, model.MAX_KNOTS)
+    curve = model.Curve.spline(knots, smooth_current(knots, -6e-6))
+    record = model.simulate(tmp_path, "largest", replace(model.ideal_parameters(), int1_plus=curve), 2, settle=0)
+    assert record.echoed["int1_plus_knots"] == model.MAX_KNOTS
+    assert record.echoed[f"int1_plus_v_{model.MAX_KNOTS - 1}"] == 0.6
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([f"+int1_plus_knots={model.MAX_KNOTS + 1}"], f"2 to {model.MAX_KNOTS}"),
+    (["+int1_plus_knots=1"], f"2 to {model.MAX_KNOTS}"),
+    (["+int1_minus_knots=2", "+int1_minus_v_0=0.1", "+int1_minus_i_0=0", "+int1_minus_d2_0=0"], "no +int1_minus_v_1"),
+    (["+int1_plus_knots=2", "+int1_plus_v_0=0.1", "+int1_plus_i_0=0", "+int1_plus_d2_0=0",
+      "+int1_plus_v_1=0.1", "+int1_plus_i_1=0", "+int1_plus_d2_1=0"], "not increasing"),
+    (["+int2_plus_knots=2", "+int2_plus_v_0=0", "+int2_plus_i_0=nan", "+int2_plus_d2_0=0",
+      "+int2_plus_v_1=0.1", "+int2_plus_i_1=0", "+int2_plus_d2_1=0"], "not finite"),
+])
+def test_model_rejects_a_garbled_curve(built, tmp_path, arguments, message):
+    result = subprocess.run([str(built), f"+record={tmp_path / 'bad.txt'}", "+clocks=4"] + arguments,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
 
 
 # X ELEMENTS

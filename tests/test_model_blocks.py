@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from tobera import model, tester
+from tobera import model, tester, transfer
 from tobera.transfer import Sweep
 
 FREQUENCY = np.logspace(2, 8, 61)
@@ -14,26 +15,107 @@ def single_pole(gm, pole_hz):
 
 
 # TRANSFER CURVES
-def test_fit_recovers_polynomial():
-    voltage = np.linspace(-0.6, 0.6, 121)
-    coefficients = (-9.8e-6, 16.3e-6, 2e-7, -3e-7, 1e-7, -1.3e-7)
-    current = np.polynomial.polynomial.polyval(voltage, coefficients)
-    sweep = Sweep(input=voltage, current=current, vrefp=1.2, vrefn=0.6)
-    assert model.fit_curve(sweep) == pytest.approx(coefficients, rel=1e-6, abs=1e-15)
-    assert model.fit_residual_pct(sweep, model.fit_curve(sweep)) < 1e-6
+# A sweep's grid, 10 mV steps over +/-0.6 V, through a smooth function whose spline
+# error is largest near the end knots, where the natural ends bend least.
+SWEEP = np.linspace(-0.6, 0.6, 121)
+SPLINE_TOLERANCE = 1e-5             # of the current's span over the sweep
 
 
-def test_fit_of_flat_transfer_fails():
-    voltage = np.linspace(-0.6, 0.6, 121)
+def smooth_current(voltage):
+    return 6e-6 * np.tanh(voltage / 0.3) + 3e-6 * voltage**2 - 1.2e-5
+
+
+def test_curve_follows_a_smooth_function_between_knots():
+    curve = model.Curve.spline(SWEEP, smooth_current(SWEEP))
+    between = np.linspace(-0.6, 0.6, 12001)
+    error = np.max(np.abs(curve(between) - smooth_current(between)))
+    assert error < SPLINE_TOLERANCE * np.ptp(smooth_current(SWEEP))
+    assert curve.slope(0.0) == pytest.approx(2e-5, rel=1e-5)
+
+
+def test_curve_is_linear_beyond_its_end_knots():
+    curve = model.Curve.spline(SWEEP, smooth_current(SWEEP))
+    for end, step in ((-0.6, -1.0), (0.6, 1.0)):
+        slope = curve.slope(end)
+        assert curve.slope(end + 0.05 * step) == pytest.approx(slope, rel=1e-12)
+        assert curve(end + 0.1 * step) == pytest.approx(curve(end) + 0.1 * step * slope, rel=1e-12)
+
+
+def test_linear_curves_give_the_pair_gms():
+    plus, minus = model.linear_curves(16e-6, 12e-6, 0.6)
+    parameters = model.Parameters(int1_plus=plus, int1_minus=minus, int2_plus=plus, int2_minus=minus,
+                                  c1_f=8e-12, c2_f=1.3e-12)
+    assert (parameters.gm1a, parameters.gm1b) == pytest.approx((16e-6, 12e-6), rel=1e-12)
+    assert plus.curvatures == (0.0, 0.0)
+    assert minus(0.3) == pytest.approx(12e-6 * 0.6 + 16e-6 * 0.3, rel=1e-12)
+
+
+# A pair A clipped at 0.29 V, inside the 0.3 V peak of the -6 dBFS sine. The curves
+# as the model evaluates them give the transfer's own HD3; a fifth-order polynomial
+# fitted over +/-0.45 V cannot follow the kink and misses by far more.
+def clipped_sweeps():
+    pair_a = 1.8e-5 * np.clip(SWEEP, -0.29, 0.29)
+    plus = Sweep(input=SWEEP, current=pair_a - 1.1e-5 * (1 + 0.05 * SWEEP), vrefp=1.2, vrefn=0.6)
+    minus = Sweep(input=SWEEP, current=0.97 * pair_a + 1.1e-5, vrefp=1.2, vrefn=0.6)
+    return plus, minus
+
+
+def test_curve_hd3_follows_a_kink():
+    plus, minus = clipped_sweeps()
+    expected = transfer.transfer(plus, minus).hd3_dbc
+    curves = model.curve_transfer(model.Curve.spline(SWEEP, plus.current), model.Curve.spline(SWEEP, minus.current),
+                                  1.2, 0.6)
+    assert curves.hd3_dbc == pytest.approx(expected, abs=0.5)
+
+    inside = np.abs(SWEEP) <= 0.45
+    sine = transfer.sine_samples(1.2, 0.6)
+    plus_fit, minus_fit = (np.polynomial.polynomial.Polynomial.fit(SWEEP[inside], sweep.current[inside], 5)(sine)
+                           for sweep in (plus, minus))
+    polynomial = transfer.sampled_transfer(transfer.density_of(plus_fit, minus_fit), 1.2, 0.6)
+    assert abs(polynomial.hd3_dbc - expected) > 5
+
+
+def test_curve_hd3_error_is_a_magnitude():
+    blocks = model.Blocks(parameters=model.ideal_parameters(), gm1a_ac=16e-6, gain_pct=0.1, hd3_dbc=-65.3,
+                          curve_hd3_dbc=-65.8, noise_uv=100.0, flicker_uv=70.0, thermal_uv=70.0, int1_x=None,
+                          int2_x=None)
+    assert blocks.curve_hd3_error_db == pytest.approx(0.5, abs=1e-12)
+    with pytest.raises(ValueError, match="not finite"):
+        replace(blocks, curve_hd3_dbc=math.nan).curve_hd3_error_db
+
+
+def test_curves_pushing_one_way_fail():
+    plus, minus = model.linear_curves(16e-6, 12e-6, 0.6)
+    with pytest.raises(ValueError, match="outside 0 to 1"):
+        model.curve_transfer(plus, model.Curve.line(-1e-6, 1e-6), 1.2, 0.6)
+    with pytest.raises(ValueError, match="equal currents"):
+        model.curve_transfer(plus, plus, 1.2, 0.6)
+
+
+@pytest.mark.parametrize("knots, values, curvatures", [
+    ((0.0, 0.1, 0.1), (1e-6, 2e-6, 3e-6), (0.0, 0.0, 0.0)),            # a knot twice
+    ((0.0, 0.2, 0.1), (1e-6, 2e-6, 3e-6), (0.0, 0.0, 0.0)),            # falling
+    ((0.0, 0.1), (1e-6, 2e-6, 3e-6), (0.0, 0.0)),                       # lengths differ
+    ((0.0, 0.1), (1e-6, 2e-6), (0.0,)),
+    ((0.0, 0.1), (1e-6, math.nan), (0.0, 0.0)),                         # not finite
+    ((0.0, math.inf), (1e-6, 2e-6), (0.0, 0.0)),
+    ((0.0, 0.1), (1e-6, 2e-6), (0.0, -math.inf)),
+    ((0.0,), (1e-6,), (0.0,)),                                          # one knot
+    (tuple(np.linspace(-0.6, 0.6, model.MAX_KNOTS + 1)),) + ((0.0,) * (model.MAX_KNOTS + 1),) * 2,
+])
+def test_garbled_curve_fails(knots, values, curvatures):
     with pytest.raises(ValueError):
-        model.fit_curve(Sweep(input=voltage, current=np.zeros_like(voltage), vrefp=1.2, vrefn=0.6))
+        model.Curve(knots, values, curvatures)
 
 
-def test_fit_residual_reads_a_kink():
-    voltage = np.linspace(-0.6, 0.6, 121)
-    current = 1e-5 * np.clip(voltage, -0.2, 0.2)
-    sweep = Sweep(input=voltage, current=current, vrefp=1.2, vrefn=0.6)
-    assert model.fit_residual_pct(sweep, model.fit_curve(sweep)) > 1
+def test_spline_of_garbled_points_fails():
+    with pytest.raises(ValueError):
+        model.Curve.spline((0.0, 0.2, 0.1), (1e-6, 2e-6, 3e-6))
+    with pytest.raises(ValueError):
+        model.Curve.spline((0.0, 0.1, 0.2), (1e-6, 2e-6))
+    many = np.linspace(-0.6, 0.6, model.MAX_KNOTS + 1)
+    with pytest.raises(ValueError):
+        model.Curve.spline(many, smooth_current(many))
 
 
 # INTEGRATOR FROM .AC

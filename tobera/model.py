@@ -6,22 +6,73 @@ from pathlib import Path
 
 import numpy as np
 
-from tobera import loop, tester
+from tobera import loop, tester, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vtobera_bench"
-ORDER = 6                           # coefficients a transfer curve, v^0 to v^5
+MAX_KNOTS = 241                     # knots a curve, the model's array size
 SETTLE = 1024                       # clocks before the record when no start state is given
 VREF = 0.6
+
+
+# CURVES
+@dataclass(frozen=True)
+class Curve:
+    """A current against an input as tobera_model evaluates it: between knots the cubic
+    spline of the knots' currents and curvatures, beyond the end knots the end segments' tangents."""
+    knots: tuple                    # V, increasing
+    values: tuple                   # A at each knot
+    curvatures: tuple               # A/V^2, d2i/dv2 at each knot
+
+    def __post_init__(self):
+        columns = [tuple(float(value) for value in getattr(self, name)) for name in ("knots", "values", "curvatures")]
+        count = len(columns[0])
+        if not 2 <= count <= MAX_KNOTS or any(len(column) != count for column in columns):
+            raise ValueError(f"a curve needs 2 to {MAX_KNOTS} knots with a value and a curvature each, "
+                             f"got {[len(column) for column in columns]}")
+        if not all(math.isfinite(value) for column in columns for value in column):
+            raise ValueError("a knot, value or curvature of the curve is not finite")
+        if not all(high > low for low, high in zip(columns[0], columns[0][1:])):
+            raise ValueError("the curve's knots are not increasing")
+        for name, column in zip(("knots", "values", "curvatures"), columns):
+            object.__setattr__(self, name, column)
+
+    @classmethod
+    def spline(cls, knots, values):
+        """The natural cubic spline through the points, as tobera.transfer builds it."""
+        return cls(tuple(knots), tuple(values), tuple(transfer.spline_curvature(knots, values)))
+
+    @classmethod
+    def line(cls, offset, slope, vref=VREF):
+        """i = offset + slope v, two knots at +/-vref."""
+        return cls((-vref, vref), (offset - slope * vref, offset + slope * vref), (0.0, 0.0))
+
+    def __call__(self, points):
+        return transfer.spline_at(self.knots, self.values, self.curvatures, points)
+
+    def slope(self, point):
+        """di/dv at one input."""
+        x, y, c = self.knots, self.values, self.curvatures
+        k = min(max(int(np.searchsorted(x, point)) - 1, 0), len(x) - 2)
+        h = x[k + 1] - x[k]
+        lower = min(max((x[k + 1] - point) / h, 0.0), 1.0)
+        upper = 1 - lower
+        return (y[k + 1] - y[k]) / h - (3 * lower**2 - 1) * c[k] * h / 6 + (3 * upper**2 - 1) * c[k + 1] * h / 6
+
+    def plusargs(self, name):
+        arguments = [f"+{name}_knots={len(self.knots)}"]
+        for k, point in enumerate(zip(self.knots, self.values, self.curvatures)):
+            arguments += [f"+{name}_{part}_{k}={value!r}" for part, value in zip(("v", "i", "d2"), point)]
+        return arguments
 
 
 @dataclass(frozen=True)
 class Parameters:
     """Plusargs of tobera_model. Currents in A, the curves against the differential pair A input."""
-    int1_plus: tuple                # int1 current polynomial, pair B at +VREF
-    int1_minus: tuple               # pair B at -VREF
-    int2_plus: tuple                # int2 current against V1
-    int2_minus: tuple
+    int1_plus: Curve                # int1 current, pair B at +VREF
+    int1_minus: Curve               # pair B at -VREF
+    int2_plus: Curve                # int2 current against V1
+    int2_minus: Curve
     c1_f: float                     # capacitance on each output, so C dV/dt = i for differential V and i
     c2_f: float
     gout1_s: float = 0.0            # differential output conductance
@@ -43,10 +94,8 @@ class Parameters:
 
     def __post_init__(self):
         for name in ("int1_plus", "int1_minus", "int2_plus", "int2_minus"):
-            curve = tuple(float(value) for value in getattr(self, name))
-            if len(curve) != ORDER or not all(math.isfinite(value) for value in curve):
-                raise ValueError(f"{name} needs {ORDER} finite coefficients, got {curve}")
-            object.__setattr__(self, name, curve)
+            if not isinstance(getattr(self, name), Curve):
+                raise ValueError(f"{name} is not a Curve")
         for item in fields(self):
             value = getattr(self, item.name)
             if isinstance(value, float) and not math.isfinite(value):
@@ -59,9 +108,10 @@ class Parameters:
             raise ValueError(f"code {self.code} is outside 0 to 31")
 
     # DERIVED LOOP
+    # Gm of each pair at a pair A input of 0
     def _curve_pair(self, plus, minus):
-        gm_a = (plus[1] + minus[1]) / 2
-        gm_b = (minus[0] - plus[0]) / (2 * self.vref)
+        gm_a = (plus.slope(0.0) + minus.slope(0.0)) / 2
+        gm_b = float(minus(0.0) - plus(0.0)) / (2 * self.vref)
         return gm_a, gm_b
 
     @property
@@ -100,8 +150,8 @@ class Parameters:
         arguments = []
         for item in fields(self):
             value = getattr(self, item.name)
-            if isinstance(value, tuple):
-                arguments += [f"+{item.name}_{k}={coefficient!r}" for k, coefficient in enumerate(value)]
+            if isinstance(value, Curve):
+                arguments += value.plusargs(item.name)
             elif item.name == "code":
                 arguments.append(f"+code={value}")
             else:
@@ -125,9 +175,8 @@ class Parameters:
 
 
 def linear_curves(gm_a, gm_b, vref=VREF):
-    plus = (-gm_b * vref, gm_a) + (0.0,) * (ORDER - 2)
-    minus = (gm_b * vref, gm_a) + (0.0,) * (ORDER - 2)
-    return plus, minus
+    """i+ and i- of a linear pair A of gm_a with pair B of gm_b at +vref and -vref."""
+    return Curve.line(-gm_b * vref, gm_a, vref), Curve.line(gm_b * vref, gm_a, vref)
 
 
 def ideal_parameters(k1=loop.DESIGN_K1, k2=loop.DESIGN_RATIO * loop.DESIGN_K1, scale1=loop.DESIGN_SCALE1,
@@ -268,12 +317,26 @@ def simulate(run, name, parameters, clocks, *, dc=0.0, amplitude=0.0, frequency=
     return read_record(record, clocks)
 
 
+def curve_transfer(plus, minus, vrefp, vrefn):
+    """Gain and HD3 of tobera.transfer's -6 dBFS sine through two curves as the model evaluates them.
+
+    The curves are evaluated at each sample of the sine, not at the sweep's points, and
+    give the ones density p = i- / (i- - i+) of each sample.
+    """
+    sine = transfer.sine_samples(vrefp, vrefn)
+    density = transfer.density_of(plus(sine), minus(sine))
+    if not np.all(np.isfinite(density)):
+        raise ValueError("the two curves give equal currents under the sine")
+    if np.any((density < 0) | (density > 1)):
+        raise ValueError("ones density of the curves outside 0 to 1 under the sine: both DAC states push one way")
+    return transfer.sampled_transfer(density, vrefp, vrefn)
+
+
 # BLOCK RUNS
 TRANSFER_DECK = ROOT / "benches" / "transfer.sp"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
 XPOLE_DECK = ROOT / "benches" / "xpole.sp"
 DECISION_DECK = ROOT / "benches" / "decision.sp"
-FIT_SPAN = 0.45                     # V, pair A input range of the polynomial fit
 LOW_HZ = 100.0                      # output conductance and Gm read here
 CAPACITANCE_HZ = 300e3              # C read here, where it dominates the output admittance
 
@@ -330,24 +393,6 @@ def own_deck(path, header, netlist, run):
                         ("$SIGNOFF_DIR", str(Path(run).resolve()))):
         text = text.replace(name, str(value))
     return text
-
-
-def fit_curve(sweep, span=FIT_SPAN):
-    """Coefficients v^0 to v^5 of the sweep's current over |v| <= span, least squares."""
-    inside = np.abs(sweep.input) <= span + 1e-9
-    if inside.sum() < 2 * ORDER:
-        raise ValueError(f"{inside.sum()} sweep points within +/-{span} V")
-    coefficients = np.polynomial.polynomial.polyfit(sweep.input[inside], sweep.current[inside], ORDER - 1)
-    if not np.all(np.isfinite(coefficients)) or not np.ptp(sweep.current[inside]) > 0:
-        raise ValueError("the transfer has no span to fit")
-    return tuple(float(value) for value in coefficients)
-
-
-def fit_residual_pct(sweep, curve, span=FIT_SPAN):
-    """Largest error of the fitted curve over its span, in % of the current's span."""
-    inside = np.abs(sweep.input) <= span + 1e-9
-    residual = sweep.current[inside] - np.polynomial.polynomial.polyval(sweep.input[inside], curve)
-    return float(100 * np.max(np.abs(residual)) / np.ptp(sweep.current[inside]))
 
 
 def read_complex(path):
@@ -474,12 +519,21 @@ class Blocks:
     gm1a_ac: float                  # int1 pair A from .ac, beside the transfer's
     gain_pct: float                 # two-state transfer at the common mode
     hd3_dbc: float
-    fit_residual_pct: float         # worse of the two int1 curves
+    curve_hd3_dbc: float            # the same sine through int1's curves as the model evaluates them
     noise_uv: float                 # .noise estimate, first bin to 25 kHz
     flicker_uv: float
     thermal_uv: float
     int1_x: XElement                # Gm's lags and the X element fitted to them
     int2_x: XElement
+
+    @property
+    def curve_hd3_error_db(self):
+        """How far the model's int1 curves put HD3 from the transfer's own, magnitude."""
+        error = abs(self.curve_hd3_dbc - self.hd3_dbc)
+        if not math.isfinite(error):
+            raise ValueError(f"HD3 of the curves {self.curve_hd3_dbc} dBc or of the transfer {self.hd3_dbc} dBc "
+                             "is not finite")
+        return error
 
 
 def block_parameters(run, header, netlist, code, vdd, common_mode="mid"):
@@ -494,7 +548,7 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
     between corners or benches. The transfer is read at the common mode given
     (low, mid or high); .ac, .noise and the comparator at mid-supply.
     """
-    from tobera import noise, tester, transfer
+    from tobera import noise
     from tobera.netlist import shorted_resistors
 
     if common_mode not in transfer.LEVELS:
@@ -536,8 +590,8 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
     white, flicker = noise_levels(spread.thermal_uv, spread.flicker_uv)
 
     int2_plus, int2_minus = linear_curves(int2.gm_a, gm2b, vref)
-    int1_plus, int1_minus = fit_curve(plus), fit_curve(minus)
-    residual = max(fit_residual_pct(plus, int1_plus), fit_residual_pct(minus, int1_minus))
+    int1_plus, int1_minus = Curve.spline(plus.input, plus.current), Curve.spline(minus.input, minus.current)
+    curves = curve_transfer(int1_plus, int1_minus, plus.vrefp, plus.vrefn)
     parameters = Parameters(
         int1_plus=int1_plus, int1_minus=int1_minus, int2_plus=int2_plus, int2_minus=int2_minus,
         c1_f=int1.capacitance, c2_f=int2.capacitance, gout1_s=int1.conductance, gout2_s=int2.conductance,
@@ -546,5 +600,5 @@ def block_runs(run, header, netlist, code, vdd, common_mode="mid"):
         cmp_offset_v=1e-3 * figures["offset_mv"], cmp_hysteresis_v=1e-3 * figures["hysteresis_mv"],
         noise_white_v2hz=white, noise_flicker_v2=flicker, vref=vref, code=code)
     return Blocks(parameters=parameters, gm1a_ac=int1.gm_a, gain_pct=shape.gain_pct, hd3_dbc=shape.hd3_dbc,
-                  fit_residual_pct=residual, noise_uv=spread.total_uv, flicker_uv=spread.flicker_uv, thermal_uv=spread.thermal_uv,
+                  curve_hd3_dbc=curves.hd3_dbc, noise_uv=spread.total_uv, flicker_uv=spread.flicker_uv, thermal_uv=spread.thermal_uv,
                   int1_x=int1.x, int2_x=int2.x)

@@ -56,18 +56,25 @@ def ones_density(plus, minus):
         raise ValueError("the two DAC states were swept over different inputs")
     if abs(plus.vrefp - minus.vrefp) > REFERENCE_TOLERANCE or abs(plus.vrefn - minus.vrefn) > REFERENCE_TOLERANCE:
         raise ValueError("the two DAC states were swept with different references")
-    step = minus.current - plus.current
+    return density_of(plus.current, minus.current)
+
+
+def density_of(plus_current, minus_current):
+    """p = i- / (i- - i+) of the two DAC states' currents, NaN where they are equal."""
+    plus_current = np.asarray(plus_current, dtype=float)
+    minus_current = np.asarray(minus_current, dtype=float)
+    step = minus_current - plus_current
     with np.errstate(divide="ignore", invalid="ignore"):
-        return np.where(step != 0, minus.current / step, np.nan)
+        return np.where(step != 0, minus_current / step, np.nan)
 
 
-def natural_spline(x, y):
-    """Natural cubic spline through (x, y), returned as a function of new points."""
+def spline_curvature(x, y):
+    """Second derivatives at the knots x of the natural cubic spline through (x, y), 0 at both ends."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     count = len(x)
-    if count < 3 or np.any(np.diff(x) <= 0):
-        raise ValueError("a spline needs at least three increasing points")
+    if count < 2 or len(y) != count or np.any(np.diff(x) <= 0):
+        raise ValueError("a spline needs as many values as knots, at least two increasing knots")
     h = np.diff(x)
     matrix = np.zeros((count, count))
     rhs = np.zeros(count)
@@ -77,17 +84,43 @@ def natural_spline(x, y):
         matrix[k, k] = 2 * (h[k - 1] + h[k])
         matrix[k, k + 1] = h[k]
         rhs[k] = 6 * ((y[k + 1] - y[k]) / h[k] - (y[k] - y[k - 1]) / h[k - 1])
-    curvature = np.linalg.solve(matrix, rhs)
+    return np.linalg.solve(matrix, rhs)
+
+
+def spline_at(x, y, curvature, points):
+    """The cubic spline of knots x, values y and curvatures at points, linear beyond the end knots.
+
+    Between knots k and k + 1, with a = (x[k+1] - v) / h and b = (v - x[k]) / h,
+    s(v) = a y[k] + b y[k+1] + ((a^3 - a) c[k] + (b^3 - b) c[k+1]) h^2 / 6.
+    Beyond an end knot s follows the end segment's tangent at that knot.
+    """
+    x, y, curvature = (np.asarray(values, dtype=float) for values in (x, y, curvature))
+    points = np.asarray(points, dtype=float)
+    h = np.diff(x)
+    k = np.clip(np.searchsorted(x, points) - 1, 0, len(x) - 2)
+    lower = (x[k + 1] - points) / h[k]
+    upper = (points - x[k]) / h[k]
+    inside = (lower * y[k] + upper * y[k + 1]
+              + ((lower**3 - lower) * curvature[k] + (upper**3 - upper) * curvature[k + 1]) * h[k]**2 / 6)
+    first = (y[1] - y[0]) / h[0] - h[0] * (2 * curvature[0] + curvature[1]) / 6
+    last = (y[-1] - y[-2]) / h[-1] + h[-1] * (curvature[-2] + 2 * curvature[-1]) / 6
+    return np.where(points < x[0], y[0] + first * (points - x[0]),
+                    np.where(points > x[-1], y[-1] + last * (points - x[-1]), inside))
+
+
+def natural_spline(x, y):
+    """Natural cubic spline through (x, y), returned as a function of new points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 3:
+        raise ValueError("a spline needs at least three increasing points")
+    curvature = spline_curvature(x, y)
 
     def evaluate(points):
         points = np.asarray(points, dtype=float)
         if points.min() < x[0] or points.max() > x[-1]:
             raise ValueError("spline evaluated outside its points")
-        k = np.clip(np.searchsorted(x, points) - 1, 0, count - 2)
-        lower = (x[k + 1] - points) / h[k]
-        upper = (points - x[k]) / h[k]
-        return (lower * y[k] + upper * y[k + 1]
-                + ((lower**3 - lower) * curvature[k] + (upper**3 - upper) * curvature[k + 1]) * h[k]**2 / 6)
+        return spline_at(x, y, curvature, points)
 
     return evaluate
 
@@ -113,10 +146,27 @@ def sine_transfer(voltage, density, vrefp, vrefn):
     if np.any((density[span] < 0) | (density[span] > 1)):
         raise ValueError("ones density outside 0 to 1 under the sine: both DAC states push one way")
 
-    # One coherent period, so no window is needed
-    phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
-    sine = amplitude * np.sin(phase)
-    measured = np.fft.rfft(natural_spline(voltage[span], density[span])(sine))
+    return sampled_transfer(natural_spline(voltage[span], density[span])(sine_samples(vrefp, vrefn)), vrefp, vrefn)
+
+
+def sine_samples(vrefp, vrefn):
+    """The SAMPLES inputs of one period of the -6 dBFS sine, half of VREFP - VREFN peak."""
+    amplitude = (vrefp - vrefn) / 2
+    if not amplitude > 0:
+        raise ValueError(f"VREFP - VREFN = {vrefp - vrefn} V is not positive")
+    return amplitude * np.sin(2 * np.pi * np.arange(SAMPLES) / SAMPLES)
+
+
+def sampled_transfer(density, vrefp, vrefn):
+    """Gain against ideal and HD3 of the ones density p at each of sine_samples.
+
+    One coherent period, so no window is needed.
+    """
+    sine = sine_samples(vrefp, vrefn)
+    density = np.asarray(density, dtype=float)
+    if len(density) != SAMPLES or not np.all(np.isfinite(density)):
+        raise ValueError(f"{len(density)} densities for {SAMPLES} samples of the sine, or one is not finite")
+    measured = np.fft.rfft(density)
     ideal = np.fft.rfft([ideal_density(v, vrefp, vrefn) for v in sine])
 
     ratio = measured[1] / ideal[1]
