@@ -27,10 +27,22 @@ mode. The current is linear in Vb between two measured curves,
 
 * i(v, Vb) = (1 + Vb/VREF)/2 i+(v) + (1 - Vb/VREF)/2 i-(v),
 
-where i+ and i- are fifth-order polynomials in the pair A input with pair B at
-+VREF and at -VREF. For int1 they are fitted over +/-0.45 V to the two-state
-transfer, so gain, compression and offset are in them. For int2 they are linear,
-from .ac.
+where i+ and i- are the currents against the pair A input with pair B at +VREF and
+at -VREF. Each is a cubic spline of knots v_k, with currents i_k and curvatures
+m_k (d2i/dv2) at the knots. Between knots k and k + 1, h apart, with
+a = (v_k+1 - v) / h and b = (v - v_k) / h,
+
+* i(v) = a i_k + b i_k+1 + ((a^3 - a) m_k + (b^3 - b) m_k+1) h^2 / 6,
+
+and beyond the end knots i follows the end segment's tangent. For int1 the knots are
+the two-state transfer's own points (10 mV steps over +/-0.6 V) and the curvatures
+those of the natural spline through them, zero at the end knots, which
+``tobera.transfer`` builds as it does for its own ones density. So gain,
+compression, offset and the bend of the transfer are in them. For int2 they are
+lines from .ac, two knots at +/-VREF with no curvature. Gm1a, Gm1b, Gm2a and Gm2b,
+and from them k1, k2 and Gm1b T/C1, are read from the curves at v = 0. A curve has
+at most 241 knots; the model stops with an error on more, on knots that do not
+increase, on a missing knot and on a value that is not finite.
 
 The states are stepped by classical RK4 with 64 sub-steps a clock. Every event (a
 sampling edge, a DAC edge, a sub-step tick) first brings the states up to its time,
@@ -80,7 +92,8 @@ and $SIGNOFF_NETLIST, each from scratch.
    * - ``benches/transfer.sp``
      - int1 output current over input, pair B at each DAC level, at the trimmed
        code (read by ``tobera/transfer.py``)
-     - i+ and i- of int1 at mid-supply input common mode
+     - i+ and i- of int1 at mid-supply input common mode, natural cubic splines
+       through the sweep's points
    * - ``benches/xpole.sp``
      - .ac of int1 and int2 as they convert, outputs held for Gm(f) and free for the
        gain, pair B driven through the references
@@ -93,6 +106,17 @@ and $SIGNOFF_NETLIST, each from scratch.
    * - ``benches/noise.sp``
      - .noise of the loop filter at the trimmed code (read by ``tobera/noise.py``)
      - white and flicker levels
+
+The model bench holds the int1 curves to the transfer: it evaluates them as the model
+does at each of the 4096 samples of the -6 dBFS sine that ``tobera.transfer`` uses,
+forms the ones density p = i- / (i- - i+) of each sample and takes its HD3 as
+``tobera.transfer`` does (``curve_hd3_dbc``). ``curve_hd3_error_db`` is the magnitude
+of its difference from the transfer's own HD3 at the same code and common mode
+(``transfer_hd3_dbc``), and the bench fails on a value that is not finite. In one run
+of the model bench at ss_cold (``signoff sim``, code 24, int1 extracted, the other
+blocks schematics) both read -65.30 dBc, an error of 0.00 dB. On the same sweep the
+fifth-order polynomials fitted over +/-0.45 V that the model took before give
+-74.06 dBc.
 
 The ramp resolves the threshold to 50 uV. At every corner the nominal comparator
 switched on the same edges of the ramp, so the offset (0.003 mV) and hysteresis
