@@ -50,13 +50,13 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RBS L=60 model=res_high_p
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=lRBSp lab=VDD}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=lRBSm lab=SBS}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=lRBSb lab=VSS}
-T {sets the tails at 27 C within 0.3% of a plain copy of IBIAS (tt, schematic)} 2720 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNS L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sets VREF's current at 27 C within 0.3% of 16 units of MB0's (1.248 uA, tt, schematic)} 2720 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNS L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 170 0 0 {name=lMNSd lab=NS}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=lMNSg lab=NS}
 C {devices/lab_pin.sym} 2420 230 0 0 {name=lMNSs lab=VSS}
 C {devices/lab_pin.sym} 2420 200 0 0 {name=lMNSb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MNR L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MNR L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 170 0 0 {name=lMNRd lab=VREF}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=lMNRg lab=NS}
 C {devices/lab_pin.sym} 2720 230 0 0 {name=lMNRs lab=VSS}
@@ -128,13 +128,14 @@ C {devices/lab_pin.sym} 1820 150 0 0 {name=lMS4d lab=ITR}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=lMS4b lab=VDD}
 
 T {TAIL REFERENCE} 300 240 0 0 0.3 0.3 {}
-T {nfet mirror carries the trimmed current to the tail diode} 340 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNT L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nfet mirror carries 9/8 of the trimmed current to the tail diode. The extra eighth raises the pairs' degeneration D, which sets the mid-supply HD3 at ss_cold} 340 360 0 0 0.15 0.15 {}
+T {MNS, MNR, MNT and MNV are long and wide because their flicker noise scales pair B's current, which the DAC state turns into a differential error} 340 390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNT L=16 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=lMNTd lab=ITR}
 C {devices/lab_pin.sym} 280 300 0 0 {name=lMNTg lab=ITR}
 C {devices/lab_pin.sym} 320 330 0 0 {name=lMNTs lab=VSS}
 C {devices/lab_pin.sym} 320 300 0 0 {name=lMNTb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNV L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNV L=16 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=lMNVd lab=VTAIL}
 C {devices/lab_pin.sym} 580 300 0 0 {name=lMNVg lab=ITR}
 C {devices/lab_pin.sym} 620 330 0 0 {name=lMNVs lab=VSS}
@@ -144,7 +145,7 @@ C {devices/lab_pin.sym} 920 270 0 0 {name=lMTDs lab=VDD}
 C {devices/lab_pin.sym} 880 300 0 0 {name=lMTDg lab=VTAIL}
 C {devices/lab_pin.sym} 920 330 0 0 {name=lMTDd lab=VTAIL}
 C {devices/lab_pin.sym} 920 300 0 0 {name=lMTDb lab=VDD}
-T {two tail units: every tail unit carries half the trimmed current} 940 280 0 0 0.15 0.15 {}
+T {two tail units: every tail unit carries 9/16 of the trimmed current} 940 280 0 0 0.15 0.15 {}
 
 T {FIXED SINK REFERENCE} 0 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MF1 L=4 W=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
