@@ -18,7 +18,7 @@ $(MODEL_BINARY): $(MODEL_SOURCES) mk/model.mk
 # and layout that make all built. signoff sim exits 1 when a row misses, which is a
 # result to record, so the table is copied anyway.
 MODEL_RUNS := build/signoff/model_runs.sim
-.PHONY: model-sweep model-spectrum
+.PHONY: model-sweep model-spectrum tone
 model-sweep: model
 	-signoff sim benches/model_runs.toml model_sweep --corner tt --out $(MODEL_RUNS).model_sweep
 	cp $(MODEL_RUNS).model_sweep/spec/model_sweep/tt/sndr_sweep.txt build/model/sndr_sweep.txt
@@ -26,3 +26,8 @@ model-sweep: model
 model-spectrum: model
 	-signoff sim benches/model_runs.toml model_spectrum --corner tt --out $(MODEL_RUNS).model_spectrum
 	cp $(MODEL_RUNS).model_spectrum/spec/model_spectrum/tt/spectrum.txt build/model/spectrum.txt
+
+# A -6 dBFS tone of 4096 clocks through the whole macro on transistors at ss_cold,
+# against the model at the same code (about two hours on one thread).
+tone: all
+	-signoff sim benches/model_runs.toml tone --corner ss_cold --out $(MODEL_RUNS).tone
