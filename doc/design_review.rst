@@ -273,3 +273,8 @@ source-degenerated instead.
      - A model split at a held chopper would leave out the load's flicker noise.
      - None needed, since there is no chopper.
      -
+   * - C6
+     - blocker
+     - Both references at VCM and quintic int1 curves hid tail-bias noise and the transfer's bend. SNDR missed 62 dB.
+     - DAC-state noise, spline curves, quieter bias mirrors, tails at 9/8.
+     - model_curve_hd3, sndr, the tone run.

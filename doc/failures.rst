@@ -484,3 +484,72 @@ at ss_cold, so the pairs' gm R and with it the degeneration D fall. The model at
 trimmed code (24) reads -76.9 dBc and its SNDR is 65.5 dB there, so the sndr row holds.
 The stage's temperature coefficient is the trade between this row and trim_fo at
 ff_hot, and the row is listed.
+
+SNDR on transistors at every corner, hidden by the model's inputs
+-----------------------------------------------------------------
+
+The model bench met the sndr row at 63.4 dB or more, while the whole macro on
+transistors at ss_cold converted a -6 dBFS tone with HD3 near -63 dBc. Two inputs of
+the model were wrong.
+
+* The fifth-order polynomials fitted to int1's two-state transfer over +/-0.45 V could
+  not follow its bend at ss_cold. From the same sweep at code 24 they gave -74.1 dBc,
+  where the transfer bench reads -65.3 dBc. The curves are now natural cubic splines
+  through the sweep's own points, and the row model_curve_hd3 holds the two within
+  1 dB.
+* The noise bench held both references at VCM, a level the pins never have. With
+  VCM +/- 0.3 V and pair B held in one DAC state, the .noise estimate rose from 142.5,
+  106.5 and 141.9 uVrms to 175.5, 180.8 and 162.2 uVrms at tt, ss_cold and ff_hot
+  (trimmed codes 16, 24 and 9).
+
+With both inputs mended and the circuit unchanged, the model bench gave an SNDR of
+61.94, 60.37 and 62.35 dB and an sqdr of 76.01, 65.59 and 73.76 dB
+(``signoff sim signoff/tobera.toml model --corner C -j 1``, int1 extracted).
+
+Cause. A device breakdown of the DAC-state noise deck at ss_cold, code 24 (scratch
+copy with int1 on the schematic, so devices keep their names) put 85, 84, 61 and 54
+uVrms in the flicker noise of the bias cell's nfet mirrors MNS, MNR, MNT and MNV
+(W = 2 um, L = 4 um). Their noise moves the tail current, which scales pair B's
+current at the full DAC step. With both references at VCM pair B carries no
+differential current, so the bench could not see it. Without the bias cell the rest
+was 107 uVrms, the balanced figure. For the distortion, op sweeps of int2's unit (one
+fdda unit at int1's density, schematic names) at ss_cold, code 24 read HD3 -61.0 dBc
+from pair A's differential drain current alone, and the same HD3 within 2 dB from
+the current the pairs put into nodes X as from the output. So the bend is in the
+pairs and not in the load or its output mirror. The bias cell's tail stage takes the
+tails 25% below their 27 C level at ss_cold (1.27 against 1.68 uA at code 24), and the
+pairs' degeneration D falls with them.
+
+Attempts on int2's unit at ss_cold, code 24 (transfer HD3 from the scratch sweep,
+-65.0 dBc before):
+
+* VCN 100 mV higher or lower: -63.1 and -69.4 dBc. Lower VCN compresses MD at the
+  high side, which cancels part of the pairs' bend. Not a fix.
+* MBM at twice the current (W = 26 um, 30 um of RBM): -69.3 dBc for 8% more supply
+  current in the deck. The least MLN finger current at the full step was 0.35 uA of
+  0.84 uA, so the load's knee is not the main term.
+* The pair degeneration at 1.5 times the resistance: -75.9 dBc, but Gm fell 25%,
+  beyond what the trim can take back at code 24.
+* The fdda's tails at 1.25 times the width (W = 5 um): -89.5 dBc at ss_cold but -70.3
+  dBc at tt, code 14 and -73.3 dBc at ff_hot, because more tail current lifts nodes X
+  and leaves the pairs less headroom below code 16 (VBG 50 mV higher took tt,
+  code 15 from -80.7 to -90.1 dBc, and ss_cold from -65.0 to -62.8 dBc). It also
+  needs int1 drawn again.
+* Every VTAIL mirror at 9/8 of its current from the bias cell: -71.7 dBc at ss_cold,
+  -74.3 at tt, code 15 and -77.0 at ff_hot. This is the fix taken, as MNV at 9/8 of
+  MNT.
+
+The nfet mirrors at L = 16 um and W = 2 um cut their noise the most, but MNV's drain
+(VTAIL, 0.24 V at ss_cold) then sat near triode and the tails fell 5% at ss_cold. At
+W = 8 um and L = 16 um, the W/L of the first cut, the tails moved less than 2% at
+tt, ss_cold and ff_hot.
+
+Fix. MNS, MNR and MNT at W = 8 um, L = 16 um and MNV at W = 9 um, L = 16 um, so the
+tails and every other VTAIL mirror carry 9/8 of the trimmed current. Nothing in int1's
+layout changed. The model bench then gave 63.79, 64.68 and 62.85 dB SNDR and 69.67,
+73.65 and 72.15 dB sqdr at tt, ss_cold and ff_hot (codes 15, 22 and 8), with the
+DAC-state noise at 121.4, 121.7 and 148.8 uVrms, and the transfer bench met
+hd3_midsupply at every corner (-83.25, -74.78 and -80.26 dBc). The DAC-state .noise
+counts the bias cell's noise at the full step for as long as the state is held,
+while in conversion the bit stream alternates its sign, so the estimate is high for
+those sources.

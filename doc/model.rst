@@ -41,7 +41,7 @@ those of the natural spline through them, zero at the end knots, which
 compression, offset and the bend of the transfer are in them. For int2 they are
 lines from .ac, two knots at +/-VREF with no curvature. Gm1a, Gm1b, Gm2a and Gm2b,
 and from them k1, k2 and Gm1b T/C1, are read from the curves at v = 0. A curve has
-at most 241 knots; the model stops with an error on more, on knots that do not
+at most 241 knots. The model stops with an error on more, on knots that do not
 increase, on a missing knot and on a value that is not finite.
 
 The states are stepped by classical RK4 with 64 sub-steps a clock. Every event (a
@@ -58,8 +58,10 @@ so the DAC is NRZ and retimed half a period after sampling.
 Noise enters at int1's input as a seeded sequence, held for a clock: white noise
 plus flicker noise from 16 first-order sections, three a decade from 10 Hz to
 1 MHz. Their levels are sized from the .noise run's thermal and flicker parts from
-the first bin (97.66 Hz) to 25 kHz. It is an estimate from .noise, since ngspice has
-no periodic noise analysis, and every SNDR figure below rests on it.
+the first bin (97.66 Hz) to 25 kHz, with the references at VCM +/- 0.3 V and pair B
+held in one DAC state, the operating point of conversion. It is an estimate from
+.noise, since ngspice has no periodic noise analysis, and every SNDR figure below
+rests on it.
 
 Start and record
 ----------------
@@ -112,11 +114,10 @@ does at each of the 4096 samples of the -6 dBFS sine that ``tobera.transfer`` us
 forms the ones density p = i- / (i- - i+) of each sample and takes its HD3 as
 ``tobera.transfer`` does (``curve_hd3_dbc``). ``curve_hd3_error_db`` is the magnitude
 of its difference from the transfer's own HD3 at the same code and common mode
-(``transfer_hd3_dbc``), and the bench fails on a value that is not finite. In one run
-of the model bench at ss_cold (``signoff sim``, code 24, int1 extracted, the other
-blocks schematics) both read -65.30 dBc, an error of 0.00 dB. On the same sweep the
-fifth-order polynomials fitted over +/-0.45 V that the model took before give
--74.06 dBc.
+(``transfer_hd3_dbc``), and the bench fails on a value that is not finite. The row
+model_curve_hd3 holds it to 1 dB. On the circuit before the bias cell's change, at
+ss_cold and code 24, both read -65.30 dBc, while the fifth-order polynomials fitted
+over +/-0.45 V that the model took before gave -74.06 dBc from the same sweep.
 
 The ramp resolves the threshold to 50 uV. At every corner the nominal comparator
 switched on the same edges of the ramp, so the offset (0.003 mV) and hysteresis
@@ -136,7 +137,7 @@ of both integrators (``int1_lag_fo_deg``, ``int1_lag_1mhz_deg``, ``int2_...``), 
 (``int1_x_tau_ns``) and the fit's largest error (``int1_x_residual_deg``), beside
 ``xpole1_mhz`` and ``xzero1_mhz``.
 
-.. list-table:: X elements, model bench at ss_cold, code 24, int1 extracted (model)
+.. list-table:: X elements, model bench at ss_cold, code 22, int1 extracted (model)
    :header-rows: 1
 
    * - Integrator
@@ -145,18 +146,18 @@ of both integrators (``int1_lag_fo_deg``, ``int1_lag_1mhz_deg``, ``int2_...``), 
      - Fitted element
      - Fit's largest error (deg)
    * - int1
-     - 3.230
-     - 8.715
-     - pole at 6.52 MHz
-     - 0.0004
+     - 3.049
+     - 8.232
+     - pole at 6.91 MHz
+     - 0.0006
    * - int2
-     - 1.276
-     - 4.078
-     - pole at 14.28 MHz
-     - 0.200
+     - 0.880
+     - 2.556
+     - pole at 22.6 MHz
+     - 0.054
 
-int2's lag grows less than in proportion to frequency between fo and 1 MHz, so the
-single pole misses it by 0.20 degrees, within the tolerance.
+At ff_hot int2's lag grows less than in proportion to frequency between fo and
+1 MHz, so the single pole misses it by 0.21 degrees there, within the tolerance.
 
 Results
 -------
@@ -171,7 +172,7 @@ sqdr_db is the model with its noise source off, sqnr_db the ideal loop of the sa
 k1 and k2. In every run int1 is the extracted layout and the other blocks are
 schematics.
 
-.. list-table:: Model bench, ``signoff sim signoff/tobera.toml model --corner C -j 1`` on the release with the degenerated load (model, noise an estimate from .noise with both references at VCM)
+.. list-table:: Model bench, ``signoff sim signoff/tobera.toml model --corner C -j 1`` on this release (model, noise an estimate from .noise in a DAC state)
    :header-rows: 1
 
    * - Figure
@@ -179,86 +180,95 @@ schematics.
      - ss_cold
      - ff_hot
    * - Trim code
-     - 16
-     - 24
-     - 9
+     - 15
+     - 22
+     - 8
    * - sndr_db, four seeds (row: at least 62)
-     - 63.51
-     - 65.45
-     - 63.41
-   * - sndr_db, worst seed
+     - 63.79
+     - 64.68
      - 62.85
-     - 64.83
-     - 62.77
+   * - sndr_db, worst seed
+     - 63.32
+     - 63.82
+     - 62.32
    * - sqdr_db, noise off (row: at least 68)
-     - 76.31
-     - 73.26
-     - 73.76
+     - 69.67
+     - 73.65
+     - 72.15
    * - sqnr_db, ideal loop
-     - 78.18
-     - 76.11
-     - 77.37
+     - 78.52
+     - 76.93
+     - 77.49
    * - HD3, noise off (dBc)
-     - -85.7
-     - -76.9
-     - -77.0
+     - -70.7
+     - -76.1
+     - -74.5
    * - HD3 of the two-state transfer (dBc)
-     - -80.1
-     - -65.3
-     - -81.4
+     - -71.9
+     - -74.5
+     - -77.0
+   * - HD3 of the model's int1 curves (dBc, row: within 1 dB of the transfer's)
+     - -71.9
+     - -74.5
+     - -77.0
    * - V1 peak, per side (V)
-     - 0.345
-     - 0.348
-     - 0.355
+     - 0.342
+     - 0.340
+     - 0.358
    * - V2 peak, differential (V)
-     - 0.866
-     - 0.878
-     - 0.907
+     - 0.854
+     - 0.834
+     - 0.921
    * - Noise from .noise, first bin to 25 kHz (uVrms)
-     - 142.5
-     - 106.5
-     - 141.9
+     - 121.4
+     - 121.7
+     - 148.8
    * - k1, k2
-     - 0.154, 0.505
-     - 0.152, 0.503
-     - 0.156, 0.510
+     - 0.156, 0.508
+     - 0.152, 0.502
+     - 0.156, 0.509
    * - Gm1b T/C1
      - 0.306
-     - 0.303
+     - 0.304
      - 0.307
    * - C1, C2 per side (pF)
-     - 8.35, 1.27
+     - 8.36, 1.27
      - 9.35, 1.43
      - 7.42, 1.12
    * - Gm1a (uA/V), Gout1 (nS)
-     - 16.4, 78.2
-     - 18.2, 59.0
-     - 14.5, 88.8
+     - 16.3, 80.2
+     - 18.2, 64.9
+     - 14.5, 105.6
    * - X poles, int1 and int2 (MHz)
-     - 7.03, 15.9
-     - 6.52, 14.3
-     - 5.38, 12.3
+     - 5.48, 18.7
+     - 6.91, 22.6
+     - 5.57, 10.5
    * - Comparator delay at 1 mV (ns)
      - 0.68
      - 1.78
      - 0.44
 
-At ss_cold the model's fifth-order curves read less distortion than the two-state
-transfer they were fitted to (-74.1 dBc from the curves against -65.3 dBc from the
-sweep), so the model's HD3 there is too low. At tt and ff_hot the curves follow the
-sweep within 0.1 dB. The model itself takes about 3 s for 2^16 clocks.
+The same bench on the circuit before the bias cell's change, with the spline curves
+and the DAC-state noise already in place, gave 61.94, 60.37 and 62.35 dB of SNDR and
+76.01, 65.59 and 73.76 dB of sqdr at tt, ss_cold and ff_hot (codes 16, 24 and 9,
+noise 175.5, 180.8 and 162.2 uVrms), so the sndr row missed at tt and ss_cold (note
+"Design failures"). The model itself takes about 7 s for 2^16 clocks with int1's
+121-knot curves.
 
 Limits of the model
 -------------------
 
-* The states have no clipping. int2's output swings 0.80 to 0.86 V differential
+* The states have no clipping. int2's output swings 0.83 to 0.92 V differential
   against the 0.5 V budget, and the model does not show what the transistors do
   past the linear range.
 * int2's curves are linear and its offset is left out.
 * The comparator's delay is a constant (well inside T/2), and metastability is not
   modelled.
 * The DAC edge delay is 1 ns, and the rising and falling edges are alike.
-* The .ac and .noise runs hold pair B at VCM, the mean DAC level.
+* The .noise run holds pair B in one DAC state with the references at VCM +/- 0.3 V.
+  Noise that scales pair B's current (the tail bias) then counts at the full step for
+  as long as the state is held, while in conversion the bit stream alternates its
+  sign, so that part of the estimate is high.
 
 Runs outside CI
 ---------------

@@ -6,13 +6,15 @@ convert: pair B of both integrators sits on the references through the DAC cells
 the comparator loads V2, and 1e9 H inductors hold both integrator outputs at VCM at
 the operating point only. The output is V2 and the input is the differential source,
 so int2's noise is referred to the modulator input through int1, as the loop sees
-it. Both references sit at VCM, the mean DAC level at zero input. ``tobera/noise.py``
+it. The references sit at VCM +/- 0.3 V behind 50 ohm and pair B is held in one DAC
+state, the operating point of every moment of conversion. ``tobera/noise.py``
 integrates the input-referred density from the model's first FFT bin (6.4 MHz /
 2^16 = 97.66 Hz) to 25 kHz, splits it into flicker and thermal parts, gives int2's
 share, names the three largest devices in the run log, and fails if any poly
-resistor shows no noise. The figure is an estimate: ngspice has no periodic noise
-analysis, so the DAC's switching and the noise that the bias lines put on the DAC
-current are not in it.
+resistor shows no noise. The figure is an estimate, since ngspice has no periodic
+noise analysis. Noise on the tail bias scales pair B's current at the full step,
+and .noise counts it as if the state were held, while in conversion the bit stream
+alternates its sign. That part of the estimate is therefore high.
 
 Degenerated load
 ----------------
@@ -50,36 +52,54 @@ and 132 uVrms and an SNDR of 65.0, 65.7 and 63.7 dB at tt, ss_cold and ff_hot wi
 cell). No single device dominates any more, so the noise now falls only with int1's
 power, as in the analysis below.
 
-With int1 extracted and the bias cell's tail stage in place, the CI run of this
-release gives:
+On the extracted int1 the bench's log names its largest contributors by the
+extraction's instance numbers. With both references at VCM and the tail stage of the
+bias cell in place, the two largest at tt, code 0 were the base resistors of the two
+pair degeneration networks (xint1.xopen.x428 between SA1 and SA2 and x21 between SB1
+and SB2, each a 76.5 um bar, 29.1 uV each), read from the resistors' lengths and nets
+in the extracted netlist.
 
-.. list-table::
+The DAC state and the bias mirrors
+----------------------------------
+
+Until this release the bench held both references at VCM, where pair B carries no
+differential current. In a DAC state the same deck read 175.5, 180.8 and 162.2
+uVrms at the trimmed codes of tt, ss_cold and ff_hot (16, 24 and 9) against 142.5,
+106.5 and 141.9 uVrms with both references at VCM. A breakdown at ss_cold, code 24,
+on a scratch copy of the deck with int1 on the schematic put 85, 84, 61 and 54
+uVrms in the flicker noise of the bias cell's nfet mirrors MNS, MNR, MNT and MNV,
+then W = 2 um and L = 4 um. Their noise moves the tail current and with it pair B's
+current at the full step. Without the bias cell's share the rest was 107 uVrms,
+as before.
+
+Those four mirrors are now W = 8 um, L = 16 um (MNV W = 9 um, for the tails' extra
+eighth, note "Design failures"). In the same scratch deck their share fell to 56
+uVrms at ss_cold, with the thermal noise of MNS and MNR (20 uVrms each) and the
+flicker noise of the shaping stage's short MBS units (18 uVrms) the largest left.
+
+.. list-table:: Noise bench in the DAC state, ``signoff sim signoff/tobera.toml noise --corner C -j 1`` (int1 extracted, .noise estimate, uVrms)
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure (uVrms)
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - noise bench, code 0
-     - 160.5
-     - 137.2
-     - 176.6
+   * - noise bench, code 0 (row: at most 110)
+     - 165.8
+     - 149.5
+     - 180.0
    * - noise bench, code 31
-     - 118.1
-     - 98.4
-     - 133.1
-   * - model bench, trimmed code (16, 24, 9)
-     - 142.5
-     - 106.5
-     - 141.9
+     - 124.3
+     - 109.7
+     - 138.2
+   * - model bench, trimmed code (15, 22, 8)
+     - 121.4
+     - 121.7
+     - 148.8
 
-The model's SNDR is 63.5, 65.5 and 63.4 dB at these corners, so the sndr row is met
-while the noise row of 110 uVrms is not. On the extracted int1 the bench's log names
-its largest contributors by the extraction's instance numbers. At tt, code 0, the two
-largest are the base resistors of the two pair degeneration networks (xint1.xopen.x428
-between SA1 and SA2 and x21 between SB1 and SB2, each a 76.5 um bar, 29.1 uV each),
-read from the resistors' lengths and nets in the extracted netlist.
+The model's SNDR is 63.8, 64.7 and 62.8 dB at these corners. The noise row of 110
+uVrms is still missed at code 0.
 
 What set the noise of the third release
 ---------------------------------------
