@@ -29,7 +29,8 @@ named.
    * - model
      - 3 min 56 s
      - search, four block runs (about 3 min of it in the comparator's ramp) and the
-       model, about 3 s for 2^16 clocks (note "Real-number model")
+       model, 3 s for 2^16 clocks with polynomial curves and about 7 s with int1's
+       121-knot spline curves (timed on a shared machine, note "Real-number model")
    * - model_dc
      - about 16 min
      - the dc bench's run (about 12 min alone) plus the block runs of the model bench

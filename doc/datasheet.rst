@@ -101,82 +101,82 @@ Electrical characteristics
      - Source
    * - DC density error, +/-0.3 V differential, 256 clocks
      - at most 0.015
-     - 0.0039
-     - ss_cold, ff_hot
+     - 0.0078
+     - tt, ff_hot
      - extracted
    * - Power at 1.8 V, 27 C, typical
      - at most 250 uW
-     - 213.9 uW
-     - tt, code 16
+     - 232.4 uW
+     - tt, code 15
      - extracted
    * - Start-up after a VDD ramp, common modes within 20 mV
      - at most 10 us
-     - 13.8 us (missed)
-     - tt, ff_hot
+     - 14.1 us (missed)
+     - every corner
      - extracted
    * - SNDR in 25 kHz, -6 dBFS, mid-supply common mode, after trim
      - at least 62 dB
-     - 63.4 dB
+     - 62.8 dB
      - ff_hot
-     - model, noise from .noise
+     - model, noise from .noise in a DAC state
    * - Same, with the model's noise source off (project row)
      - at least 68 dB
-     - 73.3 dB
-     - ss_cold
+     - 69.7 dB
+     - tt
      - model
    * - SQNR of the ideal loop with the corner's k1 and k2
      -
-     - 76.1 dB
+     - 76.9 dB
      - ss_cold
      - model
    * - Model against transistors, DC density difference
      - at most 0.01
-     - 0.0039 (0.0008 corrected for the window)
+     - 0.0039 (0.0014 corrected for the window)
      - every corner
      - model and extracted
    * - Test-mode fo after trim against target
      - at most 3%
-     - 1.67%
-     - ss_cold, fit
+     - 1.28%
+     - ff_hot, readout
      - extracted
    * - Same, 10 mismatch seeds at tt
      - at most 3%
-     - 1.97%
-     - seed 4, readout
+     - 1.61%
+     - seed 2, readout
      - extracted
    * - Held-code fo drift from 27 C and 1.8 V (project row)
      - at most 1%
-     - 1.45% (missed)
+     - 1.60% (missed)
      - ff_hot
      - extracted
    * - First-integrator Gm over input common mode, largest over smallest
      - at most 2.2
-     - 1.53
+     - 1.52
      - ff_hot
      - extracted
    * - Common-mode loop phase margin, int1 (cmloop deck: int1 loaded by int2 alone, pair B at VDD/2)
      - at least 55 deg
-     - 68.6 deg
+     - 68.8 deg
      - ff_hot
      - extracted
    * - Common-mode loop phase margin, int2 (same deck)
      - at least 55 deg
-     - 59.1 deg
+     - 59.3 deg
      - ff_hot
      - schematic
    * - HD3 at -6 dBFS, mid-supply, two-state transfer (project row)
      - at most -70 dBc
-     - -65.0 dBc (missed)
+     - -74.8 dBc
      - ss_cold, code 31
      - extracted
-   * - Input-referred noise, 97.66 Hz to 25 kHz (project row)
+   * - Input-referred noise, 97.66 Hz to 25 kHz, pair B in a DAC state (project row)
      - at most 110 uVrms
-     - 176.6 uVrms (missed)
+     - 180.0 uVrms (missed)
      - ff_hot, code 0
      - extracted, .noise
    * - Input bulk current per pin, 0.3 V common mode, 85 C (stretch)
      - at most 50 nA
-     - 2.90 nA
+     - 4.28 nA
      - ff_hot
      - extracted
    * - Logic bench around the model, failed checks
@@ -200,19 +200,20 @@ Electrical characteristics
      - hold
      - routed layout
 
-The trimmed codes were 16 (tt), 24 (ss_cold) and 9 (ff_hot). At those codes the
-model's state peaks are 0.355 V per side on V1 and 0.907 V differential on V2 (ff_hot),
-and the dc bench's 0.344 V (ss_cold) and 0.834 V (ss_cold), both above the
-architecture's budgets of 0.25 V and 0.5 V. The model bench gives the noise of the
-trimmed code, 106.5 to 142.5 uVrms, which sets the SNDR, and the noise row holds the
+The trimmed codes were 15 (tt), 22 (ss_cold) and 8 (ff_hot). At those codes the
+model's state peaks are 0.358 V per side on V1 and 0.921 V differential on V2 (ff_hot),
+and the dc bench's 0.361 V and 0.876 V (tt), both above the architecture's budgets of
+0.25 V and 0.5 V. The model bench gives the noise of the trimmed code, 121.4 to 148.8
+uVrms with pair B in a DAC state, which sets the SNDR, and the noise row holds the
 worse of codes 0 and 31. Start-up misses its row because int2's output common mode
-sits 20 to 25 mV above VCM while converting (note "Design failures").
+sits above VCM while converting (note "Design failures").
 
 The test-mode fo row holds at the three sign-off corners with the code found at 27 C
-and 1.8 V. With that code held, the test-mode fo misses the 3% at three crossings of
-the operating ranges: ff at 85 C and 1.62 V, ff at -40 C and 1.98 V (both with low
-resistance and capacitance), and tt at 85 C and 1.62 V. No figure of these three
-crossings is recorded. The phase margins come from the cmloop deck, in which each
+and 1.8 V. With that code held, the circuit before the tails went to 9/8 of the
+trimmed current missed the 3% at three crossings of the operating ranges: ff at 85 C
+and 1.62 V, ff at -40 C and 1.98 V (both with low resistance and capacitance), and tt
+at 85 C and 1.62 V. No figure of these three crossings is recorded, and they have not
+been rerun. The phase margins come from the cmloop deck, in which each
 loop is broken at its VCMC with int1 loaded by int2 alone and pair B held at VDD/2.
 In test mode the int1 loop also closes through the test gates and V2, and that
 margin is not measured by the deck.
@@ -329,11 +330,11 @@ The first integrator as drawn, 278.8 um x 199.0 um.
 Limitations
 -----------
 
-* The SNDR rests on a noise estimate from .noise, since ngspice has no periodic
-  noise analysis, and on the model's int1 curves, which at ss_cold read less
-  distortion than the two-state transfer (note "Real-number model", section Results).
-* The test-mode fo misses its 3% at three crossings of the operating ranges (section
-  "Electrical characteristics").
+* The SNDR rests on a noise estimate from .noise in a DAC state, since ngspice has no
+  periodic noise analysis. It counts the tail bias's noise at the full DAC step, as if
+  the state were held.
+* The test-mode fo missed its 3% at three crossings of the operating ranges before the
+  last change and has not been rerun there (section "Electrical characteristics").
 * The model has no clipping, int2 is linear in it, and mismatch is not in it. At
   0 dBFS the model's loop overloads (SNDR 49.9 dB at tt, ``make model-sweep``).
 * The state peaks exceed the architecture's swing budgets (above).

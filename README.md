@@ -13,10 +13,13 @@ Every block is a transistor-level schematic, the first integrator is drawn in Ma
 and simulated as extracted, and the modulator converts at every corner. A
 real-number SystemVerilog model, fed by block runs at each corner, gives the SNDR,
 which meets its 62 dB limit at every corner with the first integrator's
-source-degenerated load of unit fingers. With the trim code held from 27 C, that
-load would move the test-mode fo by 4 to 6% over temperature, and a tail current that
-rises with temperature, from a stage in the bias cell, brings it to 1.5% at worst, so
-the trim holds at every corner (note "Design failures"). The datasheet is
+source-degenerated load of unit fingers. The model takes int1's two-state transfer as
+splines through its own sweep and the noise from .noise with pair B in a DAC state,
+and the tails carry 9/8 of the trimmed current, which keeps the pairs' degeneration
+up at ss_cold. With the trim code held from 27 C, the load would move the test-mode
+fo by 4 to 6% over temperature, and a tail current that rises with temperature, from
+a stage in the bias cell, brings it to 1.6% at worst, so the trim holds at every
+corner (note "Design failures"). The datasheet is
 `doc/datasheet.rst`.
 
 ## Block diagram
@@ -36,7 +39,7 @@ the trim holds at every corner (note "Design failures"). The datasheet is
 | degen1, degen2 | `xschem/degen1.sch`, `xschem/degen2.sch` | pair degeneration, a base resistor and five legs switched by TRIM, for int1 (shared by its four units) and int2 |
 | cmfb | `xschem/cmfb.sch` | bulk-driven two-pair common-mode detector with its own PPF load, driving VCMC |
 | comparator | `xschem/comparator.sch` | StrongARM latch, NAND SR latch, clock buffer |
-| bias | `xschem/bias.sch` | IBIAS diode, a degenerated copy of it that rises with temperature, 5-bit binary trimmed mirror from that copy, VBG a VGS multiplier below VCM, cascode gates |
+| bias | `xschem/bias.sch` | IBIAS diode, a degenerated copy of it that rises with temperature, 5-bit binary trimmed mirror from that copy, tail reference at 9/8 of the trimmed current, VBG a VGS multiplier below VCM, cascode gates |
 | dac | `xschem/dac.sch` | reference and test-mode transmission gates for one integrator |
 | int1, int2 | `spice/int1.spice`, `spice/int2.spice` | four fdda units (int1) or one (int2), two networks, one cmfb, MIM arrays |
 | int1 layout | `layout/int1.tcl` and one file a block | int1_open drawn in Magic with the kit's generators, 278.8 um x 199.0 um |
@@ -75,19 +78,19 @@ a figure wait for parts that are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0 | tt | int1 extracted | met |
-| DC density error, every corner | at most 0.015 | 0.0039 | ss_cold, ff_hot | int1 extracted | met |
-| Power, 1.8 V, 27 C, typical | at most 250 uW | 213.9 uW | tt, code 16 | int1 extracted | met |
-| Start-up to common modes within 20 mV | at most 10 us | 13.8 us | tt, ff_hot | int1 extracted | missed, listed |
-| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.53 | ff_hot | extracted | met |
-| Common-mode loop phase margin, int1, cmloop deck (int1 loaded by int2 alone, pair B at VDD/2, not test mode) | at least 55 deg | 68.6 deg | ff_hot | extracted | met |
-| Common-mode loop phase margin, int2 | at least 55 deg | 59.1 deg | ff_hot | schematic | met |
-| Test-mode fo after trim against target | at most 3% | 1.67% | ss_cold, fit | int1 extracted | met |
-| Same, 10 mismatch seeds at typical | at most 3% | 1.97% | tt, seed 4, readout | int1 extracted | met |
-| SNDR, -6 dBFS, 25 kHz | at least 62 dB | 63.4 dB | ff_hot | model, noise from .noise | met |
+| DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0.0078 | tt | int1 extracted | met |
+| DC density error, every corner | at most 0.015 | 0.0078 | tt, ff_hot | int1 extracted | met |
+| Power, 1.8 V, 27 C, typical | at most 250 uW | 232.4 uW | tt, code 15 | int1 extracted | met |
+| Start-up to common modes within 20 mV | at most 10 us | 14.1 us | every corner | int1 extracted | missed, listed |
+| int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.52 | ff_hot | extracted | met |
+| Common-mode loop phase margin, int1, cmloop deck (int1 loaded by int2 alone, pair B at VDD/2, not test mode) | at least 55 deg | 68.8 deg | ff_hot | extracted | met |
+| Common-mode loop phase margin, int2, same deck | at least 55 deg | 59.3 deg | ff_hot | schematic | met |
+| Test-mode fo after trim against target | at most 3% | 1.28% | ff_hot, readout | int1 extracted | met |
+| Same, 10 mismatch seeds at typical | at most 3% | 1.61% | tt, seed 2, readout | int1 extracted | met |
+| SNDR, -6 dBFS, 25 kHz | at least 62 dB | 62.8 dB | ff_hot | model, noise from .noise in a DAC state | met |
 | Model against transistors, DC density | at most 0.01 | 0.0039 | every corner | model and int1 extracted | met |
-| Stretch: SNDR | at least 70 dB | 63.4 dB | ff_hot | model | missed, gates nothing |
-| Stretch: bulk current per pin, 85 C, 0.3 V common mode | at most 50 nA | 2.90 nA | ff_hot at 85 C | int1 extracted | met |
+| Stretch: SNDR | at least 70 dB | 62.8 dB | ff_hot | model | missed, gates nothing |
+| Stretch: bulk current per pin, 85 C, 0.3 V common mode | at most 50 nA | 4.28 nA | ff_hot at 85 C | int1 extracted | met |
 | Logic bench around the model, failed checks | 0 | 0 | | model | met |
 | Reset test in Icarus, unknown outputs | 0 | 0 | RTL and gates | | met |
 | Logic flow, routing and DRC violations | 0 | 0 | | routed | met |
@@ -97,14 +100,15 @@ Rows of the project's own, at the architecture's budgets:
 
 | Row | Budget | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -65.0 dBc | ss_cold, code 31 | extracted | missed, listed; feeds the sndr row |
-| SNDR with the model's noise source off | at least 68 dB | 73.3 dB | ss_cold | model | met; the planted MLP fault fails it |
-| Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 1.45% | ff_hot | int1 extracted | missed, listed |
-| Input-referred noise, first FFT bin to 25 kHz | at most 110 uVrms | 176.6 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed, listed; feeds the sndr row |
-| Load degeneration k = gm R, code 0 | at least 1 | 1.02 | ss_cold | int2's unit, schematic | met |
-| MD headroom, code 31, VDS - VDSAT | at least 50 mV | 122.8 mV | ss_cold | int2's unit, schematic | met |
-| Input pairs' headroom, code 31, VDS - VDSAT | at least 50 mV | 64.1 mV | ss_cold | int2's unit, schematic | met |
-| Offset, untrimmed, 10 seeds at tt | printed only | 43.6 mV | tt, worst seed | int1 extracted | stretch row, gates nothing; 3.7 mV at best |
+| HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -74.8 dBc | ss_cold, code 31 | extracted | met; feeds the sndr row |
+| SNDR with the model's noise source off | at least 68 dB | 69.7 dB | tt | model | met; the planted MLP fault fails it |
+| Model's int1 curves against the transfer's HD3 at the trimmed code | at most 1 dB | 0.00 dB | every corner | model and extracted | met |
+| Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 1.60% | ff_hot | int1 extracted | missed, listed |
+| Input-referred noise, first FFT bin to 25 kHz, pair B in a DAC state | at most 110 uVrms | 180.0 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed, listed; feeds the sndr row |
+| Load degeneration k = gm R, code 0 | at least 1 | 1.13 | ss_cold | int2's unit, schematic | met |
+| MD headroom, code 31, VDS - VDSAT | at least 50 mV | 138.1 mV | ss_cold | int2's unit, schematic | met |
+| Input pairs' headroom, code 31, VDS - VDSAT | at least 50 mV | 60.5 mV | ss_cold | int2's unit, schematic | met |
+| Offset, untrimmed, 10 seeds at tt | printed only | 44.0 mV | tt, worst seed | int1 extracted | stretch row, gates nothing; 3.5 mV at best |
 | int1 alone: pair A against pair B Gm, mid-supply | at most 2% | 0.0004% | tt | extracted (`signoff/int1.toml`) | met |
 | int1 area | at most 0.06 mm2 | 0.0555 mm2 | | layout | met (goal in `signoff/int1.toml`) |
 
@@ -115,39 +119,43 @@ extracted loads.
 
 The trim bench searches the code at 27 C and 1.8 V, as the tester does, and holds
 it at the corner's own temperature and supply; the dc bench runs the same search
-before it converts. The codes found were 16 (tt), 24 (ss_cold) and 9 (ff_hot).
+before it converts. The codes found were 15 (tt), 22 (ss_cold) and 8 (ff_hot).
 The trim bench confirms the code with one transient of the whole macro in test mode,
 read through the comparator at BIT, and the trim rows take the worse of the fitted
 fo error and the readout's (note "Trim procedure"). The dc bench also prints the
-state peaks (V1 0.344 V per side and V2 0.834 V differential at worst, above their
-budgets) and the least current of one int1 unit's MLN (its three fingers) while
-converting, 0.27 uA at worst (ss_cold), against 1.01 uA at tt and 1.68 uA at ff_hot.
+state peaks (V1 0.361 V per side and V2 0.876 V differential at worst, tt, above
+their budgets) and the least current of one int1 unit's MLN (its three fingers) while
+converting, 0.44 uA at worst (ss_cold), against 1.34 uA at tt and 1.94 uA at ff_hot.
 
 The transfer bench gives the gain against ideal at the ends of the input
-common-mode range: +23.9 to +26.7% at 0.3 V and -17.2 to -18.3% at VDD-0.3 V,
+common-mode range: +22.6 to +26.0% at 0.3 V and -17.3 to -18.3% at VDD-0.3 V,
 since pair B's wells sit at VCM +/- 0.3 V while pair A's follow the input. HD3 at
--6 dBFS at 0.3 V common mode is -51.8 dBc at ff_hot, code 0, and -46.1 dBc at code
-31, worse than the third release's -54.3 dBc at ff_hot at its trimmed code; the
+-6 dBFS at 0.3 V common mode is -50.1 dBc at ff_hot, code 0, and -43.6 dBc at code
+31, worse than the third release's -54.3 dBc at ff_hot at its trimmed code. The
 curves at the trimmed codes have not been run for this release.
 
-With the code found at 27 C and 1.8 V and held, this release misses the
-specification's 3% for the test-mode fo at three crossings of its ranges: ff at 85 C
-and 1.62 V, ff at -40 C and 1.98 V (both with low resistance and capacitance), and tt
-at 85 C and 1.62 V. No figure of these crossings is recorded. The crossings of `make
+With the code found at 27 C and 1.8 V and held, the circuit before the tails went to
+9/8 missed the specification's 3% for the test-mode fo at three crossings of its
+ranges: ff at 85 C and 1.62 V, ff at -40 C and 1.98 V (both with low resistance and
+capacitance), and tt at 85 C and 1.62 V. No figure of these crossings is recorded,
+and they have not been rerun. The crossings of `make
 crossings` (note "Runs outside CI") were run once on the third release's schematic
 and have not been rerun with the degenerated load. Both are listed in
 `signoff/pending`.
 
 ### Noise
 
-The noise bench gives, from 97.66 Hz to 25 kHz referred to the input, 160.5 uVrms at
-tt, 137.2 at ss_cold and 176.6 at ff_hot at code 0, and 118.1, 98.4 and 133.1 at
-code 31, with int1 extracted. The model bench runs .noise at the trimmed code, 106.5
-to 142.5 uVrms, and gives an SNDR of 63.4 to 65.5 dB, against 73.3 to 76.3 dB with
-its noise source off. The source-degenerated load took the noise down from 254 to
-267 uVrms at code 0 in the third release. No single device dominates any more, so
-the rest falls only with int1's power. The note "Noise of the first integrator" in
-`doc/` gives the breakdown and the attempts.
+The noise bench runs .noise with the references at VCM +/- 0.3 V and pair B held in
+one DAC state, as at every moment of conversion. From 97.66 Hz to 25 kHz referred to
+the input it gives 165.8 uVrms at tt, 149.5 at ss_cold and 180.0 at ff_hot at code 0,
+and 124.3, 109.7 and 138.2 at code 31, with int1 extracted. The model bench runs the
+same deck at the trimmed code, 121.4 to 148.8 uVrms, and gives an SNDR of 62.8 to
+64.7 dB, against 69.7 to 73.6 dB with its noise source off. In that state the bias
+cell's nfet mirrors dominated until they were made long and wide. The estimate counts
+noise on the tail bias at the full DAC step as if the state were held, while in
+conversion the bit stream alternates its sign. What is left is int1's own noise, which
+falls only with int1's power. The note "Noise of the first integrator" in `doc/` gives
+the breakdown and the attempts.
 
 ## Use
 
@@ -188,4 +196,5 @@ Runs outside CI, each recorded in `doc/`:
 | `make curves` | the datasheet's curves at tt, ss_cold and ff_hot, then `doc/plots.py` |
 | `make model-sweep` | the model's SNDR against input level at tt |
 | `make model-spectrum` | a spectrum of 2^18 clocks at tt |
+| `make tone` | a -6 dBFS tone of 4096 clocks through the whole macro on transistors at ss_cold, against the model at the same code |
 | `make plots` | the layout plot and the curves |
