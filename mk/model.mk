@@ -28,6 +28,6 @@ model-spectrum: model
 	cp $(MODEL_RUNS).model_spectrum/spec/model_spectrum/tt/spectrum.txt build/model/spectrum.txt
 
 # A -6 dBFS tone of 4096 clocks through the whole macro on transistors at ss_cold,
-# against the model at the same code (about two hours on one thread).
+# against the model at the same code. It takes hours on one thread.
 tone: all
 	-signoff sim benches/model_runs.toml tone --corner ss_cold --out $(MODEL_RUNS).tone
