@@ -144,6 +144,11 @@ Electrical characteristics
      - 1.61%
      - seed 2, readout
      - extracted
+   * - Same, at the four crossings of 1.62 and 1.98 V with -40 and 85 C (project row)
+     - at most 3%
+     - 9.95% (missed at five of twelve)
+     - tt, 85 C, 1.62 V
+     - extracted
    * - Held-code fo drift from 27 C and 1.8 V (project row)
      - at most 1%
      - 1.60% (missed)
@@ -209,12 +214,14 @@ worse of codes 0 and 31. Start-up misses its row because int2's output common mo
 sits above VCM while converting (note "Design failures").
 
 The test-mode fo row holds at the three sign-off corners with the code found at 27 C
-and 1.8 V. With that code held, the circuit before the tails went to 9/8 of the
-trimmed current missed the 3% at three crossings of the operating ranges: ff at 85 C
-and 1.62 V, ff at -40 C and 1.98 V (both with low resistance and capacitance), and tt
-at 85 C and 1.62 V. No figure of these three crossings is recorded, and they have not
-been rerun. The phase margins come from the cmloop deck, in which each
-loop is broken at its VCMC with int1 loaded by int2 alone and pair B held at VDD/2.
+and 1.8 V. With that code held it fails at five of the twelve crossings of 1.62 and
+1.98 V with -40 and 85 C for each corner's process and passives (trim bench, int1
+extracted): 9.95% at tt, 85 C, 1.62 V; 3.04% at tt, 85 C, 1.98 V; 3.73% at ss_cold's
+process and passives, 85 C, 1.62 V; 9.41% at ff_hot's, 85 C, 1.62 V; and 4.80% at
+ff_hot's, -40 C, 1.98 V. The other seven read 0.59 to 2.74%.
+
+The phase margins come from the cmloop deck, in which each loop is broken at its VCMC
+with int1 loaded by int2 alone and pair B held at VDD/2.
 In test mode the int1 loop also closes through the test gates and V2, and that
 margin is not measured by the deck.
 
@@ -333,8 +340,9 @@ Limitations
 * The SNDR rests on a noise estimate from .noise in a DAC state, since ngspice has no
   periodic noise analysis. It counts the tail bias's noise at the full DAC step, as if
   the state were held.
-* The test-mode fo missed its 3% at three crossings of the operating ranges before the
-  last change and has not been rerun there (section "Electrical characteristics").
+* The test-mode fo misses its 3% at five of the twelve crossings of supply and
+  temperature, by up to 9.95% at 85 C and 1.62 V (section "Electrical
+  characteristics").
 * The model has no clipping, int2 is linear in it, and mismatch is not in it. At
   0 dBFS the model's loop overloads (SNDR 49.9 dB at tt, ``make model-sweep``).
 * The state peaks exceed the architecture's swing budgets (above).

@@ -72,8 +72,8 @@ Findings on the plan
      - A 1.4 to 1 trim range does not cover the crossings of process, cap and
        temperature.
      - 24 fixed units plus 31 switched units, about 2.1 to 1 in Gm.
-     - trim_fo at every corner. The trim bench at the crossings outside CI is
-       not run yet (listed).
+     - trim_fo at every corner, and trim_fo_crossings at the four crossings of
+       supply and temperature for each corner (missed at five of twelve, listed).
    * - R8
      - major
      - Trimming only the tail current takes trim leverage away from a
@@ -170,9 +170,9 @@ Findings on the revised plan
        the width went from 4 to 4.15 um when the extracted int1 read 1.08% at
        ff_hot (note "Design failures").
      - The trim bench prints ``fo_drift_pct``, the held-code fo drift from 27 C and
-       1.8 V to the corner, held by the row fo_drift at 1% (0.81% at ss_cold, 0.98%
-       at ff_hot, int1 extracted). At the crossings outside CI, on the schematic
-       before drawing, it reaches 3.9% (listed).
+       1.8 V to the corner, held by the row fo_drift at 1% (0.16% at ss_cold, 1.60%
+       at ff_hot and missed, int1 extracted). At the crossings of supply and temperature it
+       reaches 8.32% (ff_hot's process, 85 C, 1.62 V, int1 extracted; listed).
    * - D2
      - major
      - The bulk junction is worst at slow and hot, and a -6 dBFS tone at 0.3 V
@@ -278,3 +278,8 @@ source-degenerated instead.
      - Both references at VCM and quintic int1 curves hid tail-bias noise and the transfer's bend. SNDR missed 62 dB.
      - DAC-state noise, spline curves, quieter bias mirrors, tails at 9/8.
      - model_curve_hd3, sndr, the tone run.
+   * - C7
+     - blocker
+     - The held code drifted 8% at 85 C and 1.62 V below the TRIM4 boundary, unseen at three corners.
+     - Cause traced to the pairs' headroom and gds; three bias attempts fell short.
+     - trim_fo_crossings, missed and listed.

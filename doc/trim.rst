@@ -7,6 +7,11 @@ turns the two integrators into an OTA-C low-pass. The trim bench
 process and then holds the code at the corner's own temperature and supply. It
 has four steps: the sign-only search, the biquad fits, pair B's compression and
 the confirming transient read through the comparator.
+The row trim_fo holds it at the three sign-off corners, and the row
+trim_fo_crossings at the four crossings of 1.62 and 1.98 V with -40 and 85 C for
+each corner's process and passives, where it misses at five of the twelve (note
+"Design failures", section "Held-code fo drift at the crossings of supply and
+temperature").
 
 Search
 ------

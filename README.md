@@ -104,6 +104,7 @@ Rows of the project's own, at the architecture's budgets:
 | SNDR with the model's noise source off | at least 68 dB | 69.7 dB | tt | model | met; the planted MLP fault fails it |
 | Model's int1 curves against the transfer's HD3 at the trimmed code | at most 1 dB | 0.00 dB | every corner | model and extracted | met |
 | Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 1.60% | ff_hot | int1 extracted | missed, listed |
+| Test-mode fo after trim at the four crossings of supply and temperature | at most 3% | 9.95% | tt, 85 C, 1.62 V | int1 extracted | missed at five of twelve, listed |
 | Input-referred noise, first FFT bin to 25 kHz, pair B in a DAC state | at most 110 uVrms | 180.0 uVrms | ff_hot, code 0 | extracted, .noise estimate | missed, listed; feeds the sndr row |
 | Load degeneration k = gm R, code 0 | at least 1 | 1.13 | ss_cold | int2's unit, schematic | met |
 | MD headroom, code 31, VDS - VDSAT | at least 50 mV | 138.1 mV | ss_cold | int2's unit, schematic | met |
@@ -134,14 +135,19 @@ since pair B's wells sit at VCM +/- 0.3 V while pair A's follow the input. HD3 a
 31, worse than the third release's -54.3 dBc at ff_hot at its trimmed code. The
 curves at the trimmed codes have not been run for this release.
 
-With the code found at 27 C and 1.8 V and held, the circuit before the tails went to
-9/8 missed the specification's 3% for the test-mode fo at three crossings of its
-ranges: ff at 85 C and 1.62 V, ff at -40 C and 1.98 V (both with low resistance and
-capacitance), and tt at 85 C and 1.62 V. No figure of these crossings is recorded,
-and they have not been rerun. The crossings of `make
-crossings` (note "Runs outside CI") were run once on the third release's schematic
-and have not been rerun with the degenerated load. Both are listed in
-`signoff/pending`.
+With the code found at 27 C and 1.8 V and held, the test-mode fo misses the
+specification's 3% at five of the twelve crossings of 1.62 and 1.98 V with -40 and
+85 C for each sign-off corner's process and passives (row trim_fo_crossings, trim
+bench, int1 extracted): 9.95% at tt, 85 C, 1.62 V, 3.04% at tt, 85 C, 1.98 V,
+3.73% with ss_cold's process and passives at 85 C, 1.62 V, and 9.41% and 4.80% with
+ff_hot's at 85 C, 1.62 V and at -40 C, 1.98 V. The pairs lose headroom and gain
+output conductance at high temperature and low supply, and below the TRIM4 boundary
+the load's lower segments double the loss; three attempts in the bias cell did not
+bring every crossing within 3% (note "Design failures", section "Held-code fo drift
+at the crossings of supply and temperature"). The crossings of `make crossings` that
+pair the process with the other passives (note "Runs outside CI") were run once on
+the third release's schematic and have not been rerun with the degenerated load.
+Both are listed in `signoff/pending`.
 
 ### Noise
 
