@@ -123,7 +123,7 @@ Electrical characteristics
      - at least 68 dB
      - 69.7 dB
      - tt
-     - model
+     - model, int2 linear in it; not compared with the macro on transistors
    * - SQNR of the ideal loop with the corner's k1 and k2
      -
      - 76.9 dB
@@ -173,7 +173,8 @@ Electrical characteristics
      - at most -70 dBc
      - -74.8 dBc
      - ss_cold, code 31
-     - extracted
+     - extracted, int1's static transfer alone; not compared with the macro on
+       transistors
    * - Input-referred noise, 97.66 Hz to 25 kHz, pair B in a DAC state (project row)
      - at most 110 uVrms
      - 180.0 uVrms (missed)

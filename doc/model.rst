@@ -248,6 +248,10 @@ schematics.
      - 1.78
      - 0.44
 
+sqdr_db and the noise-off HD3 are the model's, with int2 linear in it, and the
+transfer's HD3 is int1's static transfer alone. The whole macro on transistors has
+not been compared with them, so they may overstate the converter's linearity.
+
 The same bench on the circuit before the bias cell's change, with the spline curves
 and the DAC-state noise already in place, gave 61.94, 60.37 and 62.35 dB of SNDR and
 76.01, 65.59 and 73.76 dB of sqdr at tt, ss_cold and ff_hot (codes 16, 24 and 9,

@@ -100,8 +100,8 @@ Rows of the project's own, at the architecture's budgets:
 
 | Row | Budget | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -74.8 dBc | ss_cold, code 31 | extracted | met; feeds the sndr row |
-| SNDR with the model's noise source off | at least 68 dB | 69.7 dB | tt | model | met; the planted MLP fault fails it |
+| HD3 at -6 dBFS, mid-supply common mode, from the two-state transfer | at most -70 dBc | -74.8 dBc | ss_cold, code 31 | extracted, int1's static transfer alone | met; feeds the sndr row; not compared with the macro on transistors, so it may overstate the converter's linearity |
+| SNDR with the model's noise source off | at least 68 dB | 69.7 dB | tt | model, int2 linear in it | met; the planted MLP fault fails it; not compared with the macro on transistors, so it may overstate the converter's linearity |
 | Model's int1 curves against the transfer's HD3 at the trimmed code | at most 1 dB | 0.00 dB | every corner | model and extracted | met |
 | Held-code fo drift, 27 C and 1.8 V to the corner | at most 1% | 1.60% | ff_hot | int1 extracted | missed, listed |
 | Test-mode fo after trim at the four crossings of supply and temperature | at most 3% | 9.95% | tt, 85 C, 1.62 V | int1 extracted | missed at five of twelve, listed |
@@ -156,7 +156,10 @@ one DAC state, as at every moment of conversion. From 97.66 Hz to 25 kHz referre
 the input it gives 165.8 uVrms at tt, 149.5 at ss_cold and 180.0 at ff_hot at code 0,
 and 124.3, 109.7 and 138.2 at code 31, with int1 extracted. The model bench runs the
 same deck at the trimmed code, 121.4 to 148.8 uVrms, and gives an SNDR of 62.8 to
-64.7 dB, against 69.7 to 73.6 dB with its noise source off. In that state the bias
+64.7 dB, against 69.7 to 73.6 dB with its noise source off. Those are the model's
+figures, with int2 linear and int1 from its static transfer; the whole macro on
+transistors has not been compared with them, so they may overstate its linearity. In
+the DAC state the bias
 cell's nfet mirrors dominated until they were made long and wide. The estimate counts
 noise on the tail bias at the full DAC step as if the state were held, while in
 conversion the bit stream alternates its sign. What is left is int1's own noise, which
