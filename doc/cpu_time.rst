@@ -76,9 +76,12 @@ costs about twice the dc bench a clock. Its reltol of 1e-4, which its comparator
 decisions near the crossings need, adds about 15% (note "Trim procedure"), and the
 rest of the difference has not been analysed.
 
-The CI run of this release took 51 min 54 s of wall time on a clean clone on 8
-cores, 42 min 2 s of it in the spec check and 8 min 8 s in the three faults
-(``/usr/bin/time`` around ``.ci/run``). The first CI run of the degenerated load,
+The CI run of this release took 1 h 12 min 15 s of wall time on a clean clone on 8
+cores, 62 min 3 s of it in the spec check and 9 min 3 s in the three faults
+(``/usr/bin/time`` around ``.ci/run``), with the trim bench run 25 times: three
+corners, 10 seeds and the twelve crossings of the row trim_fo_crossings. An earlier
+release took 51 min 54 s on the machine of its session, 42 min 2 s of it in the spec
+check and 8 min 8 s in the faults. The first CI run of the degenerated load,
 before the start-up and HD3 rows were listed, took 56 min 18 s on the same machine
 with the same benches (spec check 46.7 min), and the difference between the two runs
 has not been traced.

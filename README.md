@@ -188,15 +188,16 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone; on a clean clone of this release, with an empty HOME, it took 1 h 18 min
-20 s of wall time on this machine's 8 cores (the spec check 68 min 19 s, the three
-faults 8 min 30 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
-`signoff/tobera.toml`, with every open item in `signoff/pending`. The previous release
-took 51 min 54 s on the machine of its session, and the dc deck takes the same CPU
-time on both circuits here. `signoff run --release` was not run for this release. The
-CI run is over the 40 minutes allowed and the 30 aimed at. The trim bench's confirming transients (13 runs at
-reltol 1e-4) and the dc transient, which runs twice a corner (dc and model_dc), take
-most of it (note "CPU time of the benches").
+clean clone; on a clean clone of this release, with an empty HOME, it took 1 h 12 min
+15 s of wall time on this machine's 8 cores (the spec check 62 min 3 s, the three
+faults 9 min 3 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
+`signoff/tobera.toml`, with every open item in `signoff/pending`. The release before
+took 1 h 18 min 20 s on the same machine without the twelve trim runs at the
+crossings, so the machine's speed moves the figure by more than those runs add.
+`signoff run --release` was not run for this release. The CI run is over the 40
+minutes allowed and the 30 aimed at. The trim bench's confirming transients (25 runs
+at reltol 1e-4) and the dc transient, which runs twice a corner (dc and model_dc),
+take most of it (note "CPU time of the benches").
 
 Runs outside CI, each recorded in `doc/`:
 
