@@ -662,35 +662,36 @@ the worse of the fit's and the readout's, each with the compression term.
      - 4.80
 
 At 27 C and 1.8 V the fits read 367.52 kHz at tt, 368.72 kHz with ss_cold's process
-and passives and 375.41 kHz with ff_hot's, 2.0% above the target. The supply and the
-temperature act together: at tt, code 15 the fit moves by -2.98% from 27 C to 85 C
-at 1.8 V and by -1.78% from 1.8 V to 1.62 V at 27 C, and at code 16 by -2.14% and
--0.50% (scratch fits, schematic).
+and passives and 375.41 kHz with ff_hot's, which lies 2.0% above the target. The
+supply and the temperature act together: at tt, code 15 the fit moves by -2.98% from
+27 C to 85 C at 1.8 V and by -1.78% from 1.8 V to 1.62 V at 27 C, and at code 16 by
+-2.14% and -0.50% (scratch fits, schematic).
 
-Cause. A proxy reads the drift fast: the small-signal Gm of int1's pair B
-(extracted) and of int2's pair A with every output held at VCM, and the mean of
-their two changes from 27 C and 1.8 V. It reads -7.39% at tt, code 15, -3.99% at
-ss_cold, code 22 and -7.72% at ff_hot, code 8 at 85 C and 1.62 V, where the fit
-reads -7.90, -3.87 and -8.32%. In int2's unit at 85 C and 1.62 V the load's gain, output current over the pairs'
-drain current, moves by -0.88% at code 15 and +0.54% at code 16, while the pairs'
-drain current moves by -5.42% and -4.05% (tt, schematic). The drift is in the pairs.
+Cause. A proxy reads the drift fast: the small-signal Gm of int1's pair B (extracted)
+and of int2's pair A with every output held at VCM, and the mean of their two changes
+from 27 C and 1.8 V. It reads -7.39% at tt, code 15, -3.99% at ss_cold, code 22 and
+-7.72% at ff_hot, code 8 at 85 C and 1.62 V, where the fit reads -7.90, -3.87 and
+-8.32%. In int2's unit at 85 C and 1.62 V the load's gain, output current over the
+pairs' drain current, moves by -0.88% at code 15 and +0.54% at code 16, while the
+pairs' drain current moves by -5.42% and -4.05% (tt, schematic). The drift is in the
+pairs.
 
-The operating point at tt, code 15 (schematic) shows why. Apart from the switches, no device
-leaves saturation (least VDS - VDSAT at 85 C and 1.62 V: MNV 70 mV, MCP 91 mV, the
-pairs 128 mV), but the pairs' output conductance rises from 0.61 uS at 27 C and 1.8
-V to 1.02 uS at 85 C and 1.62 V (0.55 and 0.74 uS at code 16), against a bulk
-transconductance of 6.1 to 6.3 uS. The positive feedback leaves nodes X with one
-finger's degenerated gm plus five fingers' gds, and the pairs' gds shares the current
-with it. The pairs' VDS is VBG + VSG - X. X sits a load VGS and I R above VSS while
-VBG follows VCM, and from 27 C and 1.8 V to 85 C and 1.62 V the pairs' VDS falls from
-312 to 239 mV while VDSAT rises from 92 to 111 mV. Below the TRIM4 boundary the
-lower segments raise the fingers' degeneration and lift X, and at 27 C and 1.8 V
-the pairs have 45 mV less headroom at code 15 than at code 16, though MVBS lifts VBG
-by 17 mV there. Of the parts that
-TRIM4 switches (scratch fits at tt, code 15, 85 C and 1.62 V, schematic, -5.40%
-before), the load's lower segments shorted took the drift to -2.37%, MVBS cut off to
--6.58%, and the VCN replica's lower segment shorted to -5.33%. So the doubling is the
-lower segments' work, and the rest of the drift is the pairs' headroom and gds.
+The operating point at tt, code 15 (schematic) shows why. Apart from the switches, no
+device leaves saturation (least VDS - VDSAT at 85 C and 1.62 V: MNV 70 mV, MCP 91 mV,
+the pairs 128 mV), but the pairs' output conductance rises from 0.61 uS at 27 C and
+1.8 V to 1.02 uS at 85 C and 1.62 V (0.55 and 0.74 uS at code 16), against a bulk
+transconductance of 6.1 to 6.3 uS. In the load's small-signal equations the positive
+feedback leaves nodes X with one finger's degenerated gm plus five fingers' gds, and
+the pairs' gds shares the current with it. The pairs' VDS is VBG + VSG - X. X sits a
+load VGS and I R above VSS while VBG follows VCM, and from 27 C and 1.8 V to 85 C and
+1.62 V the pairs' VDS falls from 312 to 239 mV while VDSAT rises from 92 to 111 mV.
+Below the TRIM4 boundary the lower segments raise the fingers' degeneration and lift
+X, and at 27 C and 1.8 V the pairs have 45 mV less headroom at code 15 than at code
+16, though MVBS lifts VBG by 17 mV there. Of the parts that TRIM4 switches (scratch
+fits at tt, code 15, 85 C and 1.62 V, schematic, -5.40% before), the load's lower
+segments shorted took the drift to -2.37%, MVBS cut off to -6.58%, and the VCN
+replica's lower segment shorted to -5.33%. So the doubling is the lower segments'
+work, and the rest of the drift goes with the pairs' headroom and gds.
 
 An ideal source in series with the bias cell's VBG gives the shift that returns the
 proxy to its 27 C value. At tt, code 15 / tt, code 16 / ss_cold, code 22 / ff_hot,
@@ -700,8 +701,8 @@ code 8 it is +95 / +78 / +83 / +91 mV at 85 C and 1.62 V, +55 / +61 / +70 / +40 
 than it does above 27 C and by 0.05 to 0.4 mV/K more below it, and follow the supply
 by 0.05 to 0.12 V/V less (scratch, int1 extracted).
 
-Attempts in the bias cell, which is not drawn, each read with the proxy over codes
-13 to 18 at tt, 19 to 25 at ss_cold and 5 to 11 at ff_hot and the four crossings
+Attempts in the bias cell, which is not drawn, each read with the proxy over codes 13
+to 18 at tt, 19 to 25 at ss_cold and 5 to 11 at ff_hot and the four crossings
 (scratch, int1 extracted):
 
 .. list-table::
@@ -747,15 +748,16 @@ Attempts in the bias cell, which is not drawn, each read with the proxy over cod
 
 With MVBS at 2.4 um, MYN carries 53 nA at ff_hot's process, 85 C, 1.98 V and code 15
 (bias cell alone, scratch). Attempt 2 takes the drift at 85 C and 1.98 V from -2.38
-to -2.99% at tt, code 15: a constant lift trades the supply part against the temperature part. Attempts 1b and
-3 work through MYN's current, which falls towards zero as the tail mirrors' current
-rises with temperature, so VBG rises faster at 85 C than a constant lift. Run back
-with MRS and MVB both larger, so that MYN keeps its current, the gain goes (worst
-8.10%). The trim bench on attempt 3 (same command in a scratch copy, MRS at W = 12
-um) gave fo errors of 5.82%, 4.27% and 5.63% at 85 C and 1.62 V (tt, code 14; ss_cold's
-process, code 21; ff_hot's, code 7) and 3.80% at ss_cold's, 85 C, 1.98 V, and 0.66 to
-2.55% at the other eight, so it misses at four crossings in place of five. VBG is then set by the difference of two mirrors, of which one is
-trimmed, and it jumps by 42 mV at the TRIM4 boundary at tt.
+to -2.99% at tt, code 15: a constant lift trades the supply part against the
+temperature part. Attempts 1b and 3 work through MYN's current, which falls towards
+zero as the tail mirrors' current rises with temperature, so VBG rises faster at 85 C
+than a constant lift. Run back with MRS and MVB both larger, so that MYN keeps its
+current, the gain goes (worst 8.10%). The trim bench on attempt 3 (same command in a
+scratch copy, MRS at W = 12 um) gave fo errors of 5.82%, 4.27% and 5.63% at 85 C and
+1.62 V (tt, code 14; ss_cold's process, code 21; ff_hot's, code 7) and 3.80% at
+ss_cold's, 85 C, 1.98 V, and 0.66 to 2.55% at the other eight, so it misses at four
+crossings in place of five. MYN's current is then the difference of two mirror
+currents, one of them trimmed, and VBG jumps by 42 mV at the TRIM4 boundary at tt.
 
 Pairs of L = 2 um and W = 20 um, whose gds is half, took the fit's drift at tt, 85 C,
 1.62 V from -5.40 to -3.56% at code 15 and from -2.70 to -1.37% at code 16, and the
@@ -764,6 +766,6 @@ fits, schematic). They need int1's pairs drawn again and were not carried furthe
 
 Outcome. None of the attempts brings every crossing within 3%, and none was kept. The
 row trim_fo_crossings stays unmet with this release's figures (worst 9.95% at tt, 85
-C, 1.62 V); the best attempt's worst was 5.82%. What the analysis asks for is a VBG that holds the pairs' headroom over
-temperature and supply, with a lift that grows faster than linearly above 27 C, or a
-pair of lower gds; neither is built.
+C, 1.62 V); the best attempt's worst was 5.82%. What the analysis asks for is a VBG
+that holds the pairs' headroom over temperature and supply, with a lift that grows
+faster than linearly above 27 C, or pairs of lower gds; neither is built.
