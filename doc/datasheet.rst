@@ -217,7 +217,7 @@ sits above VCM while converting (note "Design failures").
 The test-mode fo row holds at the three sign-off corners with the code found at 27 C
 and 1.8 V. With that code held it fails at five of the twelve crossings of 1.62 and
 1.98 V with -40 and 85 C for each corner's process and passives (trim bench, int1
-extracted): 9.95% at tt, 85 C, 1.62 V; 3.04% at tt, 85 C, 1.98 V; 3.73% at ss_cold's
+extracted, CI run of this release): 9.95% at tt, 85 C, 1.62 V; 3.04% at tt, 85 C, 1.98 V; 3.73% at ss_cold's
 process and passives, 85 C, 1.62 V; 9.41% at ff_hot's, 85 C, 1.62 V; and 4.80% at
 ff_hot's, -40 C, 1.98 V. The other seven read 0.59 to 2.74%.
 

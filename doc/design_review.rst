@@ -171,8 +171,9 @@ Findings on the revised plan
        ff_hot (note "Design failures").
      - The trim bench prints ``fo_drift_pct``, the held-code fo drift from 27 C and
        1.8 V to the corner, held by the row fo_drift at 1% (0.16% at ss_cold, 1.60%
-       at ff_hot and missed, int1 extracted). At the crossings of supply and temperature it
-       reaches 8.32% (ff_hot's process, 85 C, 1.62 V, int1 extracted; listed).
+       at ff_hot and missed, int1 extracted). At the crossings of supply and
+       temperature it reaches 8.32% (ff_hot's process, 85 C, 1.62 V, int1
+       extracted; listed).
    * - D2
      - major
      - The bulk junction is worst at slow and hot, and a -6 dBFS tone at 0.3 V

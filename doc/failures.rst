@@ -557,13 +557,14 @@ those sources.
 Held-code fo drift at the crossings of supply and temperature
 -------------------------------------------------------------
 
-The trim bench holds the code found at 27 C and 1.8 V at the three sign-off corners
-alone. Run at the four crossings of 1.62 and 1.98 V with -40 and 85 C for each
-sign-off corner's process and passives (``signoff sim signoff/tobera.toml trim
---corner tt,ss_cold,ff_hot --at temp=-40,85 --at vdd=1.62,1.98 -j 6``, int1
-extracted, the other blocks on the schematic), it misses the specification's 3% at
-five of the twelve. The row trim_fo_crossings now runs the same in CI. fo error is
-the worse of the fit's and the readout's, each with the compression term.
+The trim bench held the code found at 27 C and 1.8 V at the three sign-off corners
+alone, so the drift at the crossings was not seen. Run at the four crossings of 1.62
+and 1.98 V with -40 and 85 C for each sign-off corner's process and passives
+(``signoff sim signoff/tobera.toml trim --corner tt,ss_cold,ff_hot --at temp=-40,85
+--at vdd=1.62,1.98 -j 6``, int1 extracted, the other blocks on the schematic), it
+misses the specification's 3% at five of the twelve. The row trim_fo_crossings now
+runs the same in CI, where it gave the same figures. fo error is the worse of the
+fit's and the readout's, each with the compression term.
 
 .. list-table::
    :header-rows: 1

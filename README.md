@@ -138,7 +138,7 @@ curves at the trimmed codes have not been run for this release.
 With the code found at 27 C and 1.8 V and held, the test-mode fo misses the
 specification's 3% at five of the twelve crossings of 1.62 and 1.98 V with -40 and
 85 C for each sign-off corner's process and passives (row trim_fo_crossings, trim
-bench, int1 extracted): 9.95% at tt, 85 C, 1.62 V, 3.04% at tt, 85 C, 1.98 V,
+bench, int1 extracted, CI run of this release): 9.95% at tt, 85 C, 1.62 V, 3.04% at tt, 85 C, 1.98 V,
 3.73% with ss_cold's process and passives at 85 C, 1.62 V, and 9.41% and 4.80% with
 ff_hot's at 85 C, 1.62 V and at -40 C, 1.98 V. The pairs lose headroom and gain
 output conductance at high temperature and low supply, and below the TRIM4 boundary
@@ -159,8 +159,8 @@ same deck at the trimmed code, 121.4 to 148.8 uVrms, and gives an SNDR of 62.8 t
 64.7 dB, against 69.7 to 73.6 dB with its noise source off. Those are the model's
 figures, with int2 linear and int1 from its static transfer; the whole macro on
 transistors has not been compared with them, so they may overstate its linearity. In
-the DAC state the bias
-cell's nfet mirrors dominated until they were made long and wide. The estimate counts
+the DAC state the bias cell's nfet mirrors dominated until they were made long and
+wide. The estimate counts
 noise on the tail bias at the full DAC step as if the state were held, while in
 conversion the bit stream alternates its sign. What is left is int1's own noise, which
 falls only with int1's power. The note "Noise of the first integrator" in `doc/` gives
@@ -192,9 +192,9 @@ clean clone; on a clean clone of this release, with an empty HOME, it took 1 h 1
 15 s of wall time on this machine's 8 cores (the spec check 62 min 3 s, the three
 faults 9 min 3 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
 `signoff/tobera.toml`, with every open item in `signoff/pending`. The release before
-took 1 h 18 min 20 s on the same machine without the twelve trim runs at the
-crossings, so the machine's speed moves the figure by more than those runs add.
-`signoff run --release` was not run for this release. The CI run is over the 40
+took 1 h 18 min 20 s on the machine of its session without the twelve trim runs at
+the crossings, so the machine and its load move the figure by more than those runs
+add. `signoff run --release` was not run for this release. The CI run is over the 40
 minutes allowed and the 30 aimed at. The trim bench's confirming transients (25 runs
 at reltol 1e-4) and the dc transient, which runs twice a corner (dc and model_dc),
 take most of it (note "CPU time of the benches").
