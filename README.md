@@ -194,7 +194,9 @@ faults 9 min 3 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN f
 `signoff/tobera.toml`, with every open item in `signoff/pending`. The release before
 took 1 h 18 min 20 s on the machine of its session without the twelve trim runs at
 the crossings, so the machine and its load move the figure by more than those runs
-add. `signoff run --release` was not run for this release. The CI run is over the 40
+add. A second run of the same content on a clean clone took 1 h 34 min 24 s, and
+there model_dc at tt did not finish within its 40 minutes, so `signoff/tobera.toml`
+ended SIGNOFF FAIL (listed under ci_time). `signoff run --release` was not run for this release. The CI run is over the 40
 minutes allowed and the 30 aimed at. The trim bench's confirming transients (25 runs
 at reltol 1e-4) and the dc transient, which runs twice a corner (dc and model_dc),
 take most of it (note "CPU time of the benches").
