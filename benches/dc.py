@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,10 +15,11 @@ from tobera.wrdata import read_transient
 DECK = Path(__file__).with_name("dc.sp")
 REPLICA = Path(__file__).with_name("mln_replica.sp")
 FIGURES = ("power_uw", "v1_peak_v", "v2_peak_v", "x_min_v")
-SETTLE = 24                         # clocks before each counted window
+SETTLE = 24                         # clocks from reset before the counted window
 COUNT = 256
 VIN = 0.3
 VREF = 0.6
+SIGNS = {"positive": 1, "negative": -1}   # run folder and sign of the input
 
 
 def unit_nodes(netlist):
@@ -74,8 +76,8 @@ class Conversion:
     v2_start: dict                  # differential V2 at each window's first edge
 
 
-def state_windows(run, vdd):
-    """Both counted windows as DAC states and V1, from the first edge before each window.
+def state_window(run, vdd):
+    """The counted window as DAC states and V1, and V2, from the first edge before it.
 
     BIT, read just before a sampling edge, is the decision of the edge before,
     which the DAC holds for the next period, so the state at edge SETTLE - 1 starts
@@ -84,28 +86,48 @@ def state_windows(run, vdd):
     time, (clock, bit) = read_transient(run / "dc_bits.txt", vectors=2)
     instants = clock_instants(time, clock, vdd)
     state_time, (_, v1, v2) = read_transient(run / "dc_states.txt", vectors=3)
-    windows, v2_start = {}, {}
-    for sign, start in (("positive", SETTLE), ("negative", 2 * SETTLE + COUNT)):
-        edges = instants[start - 1:start + COUNT]
-        if len(edges) != COUNT + 1:
-            raise ValueError(f"{len(instants)} clocks in the waveform, {start + COUNT} needed")
-        levels = sample(time, bit, edges) > vdd / 2
-        v1_edges = sample(state_time, v1, edges[[0, -1]])
-        windows[sign] = Window(bits=levels.astype(int), v1_start=float(v1_edges[0]), v1_end=float(v1_edges[1]))
-        v2_start[sign] = float(sample(state_time, v2, edges[:1])[0])
-    return windows, v2_start
+    edges = instants[SETTLE - 1:SETTLE + COUNT]
+    if len(edges) != COUNT + 1:
+        raise ValueError(f"{len(instants)} clocks in the waveform, {SETTLE + COUNT} needed")
+    levels = sample(time, bit, edges) > vdd / 2
+    v1_edges = sample(state_time, v1, edges[[0, -1]])
+    window = Window(bits=levels.astype(int), v1_start=float(v1_edges[0]), v1_end=float(v1_edges[1]))
+    return window, float(sample(state_time, v2, edges[:1])[0])
 
 
-def convert(run, header, netlist, vdd, code, common_mode):
-    """The dc deck at the corner with the code held, and the least MLN current."""
-    (run / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n"
-                                       f".param settle={SETTLE} count={COUNT}\n")
+def convert_sign(folder, header, netlist, vdd, code, common_mode, sign):
+    """The dc deck for one sign of the input, in its own folder: figures, density, window."""
+    folder.mkdir(exist_ok=True)
+    (folder / "dc_code.spice").write_text(f".param code={code}\n.param cm={common_mode}\n"
+                                          f".param settle={SETTLE} count={COUNT}\n"
+                                          f".param sign={SIGNS[sign]}\n")
     deck = DECK.read_text()
-    places = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$SIGNOFF_DIR": str(run)}
+    places = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$SIGNOFF_DIR": str(folder.resolve())}
     places.update(unit_nodes(Path(netlist).read_text()))
     for name, value in places.items():
         deck = deck.replace(name, value)
-    figures = tester.read_figures(tester.simulate(run, "dc", deck), FIGURES)
+    figures = tester.read_figures(tester.simulate(folder, "dc", deck), FIGURES)
+    density = density_from_wrdata(folder / "dc_bits.txt", vdd, SETTLE, COUNT)
+    window, v2_start = state_window(folder, vdd)
+    if window.density != density:
+        raise ValueError(f"{sign} window reads density {window.density}, the dc count {density}")
+    return figures, density, window, v2_start
+
+
+def convert(run, header, netlist, vdd, code, common_mode):
+    """Both signs at the corner with the code held, side by side, and the least MLN current."""
+    with ThreadPoolExecutor(max_workers=len(SIGNS)) as pool:
+        futures = {sign: pool.submit(convert_sign, run / sign, header, netlist, vdd, code, common_mode, sign)
+                   for sign in SIGNS}
+        results = {sign: future.result() for sign, future in futures.items()}
+
+    # WORST OF THE TWO WINDOWS
+    figures = {
+        "power_uw": max(result[0]["power_uw"] for result in results.values()),
+        "v1_peak_v": max(result[0]["v1_peak_v"] for result in results.values()),
+        "v2_peak_v": max(result[0]["v2_peak_v"] for result in results.values()),
+        "x_min_v": min(result[0]["x_min_v"] for result in results.values()),
+    }
 
     # LEAST MLN CURRENT
     (run / "mln_replica.spice").write_text(f".param vx={figures['x_min_v']}\n.param code={code}\n")
@@ -113,17 +135,10 @@ def convert(run, header, netlist, vdd, code, common_mode):
     replica = REPLICA.read_text().replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_DIR", str(run))
     figures.update(tester.read_figures(tester.simulate(run, "mln_replica", replica), ("mln_min_ua",)))
 
-    # ONES DENSITY
-    # The wave holds SETTLE + COUNT clocks at +VIN, then the same at -VIN.
-    bits = run / "dc_bits.txt"
-    positive = density_from_wrdata(bits, vdd, SETTLE, COUNT)
-    negative = density_from_wrdata(bits, vdd, 2 * SETTLE + COUNT, COUNT)
-    windows, v2_start = state_windows(run, vdd)
-    for sign, density in (("positive", positive), ("negative", negative)):
-        if windows[sign].density != density:
-            raise ValueError(f"{sign} window reads density {windows[sign].density}, the dc count {density}")
-    return Conversion(code=code, common_mode=common_mode, figures=figures, positive=positive, negative=negative,
-                      windows=windows, v2_start=v2_start)
+    return Conversion(code=code, common_mode=common_mode, figures=figures,
+                      positive=results["positive"][1], negative=results["negative"][1],
+                      windows={sign: result[2] for sign, result in results.items()},
+                      v2_start={sign: result[3] for sign, result in results.items()})
 
 
 def main():

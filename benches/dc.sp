@@ -1,4 +1,5 @@
-* dc: +0.3 V then -0.3 V differential at mid-supply common mode (or cm), 256 counted clocks each
+* dc: +0.3 V or -0.3 V differential (sign) at mid-supply common mode (or cm), 256 counted clocks
+* after the settling clocks. dc.py runs the two signs side by side, each from reset.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include spice/int1.spice
@@ -9,13 +10,10 @@
 .param period=156.25n
 .param vin=0.3
 .include $SIGNOFF_DIR/dc_code.spice
-.param tswitch={(settle+count)*period}
-.param tstop={2*(settle+count)*period}
+.param tstop={(settle+count)*period}
 .csparam tstop={tstop}
-.csparam tstart1={settle*period}
-.csparam tend1={(settle+count)*period}
-.csparam tstart2={(2*settle+count)*period}
-.csparam tend2={2*(settle+count)*period}
+.csparam tstart={settle*period}
+.csparam tend={(settle+count)*period}
 
 * SUPPLY AND REFERENCES
 vdd vddsrc 0 {vdd}
@@ -33,8 +31,8 @@ ibias IBIAS 0 5u
 
 * INPUT
 * VREFP - VREFN = 0.6 V sets a 0.6 V differential full scale, so +/-0.3 V is ideal density 0.75 and 0.25.
-vinp inpsrc 0 pwl(0 {cm+vin/2} {tswitch} {cm+vin/2} {tswitch+10n} {cm-vin/2})
-vinn innsrc 0 pwl(0 {cm-vin/2} {tswitch} {cm-vin/2} {tswitch+10n} {cm+vin/2})
+vinp inpsrc 0 {cm+sign*vin/2}
+vinn innsrc 0 {cm-sign*vin/2}
 rinp inpsrc VINP 1k
 rinn innsrc VINN 1k
 
@@ -52,6 +50,9 @@ cbit BIT 0 20f
 .ic v(xdut.xcore.v1p)={vdd/2} v(xdut.xcore.v1n)={vdd/2} v(xdut.xcore.v2p)={vdd/2} v(xdut.xcore.v2n)={vdd/2}
 * KLU took a tenth less CPU time than the default Sparse 1.3 over 176 clocks at tt.
 * Its steps differ, so single decisions differ as with any change of the numerics.
+* The largest step is 5 ns, 31 steps a clock between the edges, which set the steps
+* near them: over 120 clocks at tt it took 56301 Newton iterations against 80369 with
+* 1 ns (note "CPU time of the benches").
 .options method=gear reltol=1e-3 klu
 .save v(CLK) v(BIT) v(VCM) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 .save v(vddsrc) v(refpsrc) v(refnsrc) v(cmsrc) i(vdd) i(vrefp) i(vrefn) i(vcm)
@@ -59,24 +60,21 @@ cbit BIT 0 20f
 
 .control
 set num_threads=1
-tran 1n $&tstop
+tran 5n $&tstop
 
 * POWER
 let psupply = -v(vddsrc)*i(vdd) - v(refpsrc)*i(vrefp) - v(refnsrc)*i(vrefn) - v(cmsrc)*i(vcm)
-meas tran ppos avg psupply from=$&tstart1 to=$&tend1
-meas tran pneg avg psupply from=$&tstart2 to=$&tend2
-let power_uw = 1e6*(ppos*(ppos ge pneg) + pneg*(pneg gt ppos))
+meas tran pwindow avg psupply from=$&tstart to=$&tend
+let power_uw = 1e6*pwindow
 echo "power_uw = $&power_uw"
 
 * STATE PEAKS
 let v1dev = abs(v(xdut.xcore.v1p)-v(xdut.xcore.v1n))/2
 let v2diff = abs(v(xdut.xcore.v2p)-v(xdut.xcore.v2n))
-meas tran v1a max v1dev from=$&tstart1 to=$&tend1
-meas tran v1b max v1dev from=$&tstart2 to=$&tend2
-meas tran v2a max v2diff from=$&tstart1 to=$&tend1
-meas tran v2b max v2diff from=$&tstart2 to=$&tend2
-let v1_peak_v = v1a*(v1a ge v1b) + v1b*(v1b gt v1a)
-let v2_peak_v = v2a*(v2a ge v2b) + v2b*(v2b gt v2a)
+meas tran v1win max v1dev from=$&tstart to=$&tend
+meas tran v2win max v2diff from=$&tstart to=$&tend
+let v1_peak_v = v1win
+let v2_peak_v = v2win
 echo "v1_peak_v = $&v1_peak_v"
 echo "v2_peak_v = $&v2_peak_v"
 
@@ -84,8 +82,8 @@ echo "v2_peak_v = $&v2_peak_v"
 * MLN is a diode, so its least current comes with the least X-node voltage. dc.py
 * turns that voltage into a current on a copy of MLN, because the extracted int1 has
 * no device names.
-meas tran x1min min v(xdut.xcore.xint1.xopen.$UNIT1_X1) from=$&tstart1 to=$&tend2
-meas tran x2min min v(xdut.xcore.xint1.xopen.$UNIT1_X2) from=$&tstart1 to=$&tend2
+meas tran x1min min v(xdut.xcore.xint1.xopen.$UNIT1_X1) from=$&tstart to=$&tend
+meas tran x2min min v(xdut.xcore.xint1.xopen.$UNIT1_X2) from=$&tstart to=$&tend
 let x_min_v = x1min*(x1min le x2min) + x2min*(x2min lt x1min)
 echo "x_min_v = $&x_min_v"
 

@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,15 +26,20 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # TRIM AND TRANSISTORS
+    # TRIM, TRANSISTORS AND BLOCKS
+    # The block runs need only the code, so they run in the run folder beside the dc
+    # bench's two runs, which have folders of their own; each ngspice on one thread.
     code = tester.search(run, header, netlist).code
-    conversion = convert(run, header, netlist, vdd, code, vdd / 2)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        converting = pool.submit(convert, run, header, netlist, vdd, code, vdd / 2)
+        measuring = pool.submit(model.block_parameters, run, header, netlist, code, vdd)
+        conversion = converting.result()
+        parameters = measuring.result()
 
     # MODEL FROM THE TRANSISTORS' STATE
     # Both runs start from the transistors' V1, V2 and DAC state at the edge before
     # each counted window. The transistors make no noise in a transient, so the
     # model runs without its noise source.
-    parameters = model.block_parameters(run, header, netlist, code, vdd)
     scale1 = parameters.scale1
     results = {}
     for sign, vin in INPUTS.items():

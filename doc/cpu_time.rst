@@ -14,12 +14,18 @@ named.
      - CPU
      - Notes
    * - dc
-     - about 12 min with 48 settling clocks and Sparse 1.3
-     - the trim search (18 s) and 608 clocks of the whole modulator, about 1.16 s a
-       clock (wall time of one run alone). It now settles for 24 clocks in place of 48
-       before each counted window, 560 clocks in all, and runs with KLU, which took
-       323 s against 359 s of CPU for the default Sparse 1.3 over the same 176-clock
-       deck at tt (both run side by side on a loaded machine)
+     - 25.2 min (1514 s), 13 min 16 s of wall time
+     - the trim search and two runs of 280 clocks, one for each sign of the input,
+       side by side, each from reset with 24 settling clocks before its 256 counted
+       ones, with KLU and a largest step of 5 ns (``/usr/bin/time`` around ``signoff
+       sim ... dc --corner tt``, this release, this session's machine otherwise
+       idle). The same 560 clocks in one run, +0.3 V and then -0.3 V, took 28 min 36 s
+       (1715 s of CPU) with the 5 ns step; with the 1 ns step of the release before,
+       which CI's machine did not finish within the bench's 40 minutes at tt, a
+       profile of 120 clocks took 80369 Newton iterations against 56301 with 5 ns
+       (ngspice's ``rusage``), so about 40 minutes alone. KLU took 323 s against 359
+       s of CPU for the default Sparse 1.3 over a 176-clock deck at tt, in an earlier
+       release (both run side by side on a loaded machine)
    * - trim
      - 299 s a run at tt with KLU and the pause, 497 s before
      - search, two biquad fits, the compression op and the confirming transient at
@@ -32,11 +38,11 @@ named.
        model, 3 s for 2^16 clocks with polynomial curves and about 7 s with int1's
        121-knot spline curves (timed on a shared machine, note "Real-number model")
    * - model_dc
-     - about 16 min
-     - the dc bench's run (about 12 min alone) plus the block runs of the model bench
-       (about 4 min) and two model runs of 257 clocks; the one run at tt took 26.7 min
-       of wall time on a machine with a load of four to six (22.6 min of it in the dc
-       transient), read from its files' times
+     - 24.3 min (1457 s), 11 min 6 s of wall time
+     - the dc bench's two runs and the block runs of the model bench, all three side
+       by side once the search has found the code, then two model runs of 257 clocks
+       (``/usr/bin/time`` around ``signoff sim ... model_dc --corner tt``, this
+       release, this session's machine otherwise idle)
    * - offset
      - about 2.7 min a sample, 27 min for the 10 seeds
      - timed on the schematic before the resize; the comparator's slow ramp
@@ -69,12 +75,19 @@ named.
 The extraction adds about 10% to the transient benches against the schematic
 (startup 94 s against 86 s) and about half to the small-signal ones.
 
-The dc transient runs twice a corner, in dc and in model_dc. A 4 ns largest step in
-place of 1 ns gave the same CPU time at tt (12.3 min against about 12), so the
-step control is not what sets it, and the deck keeps 1 ns. The confirming transient
-costs about twice the dc bench a clock. Its reltol of 1e-4, which its comparator
-decisions near the crossings need, adds about 15% (note "Trim procedure"), and the
-rest of the difference has not been analysed.
+The dc transient runs twice a corner, in dc and in model_dc. Its steps crowd at
+the clock's two edges, where the comparator, the logic and the DAC switch (about 25
+and 20 accepted steps a clock in the 120-clock profile); between the edges the
+largest step sets them, 156 a clock at 1 ns and 31 at 5 ns. A 10 ns step took only
+6% fewer Newton iterations than 5 ns over 40 clocks, and was not taken. ngspice's
+device bypass (``.options bypass=1``) took about 40% off each Newton iteration's
+device load, but in a 40-clock profile at tt with a 1 ns step it moved V2 by up to
+42 mV against the run without it within the first 17 clocks, before any decision
+differed, so no deck uses it. The profiles ran the deck of the release before (both
+signs in one run), four settling clocks a sign. The
+confirming transient costs about twice the dc bench a clock. Its reltol of 1e-4,
+which its comparator decisions near the crossings need, adds about 15% (note "Trim
+procedure"), and the rest of the difference has not been analysed.
 
 The CI run of this release took 1 h 12 min 15 s of wall time on a clean clone on 8
 cores, 62 min 3 s of it in the spec check and 9 min 3 s in the three faults

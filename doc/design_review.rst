@@ -109,7 +109,7 @@ Findings on the plan
      - dc starts from an .ic near the settled state; faults aimed at short
        benches.
      - CPU time of one dc run at typical is recorded in the note "CPU time of
-       the dc bench".
+       the benches".
 
 Cases from the second review
 ----------------------------
@@ -208,7 +208,8 @@ Findings on the revised plan
    * - D5
      - minor
      - The dc transient and the confirming transients outrun CI's time.
-     - The dc bench keeps its length and its 1 ns largest step (4 ns gave the same CPU time at tt). The confirming
+     - The dc bench keeps its length; its two signs run side by side, each from
+       reset, with a 5 ns largest step. The confirming
        transient is 199 clocks, with a second run only where a flip falls outside
        the first run's slide.
      - CPU per bench with int1 extracted in the note "CPU time of the benches"; CI's

@@ -76,31 +76,30 @@ def write_run(folder, bits, v1, v2, period=156.25e-9):
     (folder / "dc_states.txt").write_text("\n".join(rows_states) + "\n")
 
 
-def test_windows_start_one_edge_before_the_count(tmp_path):
+def test_window_starts_one_edge_before_the_count(tmp_path):
     import dc
     from tobera.density import density_from_wrdata
 
-    clocks = 2 * (dc.SETTLE + dc.COUNT) + 2
+    clocks = dc.SETTLE + dc.COUNT + 1
     bits = [(k * 7 // 3) % 2 for k in range(clocks)]
     v1 = [0.001 * k for k in range(clocks)]
     v2 = [-0.002 * k for k in range(clocks)]
     write_run(tmp_path, bits, v1, v2)
-    windows, v2_start = dc.state_windows(tmp_path, 1.8)
+    window, v2_start = dc.state_window(tmp_path, 1.8)
 
     # Sample k is read 1 ns before the edge at (k + 1/2) periods, so it holds BIT of clock k.
-    for sign, start in (("positive", dc.SETTLE), ("negative", 2 * dc.SETTLE + dc.COUNT)):
-        window = windows[sign]
-        assert list(window.bits) == bits[start - 1:start + dc.COUNT]
-        assert window.v1_start == pytest.approx(v1[start - 1])
-        assert window.v1_end == pytest.approx(v1[start + dc.COUNT - 1])
-        assert v2_start[sign] == pytest.approx(v2[start - 1])
-        assert window.density == density_from_wrdata(tmp_path / "dc_bits.txt", 1.8, start, dc.COUNT)
+    start = dc.SETTLE
+    assert list(window.bits) == bits[start - 1:start + dc.COUNT]
+    assert window.v1_start == pytest.approx(v1[start - 1])
+    assert window.v1_end == pytest.approx(v1[start + dc.COUNT - 1])
+    assert v2_start == pytest.approx(v2[start - 1])
+    assert window.density == density_from_wrdata(tmp_path / "dc_bits.txt", 1.8, start, dc.COUNT)
 
 
-def test_windows_need_every_clock(tmp_path):
+def test_window_needs_every_clock(tmp_path):
     import dc
 
-    clocks = 2 * (dc.SETTLE + dc.COUNT) - 3
+    clocks = dc.SETTLE + dc.COUNT - 3
     write_run(tmp_path, [0] * clocks, [0.0] * clocks, [0.0] * clocks)
     with pytest.raises(ValueError, match="clocks"):
-        dc.state_windows(tmp_path, 1.8)
+        dc.state_window(tmp_path, 1.8)

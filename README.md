@@ -175,7 +175,8 @@ project's sign-off command. Only a
 run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the list in `signoff/pending`.
 
-The DC conversion at the typical corner, trim search first (about 12 minutes of CPU):
+The DC conversion at the typical corner, trim search first, then one run for each sign
+of the input side by side (about 25 minutes of CPU, 13 minutes of wall time):
 
 ```sh
 make dc
