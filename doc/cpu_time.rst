@@ -75,26 +75,27 @@ named.
 The extraction adds about 10% to the transient benches against the schematic
 (startup 94 s against 86 s) and about half to the small-signal ones.
 
-The dc transient runs twice a corner, in dc and in model_dc. Its steps crowd at
-the clock's two edges, where the comparator, the logic and the DAC switch (about 25
-and 20 accepted steps a clock in the 120-clock profile); between the edges the
-largest step sets them, 156 a clock at 1 ns and 31 at 5 ns. A 10 ns step took only
-6% fewer Newton iterations than 5 ns over 40 clocks, and was not taken. ngspice's
-device bypass (``.options bypass=1``) took about 40% off each Newton iteration's
-device load, but in a 40-clock profile at tt with a 1 ns step it moved V2 by up to
-42 mV against the run without it within the first 17 clocks, before any decision
-differed, so no deck uses it. The profiles ran the deck of the release before (both
-signs in one run), four settling clocks a sign. The
-confirming transient costs about twice the dc bench a clock. Its reltol of 1e-4,
-which its comparator decisions near the crossings need, adds about 15% (note "Trim
-procedure"), and the rest of the difference has not been analysed.
+The dc transient runs twice a corner, in dc and in model_dc. Its steps crowd at the
+clock's two edges, where the comparator, the logic and the DAC switch (about 25 and
+20 accepted steps a clock in the 120-clock profile); between the edges the largest
+step sets them, 156 a clock at 1 ns and 31 at 5 ns. A 10 ns step took only 6% fewer
+Newton iterations than 5 ns over 40 clocks, and was not taken. ngspice's device
+bypass (``.options bypass=1``) took about 40% off each Newton iteration's device
+load, but in a 40-clock profile at tt with a 1 ns step it moved V2 by up to 42 mV
+against the run without it within the first 17 clocks, before any decision differed,
+so no deck uses it. The profiles ran the deck of the release before (both signs in
+one run), four settling clocks a sign. The confirming transient costs about twice
+the dc bench a clock. Its reltol of 1e-4, which its comparator decisions near the
+crossings need, adds about 15% (note "Trim procedure"), and the rest of the
+difference has not been analysed.
 
-The CI run of this release took 1 h 12 min 15 s of wall time on a clean clone on 8
-cores, 62 min 3 s of it in the spec check and 9 min 3 s in the three faults
+The CI run of this release took 1 h 7 min 5 s of wall time on a clean clone on 8
+cores, 57 min 23 s of it in the spec check and 8 min 19 s in the three faults
 (``/usr/bin/time`` around ``.ci/run``), with the trim bench run 25 times: three
-corners, 10 seeds and the twelve crossings of the row trim_fo_crossings. An earlier
-release took 51 min 54 s on the machine of its session, 42 min 2 s of it in the spec
-check and 8 min 8 s in the faults. The first CI run of the degenerated load,
-before the start-up and HD3 rows were listed, took 56 min 18 s on the same machine
-with the same benches (spec check 46.7 min), and the difference between the two runs
-has not been traced.
+corners, 10 seeds and the twelve crossings of the row trim_fo_crossings. In it the
+dc bench took 13.3 to 14.8 minutes a corner and model_dc 10.1 to 12.1 (read from
+their files' times). Earlier CI runs took 51 min 54 s to 1 h 34 min 24 s on the
+machines of their sessions; in the last of them, with both signs in one run at a
+1 ns step, model_dc at tt did not finish within its 40 minutes, and CI's machine
+did not finish dc at tt within them either. The differences between machines and
+runs have not been traced further.

@@ -101,12 +101,12 @@ Electrical characteristics
      - Source
    * - DC density error, +/-0.3 V differential, 256 clocks
      - at most 0.015
-     - 0.0078
-     - tt, ff_hot
+     - 0.0039
+     - every corner
      - extracted
    * - Power at 1.8 V, 27 C, typical
      - at most 250 uW
-     - 232.4 uW
+     - 232.3 uW
      - tt, code 15
      - extracted
    * - Start-up after a VDD ramp, common modes within 20 mV
@@ -207,12 +207,12 @@ Electrical characteristics
      - routed layout
 
 The trimmed codes were 15 (tt), 22 (ss_cold) and 8 (ff_hot). At those codes the
-model's state peaks are 0.358 V per side on V1 and 0.921 V differential on V2 (ff_hot),
-and the dc bench's 0.361 V and 0.876 V (tt), both above the architecture's budgets of
-0.25 V and 0.5 V. The model bench gives the noise of the trimmed code, 121.4 to 148.8
-uVrms with pair B in a DAC state, which sets the SNDR, and the noise row holds the
-worse of codes 0 and 31. Start-up misses its row because int2's output common mode
-sits above VCM while converting (note "Design failures").
+model's state peaks are 0.358 V per side on V1 and 0.921 V differential on V2
+(ff_hot), and the dc bench's 0.338 V (ss_cold) and 0.821 V (ff_hot), both above the
+architecture's budgets of 0.25 V and 0.5 V. The model bench gives the noise of the
+trimmed code, 121.4 to 148.8 uVrms with pair B in a DAC state, which sets the SNDR,
+and the noise row holds the worse of codes 0 and 31. Start-up misses its row because
+int2's output common mode sits above VCM while converting (note "Design failures").
 
 The test-mode fo row holds at the three sign-off corners with the code found at 27 C
 and 1.8 V. With that code held it fails at five of the twelve crossings of 1.62 and

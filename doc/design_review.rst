@@ -209,9 +209,8 @@ Findings on the revised plan
      - minor
      - The dc transient and the confirming transients outrun CI's time.
      - The dc bench keeps its length; its two signs run side by side, each from
-       reset, with a 5 ns largest step. The confirming
-       transient is 199 clocks, with a second run only where a flip falls outside
-       the first run's slide.
+       reset, with a 5 ns largest step. The confirming transient is 199 clocks,
+       with a second run only where a flip falls outside the first run's slide.
      - CPU per bench with int1 extracted in the note "CPU time of the benches"; CI's
        wall time in the README.
 

@@ -200,13 +200,13 @@ does not reach this crossing.
 Conversion at the ends of the common-mode range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the time of these runs the dc bench converted +0.3 V and then -0.3 V
-differential in one run, 256 counted clocks each, at the given input common mode,
-with the code that its own search finds; it now runs each sign from reset in a run
-of its own. The
+At the time of these runs the dc bench converted +0.3 V and then -0.3 V differential
+in one run, 256 counted clocks each, at the given input common mode, with the code
+that its own search finds; it now runs each sign from reset in a run of its own. The
 gain against ideal is (density at +0.3 V minus density at -0.3 V) / 0.5, less one.
-Each density carries the window error of a 256-clock count, so this gain is
-resolved to a few percent only.
+Each density carries the window error of a 256-clock count, so this gain is resolved
+to a few percent only.
+
 
 ========================  =============  =========  =========  ====================
 Figure (schematic)        ss_hot, 0.3 V  tt, 0.3 V  tt, 1.5 V  Limit or budget

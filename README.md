@@ -78,9 +78,9 @@ a figure wait for parts that are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0.0078 | tt | int1 extracted | met |
-| DC density error, every corner | at most 0.015 | 0.0078 | tt, ff_hot | int1 extracted | met |
-| Power, 1.8 V, 27 C, typical | at most 250 uW | 232.4 uW | tt, code 15 | int1 extracted | met |
+| DC density error, +/-0.3 V, 256 clocks, typical | at most 0.015 | 0.0039 | tt | int1 extracted | met |
+| DC density error, every corner | at most 0.015 | 0.0039 | every corner | int1 extracted | met |
+| Power, 1.8 V, 27 C, typical | at most 250 uW | 232.3 uW | tt, code 15 | int1 extracted | met |
 | Start-up to common modes within 20 mV | at most 10 us | 14.1 us | every corner | int1 extracted | missed, listed |
 | int1 Gm over input common mode, largest over smallest | at most 2.2 | 1.52 | ff_hot | extracted | met |
 | Common-mode loop phase margin, int1, cmloop deck (int1 loaded by int2 alone, pair B at VDD/2, not test mode) | at least 55 deg | 68.8 deg | ff_hot | extracted | met |
@@ -124,8 +124,8 @@ before it converts. The codes found were 15 (tt), 22 (ss_cold) and 8 (ff_hot).
 The trim bench confirms the code with one transient of the whole macro in test mode,
 read through the comparator at BIT, and the trim rows take the worse of the fitted
 fo error and the readout's (note "Trim procedure"). The dc bench also prints the
-state peaks (V1 0.361 V per side and V2 0.876 V differential at worst, tt, above
-their budgets) and the least current of one int1 unit's MLN (its three fingers) while
+state peaks (at worst V1 0.338 V per side at ss_cold and V2 0.821 V differential at
+ff_hot, above their budgets) and the least current of one int1 unit's MLN (its three fingers) while
 converting, 0.44 uA at worst (ss_cold), against 1.34 uA at tt and 1.94 uA at ff_hot.
 
 The transfer bench gives the gain against ideal at the ends of the input
@@ -189,18 +189,18 @@ make test
 ```
 
 `make signoff` runs every row at every corner. `.ci/run` does all of this from a
-clean clone; on a clean clone of this release, with an empty HOME, it took 1 h 12 min
-15 s of wall time on this machine's 8 cores (the spec check 62 min 3 s, the three
-faults 9 min 3 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
-`signoff/tobera.toml`, with every open item in `signoff/pending`. The release before
-took 1 h 18 min 20 s on the machine of its session without the twelve trim runs at
-the crossings, so the machine and its load move the figure by more than those runs
-add. A second run of the same content on a clean clone took 1 h 34 min 24 s, and
-there model_dc at tt did not finish within its 40 minutes, so `signoff/tobera.toml`
-ended SIGNOFF FAIL (listed under ci_time). `signoff run --release` was not run for this release. The CI run is over the 40
-minutes allowed and the 30 aimed at. The trim bench's confirming transients (25 runs
-at reltol 1e-4) and the dc transient, which runs twice a corner (dc and model_dc),
-take most of it (note "CPU time of the benches").
+clean clone; on a clean clone of this release, with an empty HOME, it took 1 h 7 min
+5 s of wall time on this machine's 8 cores (the spec check 57 min 23 s, the three
+faults 8 min 19 s), ended SIGNOFF PASS for `signoff/int1.toml` and SIGNOFF OPEN for
+`signoff/tobera.toml`, with every open item in `signoff/pending`. The dc bench runs
+its two signs of the input side by side, each from reset, with a 5 ns largest step,
+so in that run it took 13 to 15 minutes a corner and model_dc 10 to 12, against
+their limit of 40 (read from their files' times); in the release before, its one run
+of both signs with a 1 ns largest step took about 40 minutes alone (estimated from a
+120-clock profile), and CI's machine did not finish it at tt. `signoff run
+--release` was not run for this release. The CI run is over the 40 minutes allowed
+and the 30 aimed at; the trim bench's confirming transients (25 runs at reltol 1e-4) take most of it
+(note "CPU time of the benches").
 
 Runs outside CI, each recorded in `doc/`:
 
