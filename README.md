@@ -125,8 +125,13 @@ The trim bench confirms the code with one transient of the whole macro in test m
 read through the comparator at BIT, and the trim rows take the worse of the fitted
 fo error and the readout's (note "Trim procedure"). The dc bench also prints the
 state peaks (at worst V1 0.338 V per side at ss_cold and V2 0.821 V differential at
-ff_hot, above their budgets) and the least current of one int1 unit's MLN (its three fingers) while
-converting, 0.44 uA at worst (ss_cold), against 1.34 uA at tt and 1.94 uA at ff_hot.
+ff_hot, above their budgets) and the least current of one int1 unit's MLN (its three
+fingers) while converting, 0.44 uA at worst (ss_cold), against 1.34 uA at tt and
+1.94 uA at ff_hot (CI run, int1 extracted). Each sign of the input runs from reset
+in a run of its own and both are read over their counted windows only, so no step of
+the input between the signs is in these figures; the run of both signs in one deck
+at tt gave the same least load voltage (0.447 V) as the two runs, which is all that
+was compared.
 
 The transfer bench gives the gain against ideal at the ends of the input
 common-mode range: +22.6 to +26.0% at 0.3 V and -17.3 to -18.3% at VDD-0.3 V,
@@ -176,7 +181,8 @@ run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN 
 that every failure is on the list in `signoff/pending`.
 
 The DC conversion at the typical corner, trim search first, then one run for each sign
-of the input side by side (about 25 minutes of CPU, 13 minutes of wall time):
+of the input side by side (25.2 minutes of CPU and 13 min 16 s of wall time at tt on
+this session's machine, note "CPU time of the benches"):
 
 ```sh
 make dc
@@ -199,8 +205,8 @@ their limit of 40 (read from their files' times); in the release before, its one
 of both signs with a 1 ns largest step took about 40 minutes alone (estimated from a
 120-clock profile), and CI's machine did not finish it at tt. `signoff run
 --release` was not run for this release. The CI run is over the 40 minutes allowed
-and the 30 aimed at; the trim bench's confirming transients (25 runs at reltol 1e-4) take most of it
-(note "CPU time of the benches").
+and the 30 aimed at; the trim bench's confirming transients (25 runs at reltol 1e-4)
+take most of it (note "CPU time of the benches").
 
 Runs outside CI, each recorded in `doc/`:
 
